@@ -1,0 +1,70 @@
+NONDA band bench, 1.0 to 1.25 GHz input
+* =============================================================================
+* band.sp  Output balance and power over the band
+* =============================================================================
+
+.include ../cells/nonda.spice
+.include divider_load.spice
+
+.param fin = 1e9
+.param emf = 0.3
+
+* -----------------------------------------------------------------------------
+* Supplies and trim code 8
+* -----------------------------------------------------------------------------
+
+vdd   vdd   0 {vdd}
+vdiv  vdiv  0 {vdd}
+vt3   trim3 0 {vdd}
+vt2   trim2 0 0
+vt1   trim1 0 0
+vt0   trim0 0 0
+
+* -----------------------------------------------------------------------------
+* Clock source, 50 ohm
+* -----------------------------------------------------------------------------
+
+vsrc  src 0 dc 0 sin(0 {emf} {fin}) ac 1
+rsrc  src in 50
+
+xdut  in outp outn trim3 trim2 trim1 trim0 vdd 0 nonda
+xload outp outn vdiv 0 divider_load
+
+.save v(in) v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(xdut.rf) v(xdut.lo)
++ v(vdd) i(vdd)
+
+.control
+set wr_singlescale
+set wr_vecnames
+set frequencies = ( 1e9 1.125e9 1.25e9 )
+set tones = ( 0 1 2 )
+
+op
+let idd = -i(vdd)*1e3
+echo "idd_static_ma = $&idd"
+
+foreach position 1 2 3
+  set fin = $frequencies[$position]
+  set tone = $tones[$position]
+
+  * level the source so the pin sees 400 mVpp
+  alterparam fin = $fin
+  reset
+  ac lin 1 $fin $fin
+  let emf_level = 0.2/mag(v(in))
+  alterparam emf = $&emf_level
+  reset
+
+  * settle, then eight input periods
+  let t_stop = 10n + 8/$fin
+  tran 2p $&t_stop 10n
+  linearize v(in) v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(xdut.rf) v(xdut.lo) v(vdd) i(vdd)
+  wrdata tone_{$tone}.txt v(in) v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(xdut.rf) v(xdut.lo)
+  echo "fin_hz $fin" > tone_{$tone}.freq
+end
+
+* supply power over the last tone's whole periods
+let power = -mean(v(vdd)*i(vdd))*1e3
+echo "power_mw = $&power"
+.endc
+.end

@@ -1,0 +1,76 @@
+NONDA function bench, whole doubler at 1.125 GHz
+* =============================================================================
+* function.sp  Whole doubler at 1.125 GHz, divider load
+* =============================================================================
+
+.include ../cells/nonda.spice
+.include divider_load.spice
+
+.param fin = 1e9
+.param emf = 0.3
+
+* -----------------------------------------------------------------------------
+* Supplies and trim code 8
+* -----------------------------------------------------------------------------
+
+vdd   vdd   0 {vdd}
+vdiv  vdiv  0 {vdd}
+vt3   trim3 0 {vdd}
+vt2   trim2 0 0
+vt1   trim1 0 0
+vt0   trim0 0 0
+
+* -----------------------------------------------------------------------------
+* Clock source, 50 ohm
+* -----------------------------------------------------------------------------
+
+vsrc  src 0 dc 0 sin(0 {emf} {fin}) ac 1
+rsrc  src in 50
+
+xdut  in outp outn trim3 trim2 trim1 trim0 vdd 0 nonda
+xload outp outn vdiv 0 divider_load
+
+.save v(in) v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(xdut.rf) v(xdut.lo)
++ v(xdut.xcore.tail) v(xdut.xcore.da) v(xdut.xcore.db) i(vdd)
+
+.control
+set wr_singlescale
+set wr_vecnames
+set fin = 1.125e9
+
+* operating point and saturation voltages
+op
+let vdsat = @m.xdut.xcore.xm0.msky130_fd_pr__nfet_01v8[vdsat]
+set vdsat_tail = $&vdsat
+let vdsat = @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+set vdsat_lower = $&vdsat
+let vdsat = @m.xdut.xcore.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+set vdsat_quad = $&vdsat
+let idd = -i(vdd)*1e3
+echo "idd_static_ma = $&idd"
+
+* level the source so the pin sees 400 mVpp
+alterparam fin = $fin
+reset
+ac lin 1 $fin $fin
+let emf_level = 0.2/mag(v(in))
+alterparam emf = $&emf_level
+reset
+
+* settle, then eight input periods
+let t_stop = 10n + 8/$fin
+tran 2p $&t_stop 10n
+linearize v(in) v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(xdut.rf) v(xdut.lo)
+wrdata tone_0.txt v(in) v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(xdut.rf) v(xdut.lo)
+echo "fin_hz $fin" > tone_0.freq
+
+* saturation margins over the run
+setplot tran1
+let margin = vecmin(v(xdut.xcore.tail)) - $vdsat_tail
+echo "margin_tail_v = $&margin"
+let margin = vecmin(v(xdut.xcore.da) - v(xdut.xcore.tail)) - $vdsat_lower
+echo "margin_lower_v = $&margin"
+let margin = vecmin(v(xdut.gp) - v(xdut.xcore.da)) - $vdsat_quad
+echo "margin_quad_v = $&margin"
+.endc
+.end

@@ -1,0 +1,216 @@
+# =============================================================================
+# trim.py  Offset trim search and trimmed offset bench
+# =============================================================================
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+CODES         = range(16)
+UNTRIMMED     = 8
+SUPPLY_FLOOR  = 0.2e-3    # A, far below any working doubler
+STEP_FLOOR    = 0.3e-3    # V, a DAC without vbu gives none
+
+TYPICAL_TEMP  = 27
+TYPICAL_VDD   = 1.8
+
+SPICE_INIT = """\
+set num_threads=1
+set ng_nomodcheck
+set ngbehavior=hsa
+set norefvalue
+set numdgt=10
+"""
+
+# The kit's own .lib sections are slow to parse, so the typical header is made
+# by pointing the corner header's includes at the typical files instead.
+TYPICAL_SWAPS = [
+    (r"parameters_fet_\w+\.spice",                   "parameters_fet_tt.spice"),
+    (r"parameters_res_\w+\.spice",                   "parameters_res_nom.spice"),
+    (r"parameters_cap_\w+\.spice",                   "parameters_cap_nom.spice"),
+    (r"corners/\w+\.spice",                          "corners/tt.spice"),
+    (r"corners/\w+/specialized_cells\.spice",        "corners/tt/specialized_cells.spice"),
+    (r"rescap/res_[a-z]+__cap_[a-z]+\.spice",        "rescap/res_typical__cap_typical.spice"),
+    (r"rescap/res_[a-z]+__cap_[a-z]+__lin\.spice",   "rescap/res_typical__cap_typical__lin.spice"),
+    (r"(?m)^\.temp\s+\S+",                           f".temp {TYPICAL_TEMP}"),
+    (r"(?m)^\.param\s+vdd\s*=\s*\S+",                f".param vdd={TYPICAL_VDD}"),
+]
+
+# ngspice falls back to a transient operating point when gmin and source
+# stepping fail, and reports it only as a note, so that note counts as failure.
+FAILURES = re.compile(
+    r"Transient op started|simulation\(s\) aborted|Timestep too small|no such vector|"
+    r"^\s*(Error|ERROR|Fatal)\b|error:|Unable to open|Too (few|many) parameters|"
+    r"Undefined parameter|unknown subckt|iteration limit",
+    re.MULTILINE,
+)
+
+
+def fail(message):
+    print(f"trim: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if value is None:
+        fail(f"{name} is not set")
+    return value
+
+
+# -----------------------------------------------------------------------------
+# Decks
+# -----------------------------------------------------------------------------
+
+def typical_header(text):
+    for pattern, replacement in TYPICAL_SWAPS:
+        text, count = re.subn(pattern, replacement, text)
+        if count == 0:
+            fail(f"no match for {pattern} in the header, so the typical header cannot be made")
+    return text
+
+
+def supply_of(header_text):
+    match = re.search(r"(?m)^\.param\s+vdd\s*=\s*([0-9.eE+-]+)\s*$", header_text)
+    if not match:
+        fail("the header sets no numeric .param vdd")
+    return float(match[1])
+
+
+def deck(title, header, netlist, vdd):
+    lines = [
+        f"* {title}",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{ROOT / "cells" / "nonda.spice"}"',
+        f'.include "{ROOT / "benches" / "divider_load.spice"}"',
+        "",
+        "vdd     vdd    0  {vdd}",
+        "vdiv    vdiv   0  {vdd}",
+        "vin     src    0  0",
+        "rin     src    in 50",
+        "vtrim3  trim3  0  0",
+        "vtrim2  trim2  0  0",
+        "vtrim1  trim1  0  0",
+        "vtrim0  trim0  0  0",
+        "",
+        "xdut  in outp outn trim3 trim2 trim1 trim0 vdd 0 nonda",
+        "xload outp outn vdiv 0 divider_load",
+        "",
+        ".control",
+    ]
+
+    # Vectors are destroyed before each point so that a failed op leaves
+    # nothing to print rather than the previous point's values.
+    for code in CODES:
+        lines.append("destroy all")
+        for bit in range(4):
+            level = vdd if code >> bit & 1 else 0
+            lines.append(f"alter vtrim{bit} dc={level}")
+        lines += [
+            "op",
+            "let offset = v(outp) - v(outn)",
+            "let supply = -i(vdd)",
+            f"echo point {code}",
+            "print offset supply",
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# -----------------------------------------------------------------------------
+# Simulation
+# -----------------------------------------------------------------------------
+
+def simulate(name, title, header_text, netlist, folder):
+    header = folder / f"{name}_header.spice"
+    header.write_text(header_text)
+    path = folder / f"{name}.sp"
+    path.write_text(deck(title, header, netlist, supply_of(header_text)))
+
+    (folder / ".spiceinit").write_text(SPICE_INIT)
+    env = os.environ | {"OMP_NUM_THREADS": "1", "SPICE_USERINIT_DIR": str(folder)}
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env,
+                          stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    log = folder / f"{name}.log"
+    log.write_text(done.stdout + done.stderr)
+
+    if done.returncode != 0:
+        fail(f"ngspice exited with {done.returncode} on {path.name}, see {log}")
+    trouble = [line.strip() for line in (done.stdout + "\n" + done.stderr).split("\n") if FAILURES.search(line)]
+    if trouble:
+        fail(f"{path.name} failed ({trouble[0][:120]}), see {log}")
+
+    points = {}
+    for block in re.split(r"(?m)^point ", done.stdout)[1:]:
+        code = int(block.split()[0])
+        values = dict(re.findall(r"(?m)^(offset|supply)\s*=\s*(\S+)", block))
+        try:
+            offset, supply = float(values["offset"]), float(values["supply"])
+        except (KeyError, ValueError):
+            fail(f"code {code} in {path.name} has no offset or supply, see {log}")
+        if not (math.isfinite(offset) and math.isfinite(supply)):
+            fail(f"code {code} in {path.name} gave a non-finite value, see {log}")
+        points[code] = (offset, supply)
+
+    missing = [code for code in CODES if code not in points]
+    if missing:
+        fail(f"{path.name} gave no operating point for codes {missing}, see {log}")
+    return points
+
+
+def check(points, where):
+    supply = min(value[1] for value in points.values())
+    if supply < SUPPLY_FLOOR:
+        fail(f"bias dead at {where}: supply current {supply * 1e3:.4g} mA, floor {SUPPLY_FLOOR * 1e3:g} mA")
+    step = abs(points[0][0] - points[15][0]) / 15
+    if step < STEP_FLOOR:
+        fail(f"trim DAC inert at {where}: {step * 1e3:.4g} mV per step, floor {STEP_FLOOR * 1e3:g} mV")
+    return step
+
+
+# -----------------------------------------------------------------------------
+# Search at typical, measure at the run's corner
+# -----------------------------------------------------------------------------
+
+def main():
+    folder = Path(environment("SIGNOFF_DIR"))
+    netlist = environment("SIGNOFF_NETLIST")
+    corner_header = Path(environment("SIGNOFF_HEADER")).read_text()
+    corner = os.environ.get("SIGNOFF_CORNER", "corner")
+
+    # Mismatch draws follow the seed and not the section, so the code found
+    # here is the one this sample keeps at every corner.
+    search_header = typical_header(corner_header)
+    search = simulate("trim_search", "NONDA offset trim, code search at typical",
+                      search_header, netlist, folder)
+    check(search, "typical")
+    code = min(CODES, key=lambda candidate: abs(search[candidate][0]))
+
+    if search_header == corner_header:
+        held = search
+    else:
+        held = simulate("trim_corner", f"NONDA offset trim, codes at {corner}",
+                        corner_header, netlist, folder)
+    step = check(held, corner)
+
+    offset = held[code][0]
+    untrimmed = held[UNTRIMMED][0]
+    print(f"code = {code}")
+    print(f"offset_mv = {abs(offset) * 1e3:.4f}")
+    print(f"offset_untrimmed_mv = {abs(untrimmed) * 1e3:.4f}")
+    print(f"step_mv = {step * 1e3:.4f}")
+    print(f"range_mv = {7.5 * step * 1e3:.4f}")
+    print(f"offset_signed_mv = {offset * 1e3:.4f}")
+    print(f"offset_untrimmed_signed_mv = {untrimmed * 1e3:.4f}")
+    print(f"search_offset_signed_mv = {search[code][0] * 1e3:.4f}")
+    print(f"supply_ma = {held[code][1] * 1e3:.4f}")
+
+
+if __name__ == "__main__":
+    main()

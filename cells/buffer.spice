@@ -1,0 +1,73 @@
+* =============================================================================
+* buffer.spice  Two-stage source-coupled output buffer
+* =============================================================================
+
+.subckt buffer gp gn outp outn vbn vdd vss
+
+* -----------------------------------------------------------------------------
+* Stage 1, degenerated
+* -----------------------------------------------------------------------------
+
+* gm near 9 mS at 0.6 mA, L at minimum for speed
+xm1  d1n gp s1p vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4
++ ad=3.48 as=5.22 pd=25.2 ps=37.7
+xm2  d1p gn s1n vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4
++ ad=3.48 as=5.22 pd=25.2 ps=37.7
+
+* 1.18 kohm between the sources holds the DC gain near 1; it carries no
+* bias current, so it costs no headroom
+xr1  s1p s1n vss sky130_fd_pr__res_high_po w=2.85 l=9.1
+
+* bypass zero near 0.11 GHz, so 2.25 GHz sees the full gm
+xc1  s1p s1n sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
+
+* split tails, 12 bias units a side
+xm3a s1p vbn vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4
++ ad=3.48 as=5.22 pd=25.2 ps=37.7
+xm3b s1n vbn vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4
++ ad=3.48 as=5.22 pd=25.2 ps=37.7
+
+* 750 ohm loads, 0.45 V drop
+xr5  vdd d1p vss sky130_fd_pr__res_high_po w=5.73 l=25.2
+xr6  vdd d1p vss sky130_fd_pr__res_high_po w=5.73 l=25.2
+xr7  vdd d1n vss sky130_fd_pr__res_high_po w=5.73 l=25.2
+xr8  vdd d1n vss sky130_fd_pr__res_high_po w=5.73 l=25.2
+
+* -----------------------------------------------------------------------------
+* Stage 2, degenerated
+* -----------------------------------------------------------------------------
+
+xm4  outn d1p s2p vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4
++ ad=3.48 as=5.22 pd=25.2 ps=37.7
+xm5  outp d1n s2n vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4
++ ad=3.48 as=5.22 pd=25.2 ps=37.7
+
+* 790 ohm for a DC gain near 1.2
+xr9  s2p s2n vss sky130_fd_pr__res_high_po w=2.85 l=5.7
+
+xc2  s2p s2n sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
+
+xm6a s2p vbn vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4
++ ad=3.48 as=5.22 pd=25.2 ps=37.7
+xm6b s2n vbn vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4
++ ad=3.48 as=5.22 pd=25.2 ps=37.7
+
+* 667 ohm loads put the output common mode near 1.4 V
+xr13 vdd outp vss sky130_fd_pr__res_high_po w=5.73 l=22.3
+xr14 vdd outp vss sky130_fd_pr__res_high_po w=5.73 l=22.3
+xr15 vdd outn vss sky130_fd_pr__res_high_po w=5.73 l=22.3
+xr16 vdd outn vss sky130_fd_pr__res_high_po w=5.73 l=22.3
+
+* -----------------------------------------------------------------------------
+* Wire loads
+* -----------------------------------------------------------------------------
+
+cw1  d1p  vss 8f
+cw2  d1n  vss 8f
+cw3  outp vss 15f
+cw4  outn vss 15f
+cw5  s1p  vss 4f
+cw6  s1n  vss 4f
+cw7  s2p  vss 4f
+cw8  s2n  vss 4f
+.ends buffer

@@ -1,0 +1,64 @@
+* =============================================================================
+* gilbert.spice  Quadrature-fed CMOS Gilbert cell doubler core
+* =============================================================================
+
+.subckt gilbert rf lo vb_rf vb_lo gp gn vbn vdd vss
+
+* -----------------------------------------------------------------------------
+* Tail
+* -----------------------------------------------------------------------------
+
+* 32 bias units, 1.6 mA
+xm0  tail vbn vss vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=8
++ ad=9.28 as=11.6 pd=66.3 ps=82.9
+
+* -----------------------------------------------------------------------------
+* Lower pair
+* -----------------------------------------------------------------------------
+
+* 56 um2 each for the fundamental leakage budget, twice the quad's gate
+* area so the rf and lo ports carry equal load
+xm1  da rf    tail vss sky130_fd_pr__nfet_01v8 w=160 l=0.35 nf=16
++ ad=23.2 as=26.1 pd=165 ps=185
+xm2  db vb_rf tail vss sky130_fd_pr__nfet_01v8 w=160 l=0.35 nf=16
++ ad=23.2 as=26.1 pd=165 ps=185
+
+* -----------------------------------------------------------------------------
+* Quad
+* -----------------------------------------------------------------------------
+
+* 28 um2 each; gp takes the lo device of pair a and the twin of pair b
+xm3  gp lo    da vss sky130_fd_pr__nfet_01v8 w=80 l=0.35 nf=8
++ ad=11.6 as=14.5 pd=82.3 ps=103
+xm4  gn vb_lo da vss sky130_fd_pr__nfet_01v8 w=80 l=0.35 nf=8
++ ad=11.6 as=14.5 pd=82.3 ps=103
+xm5  gn lo    db vss sky130_fd_pr__nfet_01v8 w=80 l=0.35 nf=8
++ ad=11.6 as=14.5 pd=82.3 ps=103
+xm6  gp vb_lo db vss sky130_fd_pr__nfet_01v8 w=80 l=0.35 nf=8
++ ad=11.6 as=14.5 pd=82.3 ps=103
+
+* -----------------------------------------------------------------------------
+* Loads
+* -----------------------------------------------------------------------------
+
+* 562 ohm a side as four parallel 2.25 kohm units, so the contact heads'
+* mismatch averages down; 0.8 mA gives the 0.45 V drop
+xr1  vdd gp vss sky130_fd_pr__res_high_po w=5.73 l=38.4
+xr2  vdd gp vss sky130_fd_pr__res_high_po w=5.73 l=38.4
+xr3  vdd gp vss sky130_fd_pr__res_high_po w=5.73 l=38.4
+xr4  vdd gp vss sky130_fd_pr__res_high_po w=5.73 l=38.4
+xr5  vdd gn vss sky130_fd_pr__res_high_po w=5.73 l=38.4
+xr6  vdd gn vss sky130_fd_pr__res_high_po w=5.73 l=38.4
+xr7  vdd gn vss sky130_fd_pr__res_high_po w=5.73 l=38.4
+xr8  vdd gn vss sky130_fd_pr__res_high_po w=5.73 l=38.4
+
+* -----------------------------------------------------------------------------
+* Wire loads
+* -----------------------------------------------------------------------------
+
+cw1  gp   vss 12f
+cw2  gn   vss 12f
+cw3  da   vss 6f
+cw4  db   vss 6f
+cw5  tail vss 5f
+.ends gilbert

@@ -1,0 +1,11 @@
+* =============================================================================
+* nonda.spice  NONDA clock doubler, top cell
+* =============================================================================
+
+.subckt nonda in outp outn trim3 trim2 trim1 trim0 vdd vss
+xsplit in rf lo vb_rf vb_lo vss splitter
+xcore  rf lo vb_rf vb_lo gp gn vbn vdd vss gilbert
+xbuf   gp gn outp outn vbn vdd vss buffer
+xbias  vbn vb_rf vb_lo vbu vdd vss bias
+xtrim  gp gn trim3 trim2 trim1 trim0 vbu vdd vss trim_dac
+.ends nonda

@@ -1,0 +1,1 @@
+"""NONDA measurement post-processing: harmonic and imbalance extraction."""

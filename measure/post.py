@@ -1,0 +1,134 @@
+"""Post-processing of the NONDA ngspice benches.
+
+Usage (from the project root, after the ngspice run):
+
+    SIGNOFF_DIR=<run folder> python -m measure.post function|band
+
+Reads tone_<k>.txt and tone_<k>.freq from SIGNOFF_DIR and prints figures to
+standard output as lines ``name = number``.  Exit status: 0 on success,
+1 when the figures were printed but the pin amplitude is off or a figure is
+not finite, 2 on a usage, file or extraction fault (nothing printed).
+"""
+
+from __future__ import annotations
+
+import math
+import os
+import re
+import sys
+
+from measure.harmonics import (FUNCTION_FIGURES, MeasureError, load_tone,
+                               tone_figures, worst_of)
+
+PIN_VPP = 0.400
+PIN_TOL = 0.01                   # the pin must see 400 mVpp within 1 %
+BAND_ROW = ("vout_2f_vpp", "fund_supp_dbc", "imbalance_db",
+            "imbalance_signed_db", "phase_error_deg", "phase_signed_deg")
+GAIN_TONE_HZ = 1.25e9            # buffer_gain_2g5: 1.25 GHz in, 2.5 GHz out
+GAIN_TONE_TOL = 0.005
+
+_TONE_RE = re.compile(r"^tone_(\d+)\.txt$")
+
+
+def _err(message: str) -> None:
+    print(f"measure.post: {message}", file=sys.stderr)
+
+
+def find_tones(folder: str) -> list:
+    """Paths of tone_<k>.txt in folder, sorted by k."""
+    found = []
+    for name in os.listdir(folder):
+        m = _TONE_RE.match(name)
+        if m:
+            found.append((int(m.group(1)), os.path.join(folder, name)))
+    return [path for _, path in sorted(found)]
+
+
+def format_figure(name: str, value: float) -> str:
+    return f"{name} = {value:.7g}"
+
+
+def _pin_ok(vpp: float) -> bool:
+    return PIN_VPP * (1 - PIN_TOL) <= vpp <= PIN_VPP * (1 + PIN_TOL)
+
+
+def _figures_function(tones: list) -> list:
+    if len(tones) != 1:
+        raise MeasureError(f"function bench expects one tone file, found "
+                           f"{len(tones)}: {', '.join(t.path for t in tones)}")
+    fig = tone_figures(tones[0])
+    return [(name, fig[name]) for name in FUNCTION_FIGURES]
+
+
+def _figures_band(tones: list) -> list:
+    per_tone = []
+    lines = []
+    seen = {}
+    for tone in tones:
+        mhz = tone.fin_mhz
+        if mhz in seen:
+            raise MeasureError(f"{tone.path} and {seen[mhz]} are both at "
+                               f"{mhz} MHz")
+        seen[mhz] = tone.path
+        fig = tone_figures(tone)
+        per_tone.append((tone, fig))
+        lines += [(f"{name}_{mhz}mhz", fig[name]) for name in FUNCTION_FIGURES]
+    row = worst_of([fig for _, fig in per_tone])
+    lines += [(name, row[name]) for name in BAND_ROW]
+    pins = [fig["pin_vpp"] for _, fig in per_tone]
+    lines.append(("pin_vpp", max(pins, key=lambda v: (abs(v - PIN_VPP), v))))
+    gain = [fig["buffer_gain"] for tone, fig in per_tone
+            if abs(tone.fin_hz / GAIN_TONE_HZ - 1) <= GAIN_TONE_TOL]
+    if gain:
+        lines.append(("buffer_gain_2g5", gain[0]))
+    else:
+        _err("no tone at 1.25 GHz; buffer_gain_2g5 not reported")
+    return lines
+
+
+def main(argv=None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in ("function", "band"):
+        _err("usage: python -m measure.post function|band")
+        return 2
+    bench = argv[0]
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        _err("SIGNOFF_DIR is not set")
+        return 2
+    if not os.path.isdir(folder):
+        _err(f"SIGNOFF_DIR {folder} is not a folder")
+        return 2
+    paths = find_tones(folder)
+    if not paths:
+        _err(f"no tone_<k>.txt files in {folder}")
+        return 2
+    try:
+        tones = [load_tone(p) for p in paths]
+        lines = (_figures_function if bench == "function" else _figures_band)(tones)
+    except MeasureError as exc:
+        _err(str(exc))
+        return 2
+
+    status = 0
+    for name, value in lines:
+        if math.isfinite(value):
+            print(format_figure(name, value))
+        else:
+            _err(f"{name} is {value} (no differential 2f); not reported")
+            status = 1
+    sys.stdout.flush()
+    figures = dict(lines)
+    for tone in tones:
+        suffix = "" if bench == "function" else f"_{tone.fin_mhz}mhz"
+        vpp = figures[f"pin_vpp{suffix}"]
+        if not _pin_ok(vpp):
+            _err(f"{tone.path}: pin amplitude {vpp:.4g} Vpp at "
+                 f"{tone.fin_mhz} MHz is outside {PIN_VPP * (1 - PIN_TOL):.3f} "
+                 f"to {PIN_VPP * (1 + PIN_TOL):.3f} V (400 mVpp within 1 %)")
+            status = 1
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())
