@@ -14,12 +14,13 @@ xm1  d1n gp s1p vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4
 xm2  d1p gn s1n vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4
 + ad=3.48 as=5.22 pd=25.2 ps=37.7
 
-* 1.18 kohm between the sources holds the DC gain near 1; it carries no
+* 1.06 kohm between the sources holds the DC gain near 1; it carries no
 * bias current, so it costs no headroom
-xr1  s1p s1n vss sky130_fd_pr__res_high_po w=2.85 l=9.1
+xr1  s1p s1n vss sky130_fd_pr__res_high_po w=2.85 l=8.0
 
-* bypass zero near 0.11 GHz, so 2.25 GHz sees the full gm
-xc1  s1p s1n sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
+* 0.4 pF bypass: zero near 0.37 GHz and pole near 1.5 GHz, so the gain
+* rises through the band and 2f sees 2 to 3 dB more than f
+xc1  s1p s1n sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * split tails, 12 bias units a side
 xm3a s1p vbn vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4
@@ -42,10 +43,10 @@ xm4  outn d1p s2p vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4
 xm5  outp d1n s2n vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4
 + ad=3.48 as=5.22 pd=25.2 ps=37.7
 
-* 790 ohm for a DC gain near 1.2
-xr9  s2p s2n vss sky130_fd_pr__res_high_po w=2.85 l=5.7
+* 700 ohm for a DC gain near 1.2
+xr9  s2p s2n vss sky130_fd_pr__res_high_po w=2.85 l=4.9
 
-xc2  s2p s2n sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
+xc2  s2p s2n sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 xm6a s2p vbn vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4
 + ad=3.48 as=5.22 pd=25.2 ps=37.7

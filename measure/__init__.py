@@ -1,1 +1,3 @@
-"""NONDA measurement post-processing: harmonic and imbalance extraction."""
+# =============================================================================
+# __init__.py  NONDA measurement package
+# =============================================================================

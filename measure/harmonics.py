@@ -1,16 +1,9 @@
-"""Harmonic and imbalance extractor for the NONDA clock doubler.
+# =============================================================================
+# harmonics.py  Harmonic and imbalance extractor
+# =============================================================================
 
-A transient tone written by ngspice (``wrdata`` with ``wr_singlescale`` and
-``wr_vecnames``, after ``linearize``) is read, the last ``N_PERIODS`` whole
-input periods are resampled onto a uniform grid, and each signal is projected
-onto exp(-j 2 pi k f t) for k = 1, 2, 4.  The complex amplitude A_k returned
-for a signal x(t) satisfies x(t) ~ Re(A_k exp(j 2 pi k f t)): |A_k| is the
-peak amplitude and angle(A_k) the phase of a cosine at absolute time t = 0.
-
-Every fault (missing, empty, garbled or short record, too coarse a time step,
-non-finite values, undefined figure) raises MeasureError with a message that
-names the file and the fault; no function returns zero or NaN in its place.
-"""
+# A phasor A_k of x(t) satisfies x(t) ~ Re(A_k exp(j 2 pi k f t)), so |A_k| is
+# the peak amplitude and angle(A_k) the cosine phase at t = 0.
 
 from __future__ import annotations
 

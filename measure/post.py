@@ -1,14 +1,10 @@
-"""Post-processing of the NONDA ngspice benches.
+# =============================================================================
+# post.py  Figures of the function and band benches
+# =============================================================================
 
-Usage (from the project root, after the ngspice run):
-
-    SIGNOFF_DIR=<run folder> python -m measure.post function|band
-
-Reads tone_<k>.txt and tone_<k>.freq from SIGNOFF_DIR and prints figures to
-standard output as lines ``name = number``.  Exit status: 0 on success,
-1 when the figures were printed but the pin amplitude is off or a figure is
-not finite, 2 on a usage, file or extraction fault (nothing printed).
-"""
+# Run from the project root after the deck: python -m measure.post function|band.
+# Exit 1: figures printed but the pin is off or a figure is not finite.
+# Exit 2: usage, file or extraction fault, nothing printed.
 
 from __future__ import annotations
 

@@ -1,5 +1,6 @@
-"""Tests of measure.harmonics on synthetic sines with known amplitudes and
-phases; tolerances are tight enough to catch a factor of 2 anywhere."""
+# =============================================================================
+# test_harmonics.py  Extractor tests on synthetic sines
+# =============================================================================
 
 import cmath
 import math

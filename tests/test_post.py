@@ -1,5 +1,6 @@
-"""Tests of `python -m measure.post BENCH` on the files of tests/cases/
-(written by tests/cases/make_cases.py) and on files written here."""
+# =============================================================================
+# test_post.py  Post command tests on written cases
+# =============================================================================
 
 import filecmp
 import importlib.util

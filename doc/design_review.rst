@@ -1,0 +1,161 @@
+.. ============================================================================
+.. design_review.rst  Review findings and the runs that cover them
+.. ============================================================================
+
+NONDA design review
+===================
+
+1. Findings on the plan
+-----------------------
+
+The plan was reviewed before design work by reading and hand calculation
+with the kit's model parameters. Each finding below is kept with the bench
+and the printed figure that cover it. The status column gives the state in
+the schematic sign-off run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - high
+     - A CR shunt resistor returned to the vb_lo replica node leaves about
+       9 mV of LO drive, and undecoupled twin-gate bias costs 3.6 dB more.
+     - The CR shunt resistor returns to vss. Each splitter node reaches its
+       gates through a 2.7 pF MIM (ten times the 0.27 pF port load) and is
+       biased through 10 kohm. Every bias node has at least 2 pF of MIM.
+     - band and function print ``rf_mv`` and ``lo_mv``; rows
+       function_typical and function.
+   * - R2
+     - high
+     - Fundamental suppression over 20 mismatch samples fails 25 dBc in 47 to
+       84 % of sets with 1.3 mV per pair, counting the kit's length factor.
+     - Lower pair 56 um2 (160/0.35) and quad 28 um2 (80/0.35). The schematic
+       still misses in one tt sample of 20, so the row is pending.
+     - fund_supp_mismatch at 20 seeds and three corners.
+   * - R3
+     - high
+     - Multiplier gain falls about 4.7 dB at ff_hot, and 105 to 152 fF at gp
+       puts its pole near 3 GHz, so the planned chain gives 219 to 242 mVpp.
+     - Two buffer stages of 1.2 mA, a 0.45 V Gilbert load drop, real gp
+       loading, and a typical output of over 1 Vpp.
+     - vout_2f and function at ff_hot; band prints ``gp_2f_vpp`` and
+       ``buffer_gain_2g5``.
+   * - R4
+     - high
+     - Untrimmed output sigma of 11 to 14 mV against a ±30 mV trim range, with
+       the code held across corners, fails the 6 mV row in 46 to 76 % of sets.
+     - DC gain from gp,gn to the output near 1 with at least 3.5 at 2.5 GHz,
+       DAC step at most 3 mV, range at least ±22 mV, unit current V/R.
+     - offset_typical and offset at 20 seeds; trim prints ``code``,
+       ``offset_untrimmed_mv`` and ``step_mv``.
+   * - R5
+     - medium
+     - The output common mode was compared with the differential amplitude
+       instead of each single-ended output, a factor of 2, and one stage
+       rejects only 20 to 25 dB at 2.5 GHz.
+     - Output common mode held to 1 % of the differential amplitude by two
+       stages with at least 28 dB of rejection at 2.5 GHz (42 dB simulated
+       for the buffer alone at typical).
+     - imbalance and phase rows, nominal and at 20 seeds; band prints
+       ``cm_ratio_gp`` and ``cm_ratio_out``.
+   * - R6
+     - medium
+     - A signed start-up time is negative on a 100 us ramp, and a 1 %
+       settling band is reached only near the end of the ramp.
+     - ``start_us`` is the later of the two ramps' times after the supply
+       reaches 90 % at which the unit current first exceeds half its design
+       value, and 0 where it is already there.
+     - startup at three corners; the planted fault with the start-up device
+       disabled must fail it.
+   * - R7
+     - medium
+     - A fixed source EMF lets the pin run from 385 to 427 mVpp across
+       corners, which moves the 2f output by -0.7 to +1.1 dB.
+     - The EMF is levelled per tone and corner by an AC analysis at the tone.
+       A sine is the reference waveform.
+     - Every post prints ``pin_vpp`` and fails outside 400 mVpp ±1 %; an
+       extractor test has 4f at 0.6 of 2f.
+   * - R8
+     - medium
+     - The planned benches sum to about 114 CPU-minutes, 57 minutes on two
+       cores.
+     - band at one operating point and three tones, trim by operating points
+       with alterparam.
+     - The README's benchmark table, from signoff's logs.
+   * - R9
+     - medium
+     - One RF gate against two LO gates gives 1.4 degrees of quadrature
+       error with a 1 pF network.
+     - Lower-pair gate area twice the quad's. The simulated port loads are
+       268 fF (rf) and 244 fF (lo) at 1.125 GHz, and each branch's time
+       constant counts its own port load.
+     - band and function print ``quad_error_deg``.
+   * - R10
+     - low
+     - vb_rf at 1.05 V leaves the tail under 0.1 V with a threshold near
+       0.64 V, and the budget left out the swings.
+     - vb_rf and vb_lo come from replicas in the bias cell, and the margins
+       count the swings.
+     - function prints ``margin_tail_v``, ``margin_lower_v`` and
+       ``margin_quad_v`` over the transient.
+
+2. Findings on the changed plan
+-------------------------------
+
+The buffer topology (split-tail degeneration in both stages), the bias
+points and the splitter values changed during bring-up. The changed plan was
+reviewed again with the specification alone, by hand and with small decks on
+the kit's models at the worst corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - C1
+     - medium
+     - Untrimmed output sigma of 7.2 mV from the buffer pairs, the split
+       tails and the quad, so ±22.5 mV of trim covers 3.0 sigma.
+     - None in the first cut. The trim bench reports the untrimmed offset
+       per sample, and a larger stage-2 pair and tails are the planned fix
+       if the offset rows miss.
+     - offset_untrimmed and offset_typical at 20 seeds; ``make corners``
+       runs 200 seeds.
+   * - C2
+     - medium
+     - The LO gate falls to 88 mV at ff_hot and 1.0 GHz against a 100 mV
+       budget, because the coupling MIM keeps 0.91 and the CR branch's port
+       load keeps 0.86 of the node.
+     - None. The gate budget is internal, and the output row keeps its
+       margin at ff_hot.
+     - band prints ``lo_mv_1000mhz``; vout_2f at ff_hot.
+   * - C3
+     - medium
+     - With the code held, the quad and tail offsets scale by +33 % and -28 %
+       at ss_cold and ff_hot while the DAC path moves ±15 %, so a 22 mV
+       sample leaves 6.0 to 7.6 mV at ss_cold.
+     - As C1. The trim bench prints the offset with the code held at every
+       corner.
+     - offset at 20 seeds and three corners.
+   * - C4
+     - low
+     - The buffer's DC gain of 0.73 at ff_hot fell under its 0.8 minimum.
+     - The degeneration resistors were lowered by 10 % (1.06 kohm and
+       700 ohm). The buffer alone now gives 1.07, 1.41 and 0.87 at tt,
+       ss_cold and ff_hot.
+     - trim prints ``buffer_dc_gain`` at every corner.
+   * - C5
+     - low
+     - Unit arrays written with ``m`` share one mismatch draw.
+     - Every matched unit is a separate instance, and no cell uses ``m``.
+     - fund_supp_mismatch and the offset rows at 20 seeds.
