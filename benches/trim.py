@@ -115,9 +115,10 @@ def deck(title, header, netlist, vdd):
         lines += [
             "op",
             "let offset = v(outp) - v(outn)",
+            "let inner = v(xdut.gp) - v(xdut.gn)",
             "let supply = -i(vdd)",
             f"echo point {code}",
-            "print offset supply",
+            "print offset inner supply",
         ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -149,14 +150,14 @@ def simulate(name, title, header_text, netlist, folder):
     points = {}
     for block in re.split(r"(?m)^point ", done.stdout)[1:]:
         code = int(block.split()[0])
-        values = dict(re.findall(r"(?m)^(offset|supply)\s*=\s*(\S+)", block))
+        values = dict(re.findall(r"(?m)^(offset|inner|supply)\s*=\s*(\S+)", block))
         try:
-            offset, supply = float(values["offset"]), float(values["supply"])
+            offset, inner, supply = (float(values[key]) for key in ("offset", "inner", "supply"))
         except (KeyError, ValueError):
-            fail(f"code {code} in {path.name} has no offset or supply, see {log}")
-        if not (math.isfinite(offset) and math.isfinite(supply)):
+            fail(f"code {code} in {path.name} has no offset, inner offset or supply, see {log}")
+        if not all(math.isfinite(value) for value in (offset, inner, supply)):
             fail(f"code {code} in {path.name} gave a non-finite value, see {log}")
-        points[code] = (offset, supply)
+        points[code] = (offset, supply, inner)
 
     missing = [code for code in CODES if code not in points]
     if missing:
@@ -206,6 +207,7 @@ def main():
     print(f"offset_untrimmed_mv = {abs(untrimmed) * 1e3:.4f}")
     print(f"step_mv = {step * 1e3:.4f}")
     print(f"range_mv = {7.5 * step * 1e3:.4f}")
+    print(f"buffer_dc_gain = {(held[15][0] - held[0][0]) / (held[15][2] - held[0][2]):.4f}")
     print(f"offset_signed_mv = {offset * 1e3:.4f}")
     print(f"offset_untrimmed_signed_mv = {untrimmed * 1e3:.4f}")
     print(f"search_offset_signed_mv = {search[code][0] * 1e3:.4f}")
