@@ -55,9 +55,11 @@ foreach position 1 2 3
   alterparam emf = $&emf_level
   reset
 
-  * settle, then eight input periods
-  let t_stop = 10n + 8/$fin
-  tran 2p $&t_stop 10n
+  * The rf gate's DC settles through 10 kohm and its 2.7 pF coupling MIM, and
+  * until it does the start-up kick reads as fundamental leakage. 50 ns leaves
+  * under 0.1 mV of it.
+  let t_stop = 50n + 8/$fin
+  tran 2p $&t_stop 50n
   linearize v(in) v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(xdut.rf) v(xdut.lo) v(vdd) i(vdd)
   wrdata tone_{$tone}.txt v(in) v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(xdut.rf) v(xdut.lo)
   echo "fin_hz $fin" > tone_{$tone}.freq

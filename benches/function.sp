@@ -57,9 +57,11 @@ let emf_level = 0.2/mag(v(in))
 alterparam emf = $&emf_level
 reset
 
-* settle, then eight input periods
-let t_stop = 10n + 8/$fin
-tran 2p $&t_stop 10n
+* The rf gate's DC settles through 10 kohm and its 2.7 pF coupling MIM, and
+* until it does the start-up kick reads as fundamental leakage. 50 ns leaves
+* under 0.1 mV of it.
+let t_stop = 50n + 8/$fin
+tran 2p $&t_stop 50n
 linearize v(in) v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(xdut.rf) v(xdut.lo)
 wrdata tone_0.txt v(in) v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(xdut.rf) v(xdut.lo)
 echo "fin_hz $fin" > tone_0.freq
