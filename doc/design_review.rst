@@ -36,7 +36,9 @@ the schematic sign-off run named in the README.
      - Fundamental suppression over 20 mismatch samples fails 25 dBc in 47 to
        84 % of sets with 1.3 mV per pair, counting the kit's length factor.
      - Lower pair 56 um2 (160/0.35) and quad 28 um2 (80/0.35). The schematic
-       still misses in one tt sample of 20, so the row is pending.
+       misses in 14 of 60 samples (worst 20.9 dBc at ss_cold), so the row is
+       pending. Doubling both areas made it worse, because the third-order
+       leak grows with the lower pair's gate capacitance.
      - fund_supp_mismatch at 20 seeds and three corners.
    * - R3
      - high
@@ -159,3 +161,42 @@ the kit's models at the worst corners.
      - Unit arrays written with ``m`` share one mismatch draw.
      - Every matched unit is a separate instance, and no cell uses ``m``.
      - fund_supp_mismatch and the offset rows at 20 seeds.
+
+3. Cases from a second reading of the plan
+------------------------------------------
+
+Two cases were raised later by reading the plan against the specification.
+Each was run in the shortest simulation that shows it and is kept as a row of
+``signoff/nonda.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - S1
+     - high
+     - The load drop is budgeted where it is smallest. At 1.7 V, 105 C with
+       fast devices and low resistors the constant-gm current and the load
+       drop rise about 1.4 times. The function bench there puts the lower
+       pair 9 mV into triode, and the suppression without mismatch falls to
+       27.6 dBc.
+     - Open. The fix needs less load drop or a tail current that does not
+       rise with temperature, and the ``make corners`` grid must add the
+       resistor and capacitor extremes.
+     - Own rows headroom_tail_1v7_hot, headroom_lower_1v7_hot and
+       headroom_quad_1v7_hot (function bench at ff_hot, 1.7 V); the lower
+       pair's row is pending.
+   * - S2
+     - high
+     - An AC-coupled first buffer stage meets the DC gain maximum with a gain
+       of 0, but then no trim code reaches the output, and a 3 mV offset in
+       the second stage leaves 6 mV.
+     - The AC-coupling option is deleted. Both stages are DC-coupled with
+       split-tail degeneration, and the buffer's DC gain must lie between
+       0.8 and 1.5.
+     - Own row buffer_dc_gain from the trim bench, at three corners.

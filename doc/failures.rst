@@ -41,7 +41,12 @@ charge at the quad's source nodes, not a mismatch effect. It uses part of the
 25 dBc budget before mismatch adds to it, and at the output the buffer's gain
 at f is 1.7 dB above its gain at 2f. The gate amplitude is near the best
 trade between this term, which rises with drive, and the mismatch term, which
-falls with it. No fix is in the first cut.
+falls with it. The buffer's bypass MIM was cut to 0.4 pF, so its gain rises
+through the band and 2f sees 2 to 3 dB more gain than f. Doubling the lower
+pair and quad areas made the leak worse (30.5 dBc at typical in a run with
+10 ns of settling). After the settling fix of entry 5, the 20 samples give a
+worst of 23.1 dBc at tt, 20.9 dBc at ss_cold and 23.3 dBc at ff_hot (2, 11 and
+1 samples under 25 dBc), so fund_supp_mismatch stays pending.
 
 4. Signal-dependent output DC
 -----------------------------
@@ -54,3 +59,16 @@ frequency. The buffer passes DC at a gain near 1 and 2f at a gain near 6, which
 holds the duty-cycle error at the output near 2 percent. It is not a row of
 the specification, and it does not change the static offset that the trim
 removes.
+
+5. Start-up kick read as fundamental leakage
+--------------------------------------------
+
+With 10 ns of settling before the measured periods, the function bench gave
+61.8 dBc of suppression at typical, and 40.7 dBc with 5 ns. A 120 ns run showed
+the rf gate 1.8 mV below vb_rf just after the clock starts, decaying with a
+time constant near 11 ns through the 10 kohm feed and the coupling MIM. The
+decaying offset adds to the third-order leak with its own phase, so a short
+run can land on a false null. The suppression settles at 35.7 dBc after 40 ns
+and moves by under 0.1 dB after that. The function and band benches now
+settle 50 ns before the eight measured periods, which costs CPU time over the
+bench budgets.

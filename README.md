@@ -1,0 +1,138 @@
+<!-- ========================================================================
+     README.md  NONDA clock frequency doubler IP
+     ======================================================================== -->
+
+# NONDA clock frequency doubler
+
+NONDA is a clock frequency doubler IP on SKY130 at 1.8 V. It takes a 1.0 to
+1.25 GHz single-ended clock and gives the phase interpolators of a 10 Gb/s
+receiver a balanced differential 2.0 to 2.5 GHz clock of at least 250 mVpp.
+An RC-CR splitter drives a CMOS Gilbert cell in quadrature, so the product
+carries no DC term and its 2f component is differential. A two-stage
+source-coupled buffer rejects the common-mode 2f left by LO feedthrough and
+drives the input stage of a CML divider. A constant-gm bias with start-up
+feeds every tail, and a 4-bit current DAC removes the output DC offset from
+static trim pins. Every block is hand-written SPICE on the kit's devices.
+
+## 1. Block diagram
+
+The CML divider input stage is part of every testbench and not part of the IP.
+
+```
+            +----------+  rf   +-----------+  gp,gn  +-------------+  outp,outn  +-------------+
+ in --50R-->| splitter |------>|  gilbert  |-------->|   buffer    |------------>| CML divider |
+  (pin)     |  RC-CR   |  lo   | lower pair|    ^    |  2 stages,  |             | input stage |
+            | + MIM    |------>| quad, R   |    |    |  split-tail |             | (testbench) |
+            +----------+       +-----------+    |    +-------------+             +-------------+
+                ^ vb_rf, vb_lo       ^ vbn      |          ^ vbn
+            +-------------------------------------+-----------------+
+            | bias: constant-gm, start-up, replicas for vb_rf, vb_lo | --> vbu --> trim_dac --> gp,gn
+            +--------------------------------------------------------+          (trim3..trim0)
+```
+
+## 2. Results
+
+The table below is the specification table of the schematic sign-off run
+made by `bash .ci/run` on a fresh clone of commit 08f3347 with an empty HOME (8 cores, 9 min 55 s wall, verdict SIGNOFF OPEN).
+Every figure comes from the schematic (transistor netlists of the five cells with estimated wire loads); no layout is drawn yet and no
+figure comes from the model. Rows marked open are listed in
+`signoff/pending` with their reasons.
+
+| Row | Limit | Worst | Unit | Where | Source | Status |
+|---|---|---|---|---|---|---|
+| Differential 2f output at 2.25 GHz, typical | at least 0.25 | 1.0373 | V | tt | schematic | met |
+| Differential 2f output at 2.25 GHz | at least 0.25 | 0.55686 | V | ff_hot | schematic | met |
+| Differential 2f output, 2.0 to 2.5 GHz | at least 0.25 | 0.53833 | V | ff_hot | schematic | met |
+| Fundamental suppression, 2.0 to 2.5 GHz | at least 25 | 26.907 | dBc | ss_cold | schematic | met |
+| Fundamental suppression, every mismatch sample | at least 25 | 20.888 | dBc | ss_cold sample 15 | schematic | missed, open |
+| Amplitude imbalance at 2f | at most 1 | 0.088042 | dB | ff_hot | schematic | met |
+| Amplitude imbalance at 2f, every mismatch sample | at most 1 | 0.16725 | dB | ff_hot sample 5 | schematic | met |
+| Deviation from 180 degrees between the outputs | at most 5 | 1.5064 | deg | ss_cold | schematic | met |
+| Deviation from 180 degrees, every mismatch sample | at most 5 | 1.861 | deg | ss_cold sample 4 | schematic | met |
+| Power at 2.5 GHz output, typical | at most 12 | 8.0041 | mW | tt | schematic | met |
+| Trimmed differential DC offset, input static, typical | at most 3 | 3.3595 | mV | tt sample 7 | schematic | missed, open |
+| Trimmed differential DC offset, input static, trim held | at most 6 | 4.7488 | mV | ss_cold sample 7 | schematic | met |
+| Untrimmed differential DC offset, reported | no limit | 26.53 | mV | largest of 60 samples | schematic | reported (stretch) |
+| Bias start-up after the supply reaches 90 percent | at most 5 | 0 | us | tt | schematic | met |
+| 2f amplitude, model against transistors | at most 1 |  | dB |  | model (not built) | open, no bench yet |
+| Differential 2f output over the full 2.0 to 2.5 GHz range, model | at least 0.25 |  | V |  | model (not built) | open, no bench yet |
+| Fundamental suppression, stretch | at least 35 | 20.888 | dBc | ss_cold sample 15 | schematic | missed (stretch, gates nothing) |
+| Amplitude imbalance at 2f, stretch | at most 0.3 | 0.16725 | dB | ff_hot sample 5 | schematic | met (stretch) |
+| Buffer DC gain from gp,gn to the output, so the trim reaches the output | at least 0.8, at most 1.5 | 1.0387 |  | ff_hot | schematic | met |
+| Gilbert tail saturation margin at 1.7 V, ff_hot | at least 0 | 0.12265 | V | ff_hot vdd=1.7 | schematic | met |
+| Lower-pair saturation margin at 1.7 V, ff_hot | at least 0 | -0.0094936 | V | ff_hot vdd=1.7 | schematic | missed, open |
+| Quad saturation margin at 1.7 V, ff_hot | at least 0 | 0.075742 | V | ff_hot vdd=1.7 | schematic | met |
+
+## 3. Ports
+
+The top cell `nonda` (`cells/nonda.spice`) has the ports below.
+
+| Port | Direction | Description |
+|---|---|---|
+| in | input | 1.0 to 1.25 GHz clock, 400 mVpp at the pin from a 50 ohm source, AC-coupled inside |
+| outp, outn | output | 2.0 to 2.5 GHz differential clock, common mode near 1.4 V |
+| trim3 to trim0 | static input | offset trim code, offset binary, code 8 nearest to zero |
+| vdd, vss | supply | 1.7 to 1.9 V, -40 to 105 C |
+
+## 4. Use
+
+Two commands do all set-up on a fresh machine, from the project root:
+
+    make typical    # extractor tests, then the whole doubler at typical
+    make test       # extractor tests, signoff run on every configuration, pending list
+
+`make typical` prints the function bench's figures at the tt corner.
+`make test` is what CI runs (`.ci/run`, which also installs the Debian
+packages that it uses).
+
+The project needs these tools on the machine:
+
+| Tool | Use |
+|---|---|
+| `signoff` | the sign-off command, which runs the benches at every corner and mismatch sample and judges each row |
+| ngspice 45 | circuit simulation |
+| sky130A in `$PDK_ROOT` | device models (`libs.tech/combined`) |
+| Python 3 with venv | the extractor and the trim bench, in `.venv` from `requirements.txt` (numpy, pytest) |
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A run
+that ends in `SIGNOFF OPEN` has every failing item on the pending list and is
+not signed off. The measurement code needs numpy alone, so scipy is not
+installed.
+
+## 5. Testbenches
+
+Each bench drives the whole doubler from a 50 ohm source whose EMF is levelled
+per tone and corner so that the pin sees 400 mVpp, and loads it with the
+divider input stage on its own supply.
+
+| Bench | Kind | Content | Rows |
+|---|---|---|---|
+| function | deck and post | 1.125 GHz, trim code 8, 50 ns settling then eight periods | function_typical, function, own headroom rows |
+| band | deck and post | 1.0, 1.125 and 1.25 GHz, worst of the three, supply power at 1.25 GHz | vout_2f, fund_supp, imbalance, phase, power and their mismatch and stretch rows |
+| trim | command | input static, all 16 codes searched at typical with the run's seed, code held at the run's corner | offset_typical, offset, offset_untrimmed, own buffer_dc_gain row |
+| startup | deck | bias alone from a 1 us and a 100 us supply ramp | startup |
+
+The CPU time of one run of each bench at typical is given below. signoff's
+logs do not record CPU time, so each figure is the user plus system time of
+`signoff sim signoff/nonda.toml BENCH --corner tt --samples 0` on one core
+per ngspice run, signoff's own start-up included.
+
+| Bench | CPU s at typical | Budget s |
+|---|---|---|
+| function | 22 | 15 |
+| band | 61 | 30 |
+| trim | 3.8 | 15 |
+| startup | 2.9 | 15 |
+
+The function and band benches exceed their budgets because each tone now
+settles 50 ns before its measured periods (see `doc/failures.rst`, entry 5).
+The whole CI run above took 9 min 55 s of wall time and 71 CPU-minutes on
+8 cores.
+
+## 6. Documents
+
+| File | Content |
+|---|---|
+| `doc/design_review.rst` | review findings, their fixes and the runs that cover them |
+| `doc/failures.rst` | design failures met on the way, with cause and fix |
+| `signoff/pending` | every row that is not met yet and every part not built yet |
