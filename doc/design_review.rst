@@ -185,12 +185,14 @@ Each was run in the shortest simulation that shows it and is kept as a row of
        drop rise about 1.4 times. The function bench there puts the lower
        pair 9 mV into triode, and the suppression without mismatch falls to
        27.6 dBc.
-     - Open. The fix needs less load drop or a tail current that does not
-       rise with temperature, and the ``make corners`` grid must add the
-       resistor and capacitor extremes.
+     - The vb_rf replica resistor was cut from 11.7 to 9.93 kohm, which
+       moves about 65 mV of the stack from the tail, which had 0.12 V to
+       spare there, to the lower pair. The function bench at ff_hot and 1.7 V
+       now gives margins of 51 mV (tail), 55 mV (lower pair) and 90 mV (quad),
+       and 37.1 dBc without mismatch. The resistor and capacitor extremes
+       still have to join the ``make corners`` grid, which is pending.
      - Own rows headroom_tail_1v7_hot, headroom_lower_1v7_hot and
-       headroom_quad_1v7_hot (function bench at ff_hot, 1.7 V); the lower
-       pair's row is pending.
+       headroom_quad_1v7_hot (function bench at ff_hot, 1.7 V).
    * - S2
      - high
      - An AC-coupled first buffer stage meets the DC gain maximum with a gain

@@ -72,3 +72,16 @@ run can land on a false null. The suppression settles at 35.7 dBc after 40 ns
 and moves by under 0.1 dB after that. The function and band benches now
 settle 50 ns before the eight measured periods, which costs CPU time over the
 bench budgets.
+
+6. Lower pair in triode at 1.7 V, hot
+-------------------------------------
+
+At 1.7 V, 105 C with fast devices and low resistors, the function bench put
+the lower pair 9 mV into triode and the suppression without mismatch fell to
+27.6 dBc. The constant-gm current rises about 1.6 times there, so the load
+drop rises about 1.4 times, and the vb_lo replica cannot follow it up because
+its feed runs out of supply. The tail still had 0.12 V to spare, because the
+vb_rf replica was fitted for equal margins at ss_cold and ff_hot only. Its
+resistor was cut from 11.7 to 9.93 kohm (vb_rf 1.18 V at typical), which
+leaves every device of the stack saturated there (51, 55 and 90 mV for tail,
+lower pair and quad) and at least 63 mV at the three corners.
