@@ -24,7 +24,11 @@ vt0   trim0 0 0
 * Clock source, 50 ohm
 * -----------------------------------------------------------------------------
 
-vsrc  src 0 dc 0 sin(0 {emf} {fin}) ac 1
+* The clock's envelope rises with a 2 ns time constant. Switched on at full
+* amplitude it kicks the rf gate's DC, which then settles for tens of ns
+* through the 10 kohm feed and reads as fundamental leakage.
+vsrc  src tone dc 0 ac 1
+bsrc  tone 0 v = {emf}*sin(2*pi*{fin}*time)*(1 - exp(-time/2n))
 rsrc  src in 50
 
 xdut  in outp outn trim3 trim2 trim1 trim0 vdd 0 nonda
@@ -55,11 +59,9 @@ foreach position 1 2 3
   alterparam emf = $&emf_level
   reset
 
-  * The rf gate's DC settles through 10 kohm and its 2.7 pF coupling MIM, and
-  * until it does the start-up kick reads as fundamental leakage. 50 ns leaves
-  * under 0.1 mV of it.
-  let t_stop = 50n + 8/$fin
-  tran 2p $&t_stop 50n
+  * settle 30 ns, then eight input periods
+  let t_stop = 30n + 8/$fin
+  tran 2p $&t_stop 30n
   linearize v(in) v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(xdut.rf) v(xdut.lo) v(vdd) i(vdd)
   wrdata tone_{$tone}.txt v(in) v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(xdut.rf) v(xdut.lo)
   echo "fin_hz $fin" > tone_{$tone}.freq

@@ -68,10 +68,12 @@ With 10 ns of settling before the measured periods, the function bench gave
 the rf gate 1.8 mV below vb_rf just after the clock starts, decaying with a
 time constant near 11 ns through the 10 kohm feed and the coupling MIM. The
 decaying offset adds to the third-order leak with its own phase, so a short
-run can land on a false null. The suppression settles at 35.7 dBc after 40 ns
-and moves by under 0.1 dB after that. The function and band benches now
-settle 50 ns before the eight measured periods, which costs CPU time over the
-bench budgets.
+run can land on a false null, and the figure settled only after about 50 ns.
+The bench clock now rises with a 2 ns envelope, which removes most of the
+kick, and the benches settle 30 ns before the eight measured periods. At
+typical this gives 33.9 dBc against 33.7 dBc after 52 ns. A 3 ps time step
+reads 0.2 dB higher than 2 ps, so the benches keep 2 ps. The band bench then
+takes about 40 s of CPU at typical, over its 30 s budget.
 
 6. Lower pair in triode at 1.7 V, hot
 -------------------------------------

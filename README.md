@@ -107,7 +107,7 @@ divider input stage on its own supply.
 
 | Bench | Kind | Content | Rows |
 |---|---|---|---|
-| function | deck and post | 1.125 GHz, trim code 8, 50 ns settling then eight periods | function_typical, function, own headroom rows |
+| function | deck and post | 1.125 GHz, trim code 8, 30 ns settling then eight periods | function_typical, function, own headroom rows |
 | band | deck and post | 1.0, 1.125 and 1.25 GHz, worst of the three, supply power at 1.25 GHz | vout_2f, fund_supp, imbalance, phase, power and their mismatch and stretch rows |
 | trim | command | input static, all 16 codes searched at typical with the run's seed, code held at the run's corner | offset_typical, offset, offset_untrimmed, own buffer_dc_gain row |
 | startup | deck | bias alone from a 1 us and a 100 us supply ramp | startup |
@@ -119,13 +119,13 @@ per ngspice run, signoff's own start-up included.
 
 | Bench | CPU s at typical | Budget s |
 |---|---|---|
-| function | 22 | 15 |
-| band | 61 | 30 |
+| function | 15 | 15 |
+| band | 40 | 30 |
 | trim | 3.8 | 15 |
 | startup | 2.9 | 15 |
 
-The function and band benches exceed their budgets because each tone now
-settles 50 ns before its measured periods (see `doc/failures.rst`, entry 5).
+The band bench exceeds its budget because each tone settles 30 ns before its
+measured periods (see `doc/failures.rst`, entry 5).
 The whole CI run above took 9 min 55 s of wall time and 71 CPU-minutes on
 8 cores.
 
