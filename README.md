@@ -114,8 +114,9 @@ divider input stage on its own supply.
 
 The CPU time of one run of each bench at typical is given below. signoff's
 logs do not record CPU time, so each figure is the user plus system time of
-`signoff sim signoff/nonda.toml BENCH --corner tt --samples 0` on one core
-per ngspice run, signoff's own start-up included.
+`signoff sim signoff/nonda.toml BENCH --corner tt --samples 0`, signoff's own
+start-up included. That call also runs the function bench at 1.7 V for the
+headroom rows, so the function figure is half of its total.
 
 | Bench | CPU s at typical | Budget s |
 |---|---|---|
