@@ -36,7 +36,7 @@ the schematic sign-off run named in the README.
      - Fundamental suppression over 20 mismatch samples fails 25 dBc in 47 to
        84 % of sets with 1.3 mV per pair, counting the kit's length factor.
      - Lower pair 56 um2 (160/0.35) and quad 28 um2 (80/0.35). The schematic
-       misses in 14 of 60 samples (worst 20.9 dBc at ss_cold), so the row is
+       misses in 15 of 60 samples (worst 20.4 dBc at ss_cold), so the row is
        pending. Doubling both areas made it worse, because the third-order
        leak grows with the lower pair's gate capacitance.
      - fund_supp_mismatch at 20 seeds and three corners.

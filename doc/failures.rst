@@ -44,9 +44,10 @@ trade between this term, which rises with drive, and the mismatch term, which
 falls with it. The buffer's bypass MIM was cut to 0.4 pF, so its gain rises
 through the band and 2f sees 2 to 3 dB more gain than f. Doubling the lower
 pair and quad areas made the leak worse (30.5 dBc at typical in a run with
-10 ns of settling). After the settling fix of entry 5, the 20 samples give a
-worst of 23.1 dBc at tt, 20.9 dBc at ss_cold and 23.3 dBc at ff_hot (2, 11 and
-1 samples under 25 dBc), so fund_supp_mismatch stays pending.
+10 ns of settling). After the settling fix of entry 5 and the bias change of
+entry 6, the 20 samples give a worst of 22.6 dBc at tt, 20.4 dBc at ss_cold and
+23.5 dBc at ff_hot (2, 11 and 2 samples under 25 dBc), so fund_supp_mismatch
+stays pending.
 
 4. Signal-dependent output DC
 -----------------------------

@@ -32,36 +32,37 @@ The CML divider input stage is part of every testbench and not part of the IP.
 
 ## 2. Results
 
-The table below is the specification table of the schematic sign-off run
-made by `bash .ci/run` on a fresh clone of commit 08f3347 with an empty HOME (8 cores, 9 min 55 s wall, verdict SIGNOFF OPEN).
-Every figure comes from the schematic (transistor netlists of the five cells with estimated wire loads); no layout is drawn yet and no
-figure comes from the model. Rows marked open are listed in
-`signoff/pending` with their reasons.
+The table below is the specification table of the schematic sign-off run made
+by `bash .ci/run` on a fresh clone of commit 7b765dd with an empty HOME (8
+cores, 8 min 25 s wall, verdict SIGNOFF OPEN). Every figure comes from the
+schematic (transistor netlists of the five cells with estimated wire loads);
+no layout is drawn yet and no figure comes from the model. Rows marked open
+are listed in `signoff/pending` with their reasons.
 
 | Row | Limit | Worst | Unit | Where | Source | Status |
 |---|---|---|---|---|---|---|
-| Differential 2f output at 2.25 GHz, typical | at least 0.25 | 1.0373 | V | tt | schematic | met |
-| Differential 2f output at 2.25 GHz | at least 0.25 | 0.55686 | V | ff_hot | schematic | met |
-| Differential 2f output, 2.0 to 2.5 GHz | at least 0.25 | 0.53833 | V | ff_hot | schematic | met |
-| Fundamental suppression, 2.0 to 2.5 GHz | at least 25 | 26.907 | dBc | ss_cold | schematic | met |
-| Fundamental suppression, every mismatch sample | at least 25 | 20.888 | dBc | ss_cold sample 15 | schematic | missed, open |
-| Amplitude imbalance at 2f | at most 1 | 0.088042 | dB | ff_hot | schematic | met |
-| Amplitude imbalance at 2f, every mismatch sample | at most 1 | 0.16725 | dB | ff_hot sample 5 | schematic | met |
-| Deviation from 180 degrees between the outputs | at most 5 | 1.5064 | deg | ss_cold | schematic | met |
-| Deviation from 180 degrees, every mismatch sample | at most 5 | 1.861 | deg | ss_cold sample 4 | schematic | met |
-| Power at 2.5 GHz output, typical | at most 12 | 8.0041 | mW | tt | schematic | met |
-| Trimmed differential DC offset, input static, typical | at most 3 | 3.3595 | mV | tt sample 7 | schematic | missed, open |
-| Trimmed differential DC offset, input static, trim held | at most 6 | 4.7488 | mV | ss_cold sample 7 | schematic | met |
-| Untrimmed differential DC offset, reported | no limit | 26.53 | mV | largest of 60 samples | schematic | reported (stretch) |
+| Differential 2f output at 2.25 GHz, typical | at least 0.25 | 1.0414 | V | tt | schematic | met |
+| Differential 2f output at 2.25 GHz | at least 0.25 | 0.573 | V | ff_hot | schematic | met |
+| Differential 2f output, 2.0 to 2.5 GHz | at least 0.25 | 0.55382 | V | ff_hot | schematic | met |
+| Fundamental suppression, 2.0 to 2.5 GHz | at least 25 | 26.08 | dBc | ss_cold | schematic | met |
+| Fundamental suppression, every mismatch sample | at least 25 | 20.444 | dBc | ss_cold sample 15 | schematic | missed, open |
+| Amplitude imbalance at 2f | at most 1 | 0.094462 | dB | ff_hot | schematic | met |
+| Amplitude imbalance at 2f, every mismatch sample | at most 1 | 0.184 | dB | ff_hot sample 5 | schematic | met |
+| Deviation from 180 degrees between the outputs | at most 5 | 1.4996 | deg | ss_cold | schematic | met |
+| Deviation from 180 degrees, every mismatch sample | at most 5 | 1.835 | deg | ss_cold sample 14 | schematic | met |
+| Power at 2.5 GHz output, typical | at most 12 | 7.9463 | mW | tt | schematic | met |
+| Trimmed differential DC offset, input static, typical | at most 3 | 3.2561 | mV | tt sample 7 | schematic | missed, open |
+| Trimmed differential DC offset, input static, trim held | at most 6 | 4.6488 | mV | ss_cold sample 7 | schematic | met |
+| Untrimmed differential DC offset, reported | no limit | 26.449 | mV | largest of 60 samples | schematic | reported (stretch, gates nothing) |
 | Bias start-up after the supply reaches 90 percent | at most 5 | 0 | us | tt | schematic | met |
 | 2f amplitude, model against transistors | at most 1 |  | dB |  | model (not built) | open, no bench yet |
 | Differential 2f output over the full 2.0 to 2.5 GHz range, model | at least 0.25 |  | V |  | model (not built) | open, no bench yet |
-| Fundamental suppression, stretch | at least 35 | 20.888 | dBc | ss_cold sample 15 | schematic | missed (stretch, gates nothing) |
-| Amplitude imbalance at 2f, stretch | at most 0.3 | 0.16725 | dB | ff_hot sample 5 | schematic | met (stretch) |
-| Buffer DC gain from gp,gn to the output, so the trim reaches the output | at least 0.8, at most 1.5 | 1.0387 |  | ff_hot | schematic | met |
-| Gilbert tail saturation margin at 1.7 V, ff_hot | at least 0 | 0.12265 | V | ff_hot vdd=1.7 | schematic | met |
-| Lower-pair saturation margin at 1.7 V, ff_hot | at least 0 | -0.0094936 | V | ff_hot vdd=1.7 | schematic | missed, open |
-| Quad saturation margin at 1.7 V, ff_hot | at least 0 | 0.075742 | V | ff_hot vdd=1.7 | schematic | met |
+| Fundamental suppression, stretch | at least 35 | 20.444 | dBc | ss_cold sample 15 | schematic | missed (stretch, gates nothing) |
+| Amplitude imbalance at 2f, stretch | at most 0.3 | 0.184 | dB | ff_hot sample 5 | schematic | met (stretch, gates nothing) |
+| Buffer DC gain from gp,gn to the output, so the trim reaches the output | at least 0.8, at most 1.5 | 1.0287 |  | ff_hot | schematic | met |
+| Gilbert tail saturation margin at 1.7 V, ff_hot | at least 0 | 0.050907 | V | ff_hot vdd=1.7 | schematic | met |
+| Lower-pair saturation margin at 1.7 V, ff_hot | at least 0 | 0.055077 | V | ff_hot vdd=1.7 | schematic | met |
+| Quad saturation margin at 1.7 V, ff_hot | at least 0 | 0.090448 | V | ff_hot vdd=1.7 | schematic | met |
 
 ## 3. Ports
 
@@ -127,8 +128,7 @@ headroom rows, so the function figure is half of its total.
 
 The band bench exceeds its budget because each tone settles 30 ns before its
 measured periods (see `doc/failures.rst`, entry 5).
-The whole CI run above took 9 min 55 s of wall time and 71 CPU-minutes on
-8 cores.
+The whole CI run above took 8 min 25 s of wall time on 8 cores.
 
 ## 6. Documents
 
