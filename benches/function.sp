@@ -72,9 +72,13 @@ echo "fin_hz $fin" > tone_0.freq
 setplot tran1
 let margin = vecmin(v(xdut.xcore.tail)) - $vdsat_tail
 echo "margin_tail_v = $&margin"
-let margin = vecmin(v(xdut.xcore.da) - v(xdut.xcore.tail)) - $vdsat_lower
+let vds_lower = vecmin(v(xdut.xcore.da) - v(xdut.xcore.tail))
+let vds_other = vecmin(v(xdut.xcore.db) - v(xdut.xcore.tail))
+let margin = min(vds_lower, vds_other) - $vdsat_lower
 echo "margin_lower_v = $&margin"
-let margin = vecmin(v(xdut.gp) - v(xdut.xcore.da)) - $vdsat_quad
+let vds_quad = min(vecmin(v(xdut.gp) - v(xdut.xcore.da)), vecmin(v(xdut.gn) - v(xdut.xcore.da)))
+let vds_other = min(vecmin(v(xdut.gp) - v(xdut.xcore.db)), vecmin(v(xdut.gn) - v(xdut.xcore.db)))
+let margin = min(vds_quad, vds_other) - $vdsat_quad
 echo "margin_quad_v = $&margin"
 .endc
 .end

@@ -43,7 +43,7 @@ xm4  outn d1p s2p vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4
 xm5  outp d1n s2n vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4
 + ad=3.48 as=5.22 pd=25.2 ps=37.7
 
-* 700 ohm for a DC gain near 1.2
+* 700 ohm for a stage DC gain near 1.1
 xr9  s2p s2n vss sky130_fd_pr__res_high_po w=2.85 l=4.9
 
 xc2  s2p s2n sky130_fd_pr__cap_mim_m3_1 w=14 l=14

@@ -188,7 +188,8 @@ Each was run in the shortest simulation that shows it and is kept as a row of
      - The vb_rf replica resistor was cut from 11.7 to 9.93 kohm, which
        moves about 65 mV of the stack from the tail, which had 0.12 V to
        spare there, to the lower pair. The function bench at ff_hot and 1.7 V
-       now gives margins of 51 mV (tail), 55 mV (lower pair) and 90 mV (quad),
+       now gives margins of 51 mV (tail), 55 mV (lower pair) and 53 mV (quad,
+       worst of its four branches),
        and 37.1 dBc without mismatch. The resistor and capacitor extremes
        still have to join the ``make corners`` grid, which is pending.
      - Own rows headroom_tail_1v7_hot, headroom_lower_1v7_hot and

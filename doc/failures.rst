@@ -86,5 +86,14 @@ drop rises about 1.4 times, and the vb_lo replica cannot follow it up because
 its feed runs out of supply. The tail still had 0.12 V to spare, because the
 vb_rf replica was fitted for equal margins at ss_cold and ff_hot only. Its
 resistor was cut from 11.7 to 9.93 kohm (vb_rf 1.18 V at typical), which
-leaves every device of the stack saturated there (51, 55 and 90 mV for tail,
-lower pair and quad) and at least 63 mV at the three corners.
+leaves every device of the stack saturated there (51, 55 and 53 mV for tail,
+lower pair and quad, each the worst of its branches) and at least 63 mV at the three corners.
+
+7. Saturation margins taken on one branch
+-----------------------------------------
+
+The function bench first took the lower-pair margin on the device under pair
+a only and the quad margin on one of its four branches (gp against da). At
+1.7 V, ff_hot the quad's worst branch has 53 mV, not the 90 mV that the one
+branch showed. The bench now takes the minimum over both lower-pair devices
+and all four quad branches.
