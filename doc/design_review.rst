@@ -10,8 +10,8 @@ NONDA design review
 
 The plan was reviewed before design work by reading and hand calculation
 with the kit's model parameters. Each finding below is kept with the bench
-and the printed figure that cover it. The status column gives the state in
-the schematic sign-off run named in the README. Every simulated figure in
+and the printed figure that cover it. The fix column gives the state in the
+schematic sign-off run named in the README. Every simulated figure in
 these tables comes from the schematic, taken by the bench named in the last
 column or, for a block alone, by a testbench of that block at the corner
 named.

@@ -33,8 +33,8 @@ The CML divider input stage is part of every testbench and not part of the IP.
 ## 2. Results
 
 The table below is the specification table of the schematic sign-off run made
-by `bash .ci/run` on a fresh clone of commit 7b765dd with an empty HOME (8
-cores, 8 min 25 s wall, verdict SIGNOFF OPEN). Every figure comes from the
+by `bash .ci/run` on a fresh clone of commit f72fe65 with an empty HOME (8
+cores, 8 min 13 s wall, verdict SIGNOFF OPEN). Every figure comes from the
 schematic (transistor netlists of the five cells with estimated wire loads);
 no layout is drawn yet and no figure comes from the model. Rows marked open
 are listed in `signoff/pending` with their reasons.
@@ -62,7 +62,7 @@ are listed in `signoff/pending` with their reasons.
 | Buffer DC gain from gp,gn to the output, so the trim reaches the output | at least 0.8, at most 1.5 | 1.0287 |  | ff_hot | schematic | met |
 | Gilbert tail saturation margin at 1.7 V, ff_hot | at least 0 | 0.050907 | V | ff_hot vdd=1.7 | schematic | met |
 | Lower-pair saturation margin at 1.7 V, ff_hot | at least 0 | 0.055077 | V | ff_hot vdd=1.7 | schematic | met |
-| Quad saturation margin at 1.7 V, ff_hot | at least 0 | 0.090448 | V | ff_hot vdd=1.7 | schematic | met |
+| Quad saturation margin at 1.7 V, ff_hot | at least 0 | 0.052844 | V | ff_hot vdd=1.7 | schematic | met |
 
 ## 3. Ports
 
@@ -128,7 +128,7 @@ headroom rows, so the function figure is half of its total.
 
 The band bench exceeds its budget because each tone settles 30 ns before its
 measured periods (see `doc/failures.rst`, entry 5).
-The whole CI run above took 8 min 25 s of wall time on 8 cores.
+The whole CI run above took 8 min 13 s of wall time on 8 cores.
 
 ## 6. Documents
 
