@@ -206,3 +206,33 @@ Each was run in the shortest simulation that shows it and is kept as a row of
        split-tail degeneration, and the buffer's DC gain must lie between
        0.8 and 1.5.
      - Own row buffer_dc_gain from the trim bench, at three corners.
+
+4. Later findings
+-----------------
+
+The finding below was raised after the schematic sign-off run named in the
+README. Its figures come from the schematic, taken by the stability bench
+with ``signoff sim signoff/nonda.toml stability --samples 0`` at commit
+796f708.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - L5
+     - medium
+     - The V/R loop's stability is shown only outside the project, by a
+       scratch AC analysis, and no bench checks that the constant-gm loop
+       gain stays under 1.
+     - A loop-gain bench breaks the V/R loop at the gate of xmp9 and the
+       constant-gm loop at the gates of xmn2a to xmn2d, by voltage and
+       current injection at every corner. The phase margin must be at least
+       60 degrees and the constant-gm loop gain is printed. The schematic
+       gives 85.5 to 86.2 degrees and a loop gain of 0.594 to 0.653.
+     - Own rows bias_loop_pm and bias_cgm_loop_gain (stability bench at tt,
+       ss_cold, ss_hot and ff_hot).

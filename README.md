@@ -64,6 +64,9 @@ are listed in `signoff/pending` with their reasons.
 | Lower-pair saturation margin at 1.7 V, ff_hot | at least 0 | 0.055077 | V | ff_hot vdd=1.7 | schematic | met |
 | Quad saturation margin at 1.7 V, ff_hot | at least 0 | 0.052844 | V | ff_hot vdd=1.7 | schematic | met |
 
+The own rows bias_loop_pm and bias_cgm_loop_gain were added after this run.
+Their figures are given with the stability bench in section 5.
+
 ## 3. Ports
 
 The top cell `nonda` (`cells/nonda.spice`) has the ports below.
@@ -93,7 +96,7 @@ The project needs these tools on the machine:
 | `signoff` | the sign-off command, which runs the benches at every corner and mismatch sample and judges each row |
 | ngspice 45 | circuit simulation |
 | sky130A in `$PDK_ROOT` | device models (`libs.tech/combined`) |
-| Python 3 with venv | the extractor and the trim bench, in `.venv` from `requirements.txt` (numpy, pytest) |
+| Python 3 with venv | the extractor and the trim and stability benches, in `.venv` from `requirements.txt` (numpy, pytest) |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A run
 that ends in `SIGNOFF OPEN` has every failing item on the pending list and is
@@ -112,6 +115,7 @@ divider input stage on its own supply.
 | band | deck and post | 1.0, 1.125 and 1.25 GHz, worst of the three, supply power at 1.25 GHz | vout_2f, fund_supp, imbalance, phase, power and their mismatch and stretch rows |
 | trim | command | input static, all 16 codes searched at typical with the run's seed, code held at the run's corner | offset_typical, offset, offset_untrimmed, own buffer_dc_gain row |
 | startup | deck | bias alone from a 1 us and a 100 us supply ramp | startup |
+| stability | command | bias alone, V/R loop broken at the gate of xmp9 and constant-gm loop at the gates of xmn2a to xmn2d, voltage and current injection from 10 Hz to 10 GHz | own bias_loop_pm and bias_cgm_loop_gain rows |
 
 The CPU time of one run of each bench at typical is given below. signoff's
 logs do not record CPU time, so each figure is the user plus system time of
@@ -125,10 +129,30 @@ headroom rows, so the function figure is half of its total.
 | band | 40 | 30 |
 | trim | 3.8 | 15 |
 | startup | 2.9 | 15 |
+| stability | 2.2 | 15 |
 
 The band bench exceeds its budget because each tone settles 30 ns before its
 measured periods (see `doc/failures.rst`, entry 5).
 The whole CI run above took 8 min 13 s of wall time on 8 cores.
+
+The stability bench simulates a copy of the bias cell in which each loop is
+broken by a zero-volt source in series and a zero-current source into the
+break, so the operating point is that of the closed cell. The loop gain is
+combined from one voltage and one current injection (Middlebrook's double
+injection). The bench fails on any ngspice error or failed operating point,
+when the core current lies outside 12.5 to 50 uA, and when the V/R loop gain
+does not cross 0 dB or its phase does not reach -180 degrees below 10 GHz.
+The figures below come from the schematic, from
+`signoff sim signoff/nonda.toml stability --samples 0` at commit 796f708.
+
+| Figure | Name | tt | ss_cold | ss_hot | ff_hot | Unit | Source |
+|---|---|---|---|---|---|---|---|
+| V/R loop phase margin | vr_pm_deg | 85.5 | 85.5 | 86.2 | 85.6 | deg | schematic |
+| V/R loop gain margin | vr_gm_db | 31.7 | 32.1 | 33.6 | 31.2 | dB | schematic |
+| V/R loop unity-gain frequency | vr_ugf_mhz | 21.4 | 20.9 | 15.5 | 22.8 | MHz | schematic |
+| V/R loop gain at 10 Hz | vr_dc_gain_db | 50.1 | 48.2 | 47.3 | 47.0 | dB | schematic |
+| Constant-gm loop gain at 10 Hz | cgm_loop_gain | 0.622 | 0.594 | 0.626 | 0.653 |  | schematic |
+| Core current | core_ua | 25.0 | 16.7 | 25.0 | 38.3 | uA | schematic |
 
 ## 6. Documents
 
