@@ -46,6 +46,8 @@ set tones = ( 0 1 2 )
 op
 let idd = -i(vdd)*1e3
 echo "idd_static_ma = $&idd"
+let dc_static = v(outp) - v(outn)
+echo "dc_static_v $&dc_static" > static.dc
 
 foreach position 1 2 3
   set fin = $frequencies[$position]

@@ -43,12 +43,15 @@ set wr_vecnames
 set fin = 1.125e9
 
 * operating point and saturation voltages
+* The core may be extracted, which renumbers its devices, so each Vdsat is
+* read from the bias replica that runs at the same length and current
+* density: xmn3 for the tail, xmn4 for the lower pair, xmn5 for the quad.
 op
-let vdsat = @m.xdut.xcore.xm0.msky130_fd_pr__nfet_01v8[vdsat]
+let vdsat = @m.xdut.xbias.xmn3.msky130_fd_pr__nfet_01v8[vdsat]
 set vdsat_tail = $&vdsat
-let vdsat = @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+let vdsat = @m.xdut.xbias.xmn4.msky130_fd_pr__nfet_01v8[vdsat]
 set vdsat_lower = $&vdsat
-let vdsat = @m.xdut.xcore.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+let vdsat = @m.xdut.xbias.xmn5.msky130_fd_pr__nfet_01v8[vdsat]
 set vdsat_quad = $&vdsat
 let idd = -i(vdd)*1e3
 echo "idd_static_ma = $&idd"

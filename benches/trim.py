@@ -115,7 +115,7 @@ def deck(title, header, netlist, vdd):
         lines += [
             "op",
             "let offset = v(outp) - v(outn)",
-            "let inner = v(xdut.gp) - v(xdut.gn)",
+            "let inner = v(xdut.bp) - v(xdut.bn)",
             "let supply = -i(vdd)",
             f"echo point {code}",
             "print offset inner supply",
@@ -207,6 +207,7 @@ def main():
     print(f"offset_untrimmed_mv = {abs(untrimmed) * 1e3:.4f}")
     print(f"step_mv = {step * 1e3:.4f}")
     print(f"range_mv = {7.5 * step * 1e3:.4f}")
+    print(f"reach_margin_mv = {(7.5 * step - abs(untrimmed)) * 1e3:.4f}")
     print(f"buffer_dc_gain = {(held[15][0] - held[0][0]) / (held[15][2] - held[0][2]):.4f}")
     print(f"offset_signed_mv = {offset * 1e3:.4f}")
     print(f"offset_untrimmed_signed_mv = {untrimmed * 1e3:.4f}")

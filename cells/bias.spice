@@ -58,7 +58,7 @@ xmp4a   vb_rf      pgate      vdd        vdd     sky130_fd_pr__pfet_01v8 w=40 nf
 + ad=5.8 as=8.7 pd=41.16 ps=61.74
 xmp4b   vb_rf      pgate      vdd        vdd     sky130_fd_pr__pfet_01v8 w=40 nf=4 l=2
 + ad=5.8 as=8.7 pd=41.16 ps=61.74
-xmn4    vb_rf      vb_rf      rf_source  vss     sky130_fd_pr__nfet_01v8 w=5 l=0.35        ; pair copy at 5 uA/um, 5 um wide to share the pair model bin
+xmn4    vb_rf      vb_rf      rf_source  vss     sky130_fd_pr__nfet_01v8 w=7.5 l=0.5       ; pair copy at 3.3 uA/um and the pair's length
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmp5    rf_source  vr_gate    vdd        vdd     sky130_fd_pr__pfet_01v8 w=6.72 l=1        ; V/R share of the tail copy voltage
 + ad=1.9488 as=1.9488 pd=14.02 ps=14.02

@@ -2,16 +2,37 @@
 * buffer.spice  Two-stage source-coupled output buffer
 * =============================================================================
 
-.subckt buffer gp gn outp outn vbn vdd vss
+.subckt buffer gp gn bp bn outp outn vbn vdd vss
+
+* -----------------------------------------------------------------------------
+* Input coupling
+* -----------------------------------------------------------------------------
+
+* The multiplier's DC, static and signal-dependent alike, stops here. The trim
+* DAC steers into bp,bn, so its current through the bias resistors sets the
+* step. The running DC at gp,gn steps by up to 65 mV when the clock starts,
+* so 2.8 kohm and 1 pF keep the time constant under 4 ns at ss_hot, and 30 ns
+* of settling leaves under 0.1 mV of it.
+xcc1 bp gp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcc2 bn gn sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xrb1 vbcm bp vss sky130_fd_pr__res_high_po w=1.41 l=10.8
+xrb2 vbcm bn vss sky130_fd_pr__res_high_po w=1.41 l=10.8
+
+* vbcm copies the multiplier's output level: one tail unit through 16 times
+* a Gilbert load, less the DAC's 10 uA that also returns through it
+xmcm vbcm vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrcm vdd vbcm vss sky130_fd_pr__res_high_po w=1.41 l=30.8
+xccm vbcm vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * -----------------------------------------------------------------------------
 * Stage 1, degenerated
 * -----------------------------------------------------------------------------
 
 * gm near 9 mS at 0.6 mA, L at minimum for speed
-xm1  d1n gp s1p vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4
+xm1  d1n bp s1p vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4
 + ad=3.48 as=5.22 pd=25.2 ps=37.7
-xm2  d1p gn s1n vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4
+xm2  d1p bn s1n vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4
 + ad=3.48 as=5.22 pd=25.2 ps=37.7
 
 * 1.06 kohm between the sources holds the DC gain near 1; it carries no
@@ -63,6 +84,11 @@ xr16 vdd outn vss sky130_fd_pr__res_high_po w=5.73 l=22.3
 * Wire loads
 * -----------------------------------------------------------------------------
 
+cw9  bp   vss 6f
+cw10 bn   vss 6f
+cw11 gp   vss 15f
+cw12 gn   vss 15f
+cw13 vbcm vss 5f
 cw1  d1p  vss 8f
 cw2  d1n  vss 8f
 cw3  outp vss 15f

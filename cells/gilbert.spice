@@ -16,12 +16,13 @@ xm0  tail vbn vss vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=8
 * Lower pair
 * -----------------------------------------------------------------------------
 
-* 56 um2 each for the fundamental leakage budget, twice the quad's gate
-* area so the rf and lo ports carry equal load
-xm1  da rf    tail vss sky130_fd_pr__nfet_01v8 w=160 l=0.35 nf=16
-+ ad=23.2 as=26.1 pd=165 ps=185
-xm2  db vb_rf tail vss sky130_fd_pr__nfet_01v8 w=160 l=0.35 nf=16
-+ ad=23.2 as=26.1 pd=165 ps=185
+* 120 um2 each, because the pair's offset sets the fundamental leak over
+* mismatch. W/L stays near 460 to keep the overdrive, and so the conversion
+* gain, of the 56 um2 pair it replaces.
+xm1  da rf    tail vss sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=24
++ ad=34.8 as=37.7 pd=247 ps=267
+xm2  db vb_rf tail vss sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=24
++ ad=34.8 as=37.7 pd=247 ps=267
 
 * -----------------------------------------------------------------------------
 * Quad
@@ -36,6 +37,16 @@ xm5  gn lo    db vss sky130_fd_pr__nfet_01v8 w=80 l=0.35 nf=8
 + ad=11.6 as=14.5 pd=82.3 ps=103
 xm6  gp vb_lo db vss sky130_fd_pr__nfet_01v8 w=80 l=0.35 nf=8
 + ad=11.6 as=14.5 pd=82.3 ps=103
+
+* -----------------------------------------------------------------------------
+* Neutralisation
+* -----------------------------------------------------------------------------
+
+* da and db follow lo at about half its swing. Each MIM feeds from lo the
+* charge that the junctions and gate edges on its node draw at f, so the
+* quad pairs no longer carry it as a current that survives the product.
+xcna lo da sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcnb lo db sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * -----------------------------------------------------------------------------
 * Loads

@@ -8,41 +8,40 @@
 * Unit current cells
 * -----------------------------------------------------------------------------
 
-* Each unit is its own instance so that it draws its own mismatch. Fingers are
-* 1 um wide like the W=1 L=4 device that sets vbu, because the ratio to a
-* single 2.2 um finger moved 15 percent from ff_hot to ss_cold. L=2.85 sets
-* 2.75 uA per unit, 3.06 mV per step across 560 ohm loads and 2.96 mV per
-* step at the doubler output.
+* Each unit is its own instance so that it draws its own mismatch. The unit
+* is the W=1 L=4 device that sets vbu, 1.5 times as long, for 0.67 uA. Its
+* current through the 2.8 kohm bias resistors after the input coupling gives
+* about 4 mV per step at the doubler output.
 
 * bit 0, 1 unit
-xu0      tail0  vbu  vss  vss  sky130_fd_pr__nfet_01v8  w=2  l=2.85  nf=2  ad=0.29  as=0.58  pd=2.58  ps=5.16
+xu0      tail0  vbu  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=6     ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * bit 1, 2 units
-xu1_1    tail1  vbu  vss  vss  sky130_fd_pr__nfet_01v8  w=2  l=2.85  nf=2  ad=0.29  as=0.58  pd=2.58  ps=5.16
-xu1_2    tail1  vbu  vss  vss  sky130_fd_pr__nfet_01v8  w=2  l=2.85  nf=2  ad=0.29  as=0.58  pd=2.58  ps=5.16
+xu1_1    tail1  vbu  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=6     ad=0.29  as=0.29  pd=2.58  ps=2.58
+xu1_2    tail1  vbu  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=6     ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * bit 2, 4 units
-xu2_1    tail2  vbu  vss  vss  sky130_fd_pr__nfet_01v8  w=2  l=2.85  nf=2  ad=0.29  as=0.58  pd=2.58  ps=5.16
-xu2_2    tail2  vbu  vss  vss  sky130_fd_pr__nfet_01v8  w=2  l=2.85  nf=2  ad=0.29  as=0.58  pd=2.58  ps=5.16
-xu2_3    tail2  vbu  vss  vss  sky130_fd_pr__nfet_01v8  w=2  l=2.85  nf=2  ad=0.29  as=0.58  pd=2.58  ps=5.16
-xu2_4    tail2  vbu  vss  vss  sky130_fd_pr__nfet_01v8  w=2  l=2.85  nf=2  ad=0.29  as=0.58  pd=2.58  ps=5.16
+xu2_1    tail2  vbu  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=6     ad=0.29  as=0.29  pd=2.58  ps=2.58
+xu2_2    tail2  vbu  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=6     ad=0.29  as=0.29  pd=2.58  ps=2.58
+xu2_3    tail2  vbu  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=6     ad=0.29  as=0.29  pd=2.58  ps=2.58
+xu2_4    tail2  vbu  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=6     ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * bit 3, 8 units
-xu3_1    tail3  vbu  vss  vss  sky130_fd_pr__nfet_01v8  w=2  l=2.85  nf=2  ad=0.29  as=0.58  pd=2.58  ps=5.16
-xu3_2    tail3  vbu  vss  vss  sky130_fd_pr__nfet_01v8  w=2  l=2.85  nf=2  ad=0.29  as=0.58  pd=2.58  ps=5.16
-xu3_3    tail3  vbu  vss  vss  sky130_fd_pr__nfet_01v8  w=2  l=2.85  nf=2  ad=0.29  as=0.58  pd=2.58  ps=5.16
-xu3_4    tail3  vbu  vss  vss  sky130_fd_pr__nfet_01v8  w=2  l=2.85  nf=2  ad=0.29  as=0.58  pd=2.58  ps=5.16
-xu3_5    tail3  vbu  vss  vss  sky130_fd_pr__nfet_01v8  w=2  l=2.85  nf=2  ad=0.29  as=0.58  pd=2.58  ps=5.16
-xu3_6    tail3  vbu  vss  vss  sky130_fd_pr__nfet_01v8  w=2  l=2.85  nf=2  ad=0.29  as=0.58  pd=2.58  ps=5.16
-xu3_7    tail3  vbu  vss  vss  sky130_fd_pr__nfet_01v8  w=2  l=2.85  nf=2  ad=0.29  as=0.58  pd=2.58  ps=5.16
-xu3_8    tail3  vbu  vss  vss  sky130_fd_pr__nfet_01v8  w=2  l=2.85  nf=2  ad=0.29  as=0.58  pd=2.58  ps=5.16
+xu3_1    tail3  vbu  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=6     ad=0.29  as=0.29  pd=2.58  ps=2.58
+xu3_2    tail3  vbu  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=6     ad=0.29  as=0.29  pd=2.58  ps=2.58
+xu3_3    tail3  vbu  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=6     ad=0.29  as=0.29  pd=2.58  ps=2.58
+xu3_4    tail3  vbu  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=6     ad=0.29  as=0.29  pd=2.58  ps=2.58
+xu3_5    tail3  vbu  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=6     ad=0.29  as=0.29  pd=2.58  ps=2.58
+xu3_6    tail3  vbu  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=6     ad=0.29  as=0.29  pd=2.58  ps=2.58
+xu3_7    tail3  vbu  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=6     ad=0.29  as=0.29  pd=2.58  ps=2.58
+xu3_8    tail3  vbu  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=6     ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * -----------------------------------------------------------------------------
 * Steering switches
 * -----------------------------------------------------------------------------
 
 * A set bit sends its current to gp. Minimum length keeps the drain load on
-* gp,gn near 1 fF per switch, and W=1 holds tail3 at 0.67 V at ss_cold.
+* gp,gn near 1 fF per switch.
 xs0p     gp     trim0    tail0  vss  sky130_fd_pr__nfet_01v8  w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xs0n     gn     trim0_b  tail0  vss  sky130_fd_pr__nfet_01v8  w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xs1p     gp     trim1    tail1  vss  sky130_fd_pr__nfet_01v8  w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58

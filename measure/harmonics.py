@@ -22,6 +22,8 @@ __all__ = [
     "FUNCTION_FIGURES",
     "Tone",
     "read_fin",
+    "read_static_dc",
+    "mean_and_duty",
     "read_waveform",
     "load_tone",
     "phasors",
@@ -38,6 +40,7 @@ N_PERIODS = 8
 MIN_SAMPLES_PER_4F = 20
 HARMONICS = (1, 2, 4)
 _MIN_GRID_PER_PERIOD = 256   # resampled points per input period, at least
+_DUTY_GRID_PER_PERIOD = 4096 # finer, because crossings are placed linearly
 _ROUNDING_FLOOR = 1e-12      # phasors below this times the peak are zero
 _STENCIL = 6                 # points of the Lagrange interpolation
 
@@ -100,29 +103,41 @@ def _content_lines(path: str):
         yield number, stripped
 
 
-def read_fin(path: str) -> float:
-    """Read the input frequency in Hz from a ``tone_<k>.freq`` file holding
-    one line ``fin_hz <value>``."""
+def _read_value(path: str, key: str, positive: bool) -> float:
+    """Read one line ``<key> <value>`` from a small file a deck wrote."""
     lines = list(_content_lines(path))
     if not lines:
-        raise MeasureError(f"{path}: file is empty, expected 'fin_hz <value>'")
+        raise MeasureError(f"{path}: file is empty, expected '{key} <value>'")
     if len(lines) != 1:
-        raise MeasureError(f"{path}: expected one line 'fin_hz <value>', "
+        raise MeasureError(f"{path}: expected one line '{key} <value>', "
                            f"found {len(lines)} lines")
     number, text = lines[0]
     parts = text.split()
-    if len(parts) != 2 or parts[0].lower() != "fin_hz":
-        raise MeasureError(f"{path}:{number}: expected 'fin_hz <value>', "
+    if len(parts) != 2 or parts[0].lower() != key:
+        raise MeasureError(f"{path}:{number}: expected '{key} <value>', "
                            f"found {text!r}")
     try:
-        fin = float(parts[1])
+        value = float(parts[1])
     except ValueError:
-        raise MeasureError(f"{path}:{number}: frequency {parts[1]!r} "
+        raise MeasureError(f"{path}:{number}: value {parts[1]!r} "
                            f"is not a number") from None
-    if not math.isfinite(fin) or fin <= 0:
-        raise MeasureError(f"{path}:{number}: frequency {parts[1]!r} "
-                           f"is not a finite positive number")
-    return fin
+    if not math.isfinite(value) or (positive and value <= 0):
+        kind = "a finite positive number" if positive else "a finite number"
+        raise MeasureError(f"{path}:{number}: value {parts[1]!r} is not {kind}")
+    return value
+
+
+def read_fin(path: str) -> float:
+    """Read the input frequency in Hz from a ``tone_<k>.freq`` file holding
+    one line ``fin_hz <value>``."""
+    return _read_value(path, "fin_hz", positive=True)
+
+
+def read_static_dc(path: str) -> float:
+    """Read the static differential output in volts from a ``static.dc``
+    file holding one line ``dc_static_v <value>``, written after the
+    operating point with the input static."""
+    return _read_value(path, "dc_static_v", positive=False)
 
 
 def read_waveform(path: str, columns=None):
@@ -317,6 +332,38 @@ def phasors(t, x, f: float, harmonics=HARMONICS, n_periods: int = N_PERIODS,
     return out
 
 
+def mean_and_duty(t, x, f: float, n_periods: int = N_PERIODS,
+                  source: str = "signal") -> tuple:
+    """Mean of x and the fraction of time that x is above zero, over the
+    last n_periods whole input periods.  The time above zero is summed
+    segment by segment of the uniform grid, with each crossing placed by
+    linear interpolation, so it does not step with the grid."""
+    t = np.asarray(t, dtype=float)
+    x = np.asarray(x, dtype=float)
+    if x.shape != t.shape:
+        raise MeasureError(f"{source}: {x.size} values for {t.size} time points")
+    if not np.all(np.isfinite(x)):
+        raise MeasureError(f"{source}: non-finite values")
+    t_start, i0 = _window(t, f, n_periods, source)
+    period = 1.0 / f
+    lo = max(i0 - (_STENCIL // 2 - 1), 0)
+    seg_t, seg_x = t[lo:], x[lo:]
+    per_period = _DUTY_GRID_PER_PERIOD
+    m = n_periods * per_period
+    tau = t_start + np.arange(m + 1) / per_period * period
+    tau[0] = max(tau[0], t[0])
+    tau[-1] = min(tau[-1], t[-1])
+    xu = _interp_lagrange(seg_t, seg_x, tau)
+    mean = float(np.mean(xu[:-1]))
+    a, b = xu[:-1], xu[1:]
+    crossing = (a > 0) != (b > 0)
+    positive_end = np.where(a > 0, a, b)
+    share = np.divide(positive_end, np.abs(a - b), out=np.zeros_like(a),
+                      where=crossing)
+    duty = float(np.mean(np.where((a > 0) & (b > 0), 1.0, share)))
+    return mean, duty
+
+
 def tone_phasors(tone: Tone, harmonics=HARMONICS) -> dict:
     """{short name: {k: A_k}} for every signal of the tone."""
     return {name: phasors(tone.time, x, tone.fin_hz, harmonics,
@@ -431,14 +478,16 @@ def tone_figures(tone_or_phasors, source: str | None = None) -> dict:
 # ---------------------------------------------------------------------------
 
 _WORST_MIN = ("vout_2f_vpp", "fund_supp_dbc")
-_WORST_SIGNED = ("imbalance_signed_db", "phase_signed_deg",
+_WORST_MAX = ("dc_running_mv",)
+_WORST_SIGNED = ("imbalance_signed_db", "phase_signed_deg", "duty_error_signed_pct",
                  "imbalance_db", "phase_error_deg")
 
 
 def worst(name: str, values) -> float:
     """Worst of one figure over several tones: the minimum for vout_2f_vpp
-    and fund_supp_dbc, the value of largest magnitude (sign kept; on a tie
-    the positive one) for imbalance and phase figures."""
+    and fund_supp_dbc, the maximum for dc_running_mv, the value of largest
+    magnitude (sign kept; on a tie the positive one) for imbalance, phase
+    and duty figures."""
     values = [float(v) for v in values]
     if not values:
         raise MeasureError(f"worst of {name}: no values")
@@ -446,6 +495,8 @@ def worst(name: str, values) -> float:
         raise MeasureError(f"worst of {name}: NaN among {values}")
     if name in _WORST_MIN:
         return min(values)
+    if name in _WORST_MAX:
+        return max(values)
     if name in _WORST_SIGNED:
         return max(values, key=lambda v: (abs(v), v))
     raise MeasureError(f"worst of {name}: no rule for this figure")

@@ -14,14 +14,17 @@ import re
 import sys
 
 from measure.harmonics import (FUNCTION_FIGURES, MeasureError, load_tone,
-                               tone_figures, worst_of)
+                               mean_and_duty, read_static_dc, tone_figures,
+                               worst, worst_of)
 
 PIN_VPP = 0.400
 PIN_TOL = 0.01                   # the pin must see 400 mVpp within 1 %
 BAND_ROW = ("vout_2f_vpp", "fund_supp_dbc", "imbalance_db",
             "imbalance_signed_db", "phase_error_deg", "phase_signed_deg")
+RUNNING_FIGURES = ("dc_running_mv", "duty_error_signed_pct")
 GAIN_TONE_HZ = 1.25e9            # buffer_gain_2g5: 1.25 GHz in, 2.5 GHz out
 GAIN_TONE_TOL = 0.005
+STATIC_FILE = "static.dc"        # outp - outn at the operating point, input static
 
 _TONE_RE = re.compile(r"^tone_(\d+)\.txt$")
 
@@ -56,7 +59,17 @@ def _figures_function(tones: list) -> list:
     return [(name, fig[name]) for name in FUNCTION_FIGURES]
 
 
-def _figures_band(tones: list) -> list:
+def running_figures(tone, static_v: float) -> dict:
+    """Output DC with the clock running, less the static operating point,
+    and the differential output's duty error, over the measured periods."""
+    diff = tone.signals["outp"] - tone.signals["outn"]
+    mean, duty = mean_and_duty(tone.time, diff, tone.fin_hz,
+                               source=f"{tone.path} outp - outn")
+    return {"dc_running_mv": 1e3 * abs(mean - static_v),
+            "duty_error_signed_pct": 100 * (duty - 0.5)}
+
+
+def _figures_band(tones: list, static_v: float) -> list:
     per_tone = []
     lines = []
     seen = {}
@@ -67,10 +80,17 @@ def _figures_band(tones: list) -> list:
                                f"{mhz} MHz")
         seen[mhz] = tone.path
         fig = tone_figures(tone)
+        fig.update(running_figures(tone, static_v))
         per_tone.append((tone, fig))
-        lines += [(f"{name}_{mhz}mhz", fig[name]) for name in FUNCTION_FIGURES]
+        lines += [(f"{name}_{mhz}mhz", fig[name])
+                  for name in FUNCTION_FIGURES + RUNNING_FIGURES]
     row = worst_of([fig for _, fig in per_tone])
     lines += [(name, row[name]) for name in BAND_ROW]
+    dc = worst("dc_running_mv", [fig["dc_running_mv"] for _, fig in per_tone])
+    duty = worst("duty_error_signed_pct",
+                 [fig["duty_error_signed_pct"] for _, fig in per_tone])
+    lines += [("dc_running_mv", dc), ("duty_error_pct", abs(duty)),
+              ("duty_error_signed_pct", duty)]
     pins = [fig["pin_vpp"] for _, fig in per_tone]
     lines.append(("pin_vpp", max(pins, key=lambda v: (abs(v - PIN_VPP), v))))
     gain = [fig["buffer_gain"] for tone, fig in per_tone
@@ -101,7 +121,11 @@ def main(argv=None) -> int:
         return 2
     try:
         tones = [load_tone(p) for p in paths]
-        lines = (_figures_function if bench == "function" else _figures_band)(tones)
+        if bench == "function":
+            lines = _figures_function(tones)
+        else:
+            static_v = read_static_dc(os.path.join(folder, STATIC_FILE))
+            lines = _figures_band(tones, static_v)
     except MeasureError as exc:
         _err(str(exc))
         return 2

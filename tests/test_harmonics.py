@@ -10,9 +10,10 @@ import numpy as np
 import pytest
 
 from measure.harmonics import (COLUMNS, FUNCTION_FIGURES, MeasureError, Tone,
-                               load_tone, pair_figures, phasors,
-                               quadrature_error_deg, read_fin, read_waveform,
-                               tone_figures, worst, worst_of, wrap_deg)
+                               load_tone, mean_and_duty, pair_figures, phasors,
+                               quadrature_error_deg, read_fin, read_static_dc,
+                               read_waveform, tone_figures, worst, worst_of,
+                               wrap_deg)
 
 F = 1.125e9
 W = 2 * np.pi * F
@@ -255,8 +256,55 @@ def test_worst_in_both_orders():
     for values in ([0.6, 0.45], [0.45, 0.6]):
         assert worst("vout_2f_vpp", values) == 0.45
         assert worst("fund_supp_dbc", values) == 0.45
+        assert worst("dc_running_mv", values) == 0.6
+    for values in ([1.2, -2.5], [-2.5, 1.2]):
+        assert worst("duty_error_signed_pct", values) == -2.5
     with pytest.raises(MeasureError):
         worst("vout_2f_vpp", [])
+    with pytest.raises(MeasureError):
+        worst("duty_error_pct", [1.0])
+
+
+# ---------------------------------------------------------------------------
+# Running DC and duty cycle
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("offset", [0.0, 0.012, -0.05])
+def test_mean_and_duty_of_an_offset_sine(offset):
+    """2f of 0.25 V peak on a DC offset: the duty is 1/2 + asin(d/A)/pi."""
+    t = grid(jitter=0.3)
+    x = offset + cos(t, 0.25, 30, k=2) + cos(t, 0.004, 70)
+    mean, duty = mean_and_duty(t, x, F)
+    assert mean == pytest.approx(offset, abs=1e-6)
+    want = 0.5 + math.asin(offset / 0.25) / math.pi
+    assert duty == pytest.approx(want, abs=2e-4)
+
+
+def test_duty_sign_follows_the_offset():
+    t = grid()
+    _, high = mean_and_duty(t, 0.01 + cos(t, 0.2, 0, k=2), F)
+    _, low = mean_and_duty(t, -0.01 + cos(t, 0.2, 0, k=2), F)
+    assert high > 0.5 > low
+    assert high - 0.5 == pytest.approx(0.5 - low, abs=1e-6)
+
+
+def test_mean_and_duty_refuse_a_short_record():
+    t = grid(periods=5.0)
+    with pytest.raises(MeasureError, match="fewer than"):
+        mean_and_duty(t, cos(t, 0.2, 0, k=2), F)
+
+
+def test_static_dc_file(tmp_path):
+    path = tmp_path / "static.dc"
+    path.write_text("dc_static_v -1.25e-03\n")
+    assert read_static_dc(str(path)) == -1.25e-3
+    for text in ("", "dc_static_v\n", "fin_hz 1e9\n", "dc_static_v 1e-3\ndc_static_v 2e-3\n",
+                 "dc_static_v nan\n"):
+        path.write_text(text)
+        with pytest.raises(MeasureError):
+            read_static_dc(str(path))
+    with pytest.raises(MeasureError, match="missing"):
+        read_static_dc(str(tmp_path / "absent.dc"))
 
 
 def test_worst_of_tone_dicts_in_both_orders():

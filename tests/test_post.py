@@ -31,7 +31,8 @@ TOL = {"pin_vpp": 1e-5, "vout_2f_vpp": 1e-5, "fund_supp_dbc": 2e-3,
        "phase_error_deg": 1e-3, "phase_signed_deg": 1e-3,
        "cm_ratio_out": 1e-5, "gp_2f_vpp": 1e-5, "cm_ratio_gp": 1e-5,
        "rf_mv": 1e-3, "lo_mv": 1e-3, "quad_error_deg": 1e-3,
-       "buffer_gain": 1e-4}
+       "buffer_gain": 1e-4, "dc_running_mv": 1e-4,
+       "duty_error_signed_pct": 2e-3}
 
 
 def run(bench, folder):
@@ -67,12 +68,19 @@ def test_band_ok():
     assert proc.returncode == 0, proc.stderr
     row = ["vout_2f_vpp", "fund_supp_dbc", "imbalance_db",
            "imbalance_signed_db", "phase_error_deg", "phase_signed_deg",
+           "dc_running_mv", "duty_error_pct", "duty_error_signed_pct",
            "pin_vpp", "buffer_gain_2g5"]
     per_tone = [f"{n}_{mhz}mhz" for mhz in (1000, 1125, 1250)
-                for n in FUNCTION_FIGURES]
+                for n in FUNCTION_FIGURES + post.RUNNING_FIGURES]
     assert list(fig) == per_tone + row
     for fin, params in TONES.items():
         check(fig, make_cases.expected(params), f"_{int(fin / 1e6)}mhz")
+        check(fig, make_cases.expected_running(fin, params), f"_{int(fin / 1e6)}mhz")
+    # running DC: design DC less the static 0.5 mV, worst at 1125 MHz
+    assert fig["dc_running_mv"] == pytest.approx(4.0, abs=1e-4)
+    duty = [fig[f"duty_error_signed_pct_{mhz}mhz"] for mhz in (1000, 1125, 1250)]
+    assert fig["duty_error_signed_pct"] == max(duty, key=abs)
+    assert fig["duty_error_pct"] == pytest.approx(abs(fig["duty_error_signed_pct"]))
     # worst over the tones, from the design values in make_cases.TONES
     assert fig["vout_2f_vpp"] == pytest.approx(0.50, abs=1e-5)
     assert fig["fund_supp_dbc"] == pytest.approx(35.0, abs=2e-3)
@@ -108,6 +116,7 @@ def test_pin_2_percent_off_exits_non_zero(tmp_path):
     for k, f in enumerate(sorted(TONES)):
         params = dict(TONES[f], pin_vpp=0.392) if k == 1 else TONES[f]
         make_cases.write_tone(str(tmp_path / "b"), k, f, params)
+    make_cases.write_static(str(tmp_path / "b"))
     proc, fig = run("band", tmp_path / "b")
     assert proc.returncode != 0
     assert fig["pin_vpp"] == pytest.approx(0.392, abs=1e-5)
@@ -157,8 +166,19 @@ def test_function_refuses_two_tones(monkeypatch, capsys, tmp_path):
     assert rc != 0 and out == "" and "one tone" in err
 
 
+def test_band_needs_the_static_operating_point(monkeypatch, capsys, tmp_path):
+    for k, f in enumerate(sorted(TONES)):
+        make_cases.write_tone(str(tmp_path), k, f, TONES[f])
+    rc, out, err = main_in(monkeypatch, capsys, "band", tmp_path)
+    assert rc != 0 and out == "" and "static.dc" in err and "missing" in err
+    (tmp_path / "static.dc").write_text("dc_static_v 1.2O5e-3\n")
+    rc, out, err = main_in(monkeypatch, capsys, "band", tmp_path)
+    assert rc != 0 and out == "" and "not a number" in err
+
+
 def test_band_reads_whatever_tones_exist(monkeypatch, capsys, tmp_path):
     make_cases.write_tone(str(tmp_path), 3, 1.0e9, TONES[1.0e9])
+    make_cases.write_static(str(tmp_path))
     rc, out, err = main_in(monkeypatch, capsys, "band", tmp_path)
     assert rc == 0
     names = [line.split(" = ")[0] for line in out.splitlines()]
@@ -193,7 +213,7 @@ def test_cases_match_their_generator(tmp_path):
     make_cases.make_all(str(tmp_path))
     made = sorted(os.path.relpath(os.path.join(d, f), tmp_path)
                   for d, _, fs in os.walk(tmp_path) for f in fs)
-    assert len(made) == 14
+    assert len(made) == 15
     for rel in made:
         kept = os.path.join(CASES, rel)
         assert filecmp.cmp(tmp_path / rel, kept, shallow=False), rel

@@ -26,14 +26,15 @@ SETTLE = 0.4             # a start-up bump lives in the first 0.4 period
 TONES = {
     1.000e9: dict(pin_vpp=0.400, vout_2f_vpp=0.60, fund_supp_dbc=40.0,
                   imbalance_db=0.20, phase_deg=-1.5, gp_2f_vpp=0.40,
-                  rf_mv=150.0, lo_mv=140.0, quad_deg=2.0),
+                  rf_mv=150.0, lo_mv=140.0, quad_deg=2.0, dc_mv=2.0),
     1.125e9: dict(pin_vpp=0.4015, vout_2f_vpp=0.56, fund_supp_dbc=35.0,
                   imbalance_db=-0.40, phase_deg=2.0, gp_2f_vpp=0.35,
-                  rf_mv=145.0, lo_mv=138.0, quad_deg=-3.0),
+                  rf_mv=145.0, lo_mv=138.0, quad_deg=-3.0, dc_mv=-3.5),
     1.250e9: dict(pin_vpp=0.399, vout_2f_vpp=0.50, fund_supp_dbc=38.0,
                   imbalance_db=0.30, phase_deg=-3.0, gp_2f_vpp=0.25,
-                  rf_mv=130.0, lo_mv=135.0, quad_deg=1.0),
+                  rf_mv=130.0, lo_mv=135.0, quad_deg=1.0, dc_mv=1.0),
 }
+STATIC_MV = 0.5          # outp - outn at the operating point of band_ok
 
 
 def pair_phasors(vdiff_2f_vpp, fund_supp_dbc, imbalance_db, phase_deg, theta,
@@ -64,8 +65,8 @@ def design_phasors(p):
           * cmath.exp(0.1j - 1j * math.radians(45 + p["quad_deg"])))
     return {
         "v(in)": (0.9, {1: p["pin_vpp"] / 2 * cmath.exp(0.3j)}),
-        "v(outp)": (1.2, {k: v[0] for k, v in out.items()}),
-        "v(outn)": (1.2, {k: v[1] for k, v in out.items()}),
+        "v(outp)": (1.2 + p["dc_mv"] / 2e3, {k: v[0] for k, v in out.items()}),
+        "v(outn)": (1.2 - p["dc_mv"] / 2e3, {k: v[1] for k, v in out.items()}),
         "v(xdut.gp)": (1.4, {k: v[0] for k, v in gate.items()}),
         "v(xdut.gn)": (1.4, {k: v[1] for k, v in gate.items()}),
         "v(xdut.rf)": (0.75, {1: rf}),
@@ -94,6 +95,26 @@ def expected(p):
         "quad_error_deg": abs(p["quad_deg"]),
         "buffer_gain": p["vout_2f_vpp"] / p["gp_2f_vpp"],
     }
+
+
+def expected_running(fin, p, static_mv=STATIC_MV, points=2_000_000):
+    """dc_running_mv and duty_error_signed_pct of a tone, the duty taken by
+    brute force on a dense grid of the analytic outp - outn."""
+    ph = design_phasors(p)
+    t = np.arange(points) / (points * fin)
+    diff = np.full(points, ph["v(outp)"][0] - ph["v(outn)"][0])
+    for k in ph["v(outp)"][1]:
+        a = ph["v(outp)"][1][k] - ph["v(outn)"][1][k]
+        diff += abs(a) * np.cos(2 * np.pi * k * fin * t + cmath.phase(a))
+    return {"dc_running_mv": abs(p["dc_mv"] - static_mv),
+            "duty_error_signed_pct": 100 * (np.mean(diff > 0) - 0.5)}
+
+
+def write_static(folder, static_mv=STATIC_MV):
+    """Write static.dc as the band deck leaves it."""
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, "static.dc"), "w") as fh:
+        fh.write(f"{NOTE}\ndc_static_v {static_mv / 1e3:.6E}\n")
 
 
 def signals(fin, p, periods=PERIODS):
@@ -142,6 +163,7 @@ def make_all(outdir):
     for k, fin in enumerate(sorted(TONES)):
         write_tone(os.path.join(outdir, "band_ok"), k, fin, TONES[fin],
                    upper=(k == 2))
+    write_static(os.path.join(outdir, "band_ok"))
     write_tone(os.path.join(outdir, "truncated"), 0, fmid, TONES[fmid],
                keep_rows=int(4.5 * PER_PERIOD) + 1)
     write_tone(os.path.join(outdir, "empty"), 0, fmid, TONES[fmid], empty=True)
