@@ -1,8 +1,8 @@
 # =============================================================================
-# post.py  Figures of the function and band benches
+# post.py  Figures of the function, band and edged band benches
 # =============================================================================
 
-# Run from the project root after the deck: python -m measure.post function|band.
+# Run from the project root after the deck: python -m measure.post function|band|edged.
 # Exit 1: figures printed but the pin is off or a figure is not finite.
 # Exit 2: usage, file or extraction fault, nothing printed.
 
@@ -13,6 +13,7 @@ import os
 import re
 import sys
 
+from measure.edges import rise_time, swing
 from measure.harmonics import (FUNCTION_FIGURES, MeasureError, load_tone,
                                tone_figures, worst_of)
 
@@ -82,10 +83,33 @@ def _figures_band(tones: list) -> list:
     return lines
 
 
+def _figures_edged(tones: list) -> list:
+    lines = []
+    pins = []
+    rises = []
+    for tone in tones:
+        source = f"{tone.path} v(in)"
+        pin = swing(tone.time, tone.signals["in"], tone.fin_hz, source=source)
+        rise = 1e12 * rise_time(tone.time, tone.signals["in"], tone.fin_hz,
+                                source=source)
+        pins.append(pin)
+        rises.append(rise)
+        mhz = tone.fin_mhz
+        lines += [(f"pin_pp_vpp_{mhz}mhz", pin), (f"pin_rise_ps_{mhz}mhz", rise)]
+    lines += _figures_band(tones)
+    lines.append(("pin_pp_vpp", max(pins, key=lambda v: (abs(v - PIN_VPP), v))))
+    lines.append(("pin_rise_ps", max(rises)))
+    return lines
+
+
+FIGURES = {"function": _figures_function, "band": _figures_band,
+           "edged": _figures_edged}
+
+
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0] not in ("function", "band"):
-        _err("usage: python -m measure.post function|band")
+    if len(argv) != 1 or argv[0] not in FIGURES:
+        _err("usage: python -m measure.post function|band|edged")
         return 2
     bench = argv[0]
     folder = os.environ.get("SIGNOFF_DIR")
@@ -101,7 +125,7 @@ def main(argv=None) -> int:
         return 2
     try:
         tones = [load_tone(p) for p in paths]
-        lines = (_figures_function if bench == "function" else _figures_band)(tones)
+        lines = FIGURES[bench](tones)
     except MeasureError as exc:
         _err(str(exc))
         return 2
@@ -115,9 +139,11 @@ def main(argv=None) -> int:
             status = 1
     sys.stdout.flush()
     figures = dict(lines)
+    # The edged clock is levelled on its peak-to-peak, not its fundamental.
+    pin = "pin_pp_vpp" if bench == "edged" else "pin_vpp"
     for tone in tones:
         suffix = "" if bench == "function" else f"_{tone.fin_mhz}mhz"
-        vpp = figures[f"pin_vpp{suffix}"]
+        vpp = figures[f"{pin}{suffix}"]
         if not _pin_ok(vpp):
             _err(f"{tone.path}: pin amplitude {vpp:.4g} Vpp at "
                  f"{tone.fin_mhz} MHz is outside {PIN_VPP * (1 - PIN_TOL):.3f} "

@@ -193,7 +193,7 @@ def test_cases_match_their_generator(tmp_path):
     make_cases.make_all(str(tmp_path))
     made = sorted(os.path.relpath(os.path.join(d, f), tmp_path)
                   for d, _, fs in os.walk(tmp_path) for f in fs)
-    assert len(made) == 14
+    assert len(made) == 20
     for rel in made:
         kept = os.path.join(CASES, rel)
         assert filecmp.cmp(tmp_path / rel, kept, shallow=False), rel

@@ -21,6 +21,7 @@ NAMES = ("time", "v(in)", "v(outp)", "v(outn)", "v(xdut.gp)", "v(xdut.gn)",
 PER_PERIOD = 84          # samples per input period: 21 per period of 4f
 PERIODS = 8.5            # record length, input periods (not a whole number)
 SETTLE = 0.4             # a start-up bump lives in the first 0.4 period
+EDGED_RAMP = 375e-12     # edge of the edged cases, 300 ps from 10 to 90 %
 
 # design values of each tone, keyed by input frequency in Hz
 TONES = {
@@ -96,8 +97,17 @@ def expected(p):
     }
 
 
-def signals(fin, p, periods=PERIODS):
-    """Time and the sampled columns (in NAMES order) of one tone."""
+def trapezoid(t, fin, pp, ramp):
+    """A clock of pp volts peak to peak whose edges ramp linearly over ramp
+    seconds, rising from mid-level at t = 0."""
+    phase = fin * t - np.floor(fin * t)
+    triangle = 1 - 4 * np.abs(phase - 0.25 - np.floor(phase + 0.25))
+    return pp / 2 * np.clip(triangle / (2 * ramp * fin), -1, 1)
+
+
+def signals(fin, p, periods=PERIODS, ramp=None):
+    """Time and the sampled columns (in NAMES order) of one tone; with ramp,
+    v(in) is a trapezoid of the tone's pin_vpp."""
     n = int(round(periods * PER_PERIOD)) + 1
     t = np.arange(n) / (PER_PERIOD * fin)
     bump = np.where(t < SETTLE / fin,
@@ -108,12 +118,14 @@ def signals(fin, p, periods=PERIODS):
         x = dc + bump
         for k, a in harm.items():
             x = x + abs(a) * np.cos(2 * np.pi * k * fin * t + cmath.phase(a))
+        if ramp is not None and name == "v(in)":
+            x = dc + bump + trapezoid(t, fin, p["pin_vpp"], ramp)
         cols.append(x)
     return np.column_stack(cols)
 
 
 def write_tone(folder, k, fin, p, periods=PERIODS, keep_rows=None,
-               garble_row=None, upper=False, empty=False):
+               garble_row=None, upper=False, empty=False, ramp=None):
     """Write tone_<k>.txt and tone_<k>.freq in folder."""
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, f"tone_{k}.freq"), "w") as fh:
@@ -122,7 +134,7 @@ def write_tone(folder, k, fin, p, periods=PERIODS, keep_rows=None,
     if not empty:
         names = [n.upper() if upper and n != "time" else n for n in NAMES]
         lines.append(" ".join(names))
-        data = signals(fin, p, periods)
+        data = signals(fin, p, periods, ramp)
         if keep_rows is not None:
             data = data[:keep_rows]
         for i, row in enumerate(data):
@@ -147,6 +159,9 @@ def make_all(outdir):
     write_tone(os.path.join(outdir, "empty"), 0, fmid, TONES[fmid], empty=True)
     write_tone(os.path.join(outdir, "garbled"), 0, fmid, TONES[fmid],
                garble_row=400)
+    for k, fin in enumerate(sorted(TONES)):
+        write_tone(os.path.join(outdir, "edged_ok"), k, fin, TONES[fin],
+                   ramp=EDGED_RAMP)
 
 
 if __name__ == "__main__":
