@@ -7,7 +7,7 @@ VENV        := .venv
 PYTHON      := $(VENV)/bin/python
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: typical test venv clean
+.PHONY: typical test corners venv clean
 
 # -----------------------------------------------------------------------------
 # Python environment
@@ -40,6 +40,41 @@ test: venv
 	done
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# -----------------------------------------------------------------------------
+# Corner grid record
+# -----------------------------------------------------------------------------
+
+# A subset for trying the machinery, for example
+#   make corners CORNERS_BENCHES="band trim" CORNERS_AT=tt,ss_1v7_105_rchigh CORNERS_SAMPLES=3
+CORNERS_CONFIG  := corners/grid.toml
+CORNERS_BUILD   := build/corners
+CORNERS_JOBS    ?= 3
+CORNERS_BENCHES ?=
+CORNERS_AT      ?=
+CORNERS_SAMPLES ?=
+
+GRID_BENCHES    = $(shell $(PYTHON) -c 'import tomllib; print(*(bench["name"] for bench in tomllib.load(open("$(CORNERS_CONFIG)", "rb"))["bench"]))')
+CORNERS_SIM     = signoff sim $(CORNERS_CONFIG) $(or $(CORNERS_BENCHES),$(GRID_BENCHES)) \
+                  -j $(CORNERS_JOBS) --out $(CORNERS_BUILD)/grid \
+                  $(if $(CORNERS_AT),--corner $(CORNERS_AT)) \
+                  $(if $(CORNERS_SAMPLES),--samples $(CORNERS_SAMPLES))
+CORNERS_SUBSET  = $(if $(CORNERS_BENCHES)$(CORNERS_AT)$(CORNERS_SAMPLES),--subset)
+
+# signoff sim exits 1 when a row misses or a run fails, and the record lists
+# both, so the record is written first and that status is returned after it.
+corners: venv
+	$(PYTHON) -m pytest -q tests
+	rm -rf $(CORNERS_BUILD)
+	mkdir -p $(CORNERS_BUILD)
+	@{ echo "command = $(strip $(CORNERS_SIM))"; \
+	   echo "commit = $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes')"; \
+	   echo "started = $$(date -u '+%Y-%m-%d %H:%M UTC')"; } > $(CORNERS_BUILD)/run.info
+	@{ $(CORNERS_SIM); echo $$? > $(CORNERS_BUILD)/status; } 2>&1 | tee $(CORNERS_BUILD)/signoff.log
+	@status=$$(cat $(CORNERS_BUILD)/status); \
+	if [ "$$status" -gt 1 ]; then echo "signoff sim stopped with status $$status" >&2; exit $$status; fi; \
+	$(PYTHON) corners/report.py $(CORNERS_SUBSET) || exit $$?; \
+	exit $$status
 
 clean:
 	rm -rf build
