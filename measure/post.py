@@ -1,8 +1,8 @@
 # =============================================================================
-# post.py  Figures of the function and band benches
+# post.py  Figures of the function, band and edged band benches
 # =============================================================================
 
-# Run from the project root after the deck: python -m measure.post function|band.
+# Run from the project root after the deck: python -m measure.post function|band|edged.
 # Exit 1: figures printed but the pin is off or a figure is not finite.
 # Exit 2: usage, file or extraction fault, nothing printed.
 
@@ -13,6 +13,7 @@ import os
 import re
 import sys
 
+from measure.edges import rise_time, swing
 from measure.harmonics import (FUNCTION_FIGURES, MeasureError, load_tone,
                                mean_and_duty, read_static_dc, tone_figures,
                                worst, worst_of)
@@ -51,7 +52,7 @@ def _pin_ok(vpp: float) -> bool:
     return PIN_VPP * (1 - PIN_TOL) <= vpp <= PIN_VPP * (1 + PIN_TOL)
 
 
-def _figures_function(tones: list) -> list:
+def _figures_function(tones: list, folder: str) -> list:
     if len(tones) != 1:
         raise MeasureError(f"function bench expects one tone file, found "
                            f"{len(tones)}: {', '.join(t.path for t in tones)}")
@@ -69,7 +70,8 @@ def running_figures(tone, static_v: float) -> dict:
             "duty_error_signed_pct": 100 * (duty - 0.5)}
 
 
-def _figures_band(tones: list, static_v: float) -> list:
+def _figures_band(tones: list, folder: str) -> list:
+    static_v = read_static_dc(os.path.join(folder, STATIC_FILE))
     per_tone = []
     lines = []
     seen = {}
@@ -102,10 +104,33 @@ def _figures_band(tones: list, static_v: float) -> list:
     return lines
 
 
+def _figures_edged(tones: list, folder: str) -> list:
+    lines = []
+    pins = []
+    rises = []
+    for tone in tones:
+        source = f"{tone.path} v(in)"
+        pin = swing(tone.time, tone.signals["in"], tone.fin_hz, source=source)
+        rise = 1e12 * rise_time(tone.time, tone.signals["in"], tone.fin_hz,
+                                source=source)
+        pins.append(pin)
+        rises.append(rise)
+        mhz = tone.fin_mhz
+        lines += [(f"pin_pp_vpp_{mhz}mhz", pin), (f"pin_rise_ps_{mhz}mhz", rise)]
+    lines += _figures_band(tones, folder)
+    lines.append(("pin_pp_vpp", max(pins, key=lambda v: (abs(v - PIN_VPP), v))))
+    lines.append(("pin_rise_ps", max(rises)))
+    return lines
+
+
+FIGURES = {"function": _figures_function, "band": _figures_band,
+           "edged": _figures_edged}
+
+
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0] not in ("function", "band"):
-        _err("usage: python -m measure.post function|band")
+    if len(argv) != 1 or argv[0] not in FIGURES:
+        _err("usage: python -m measure.post function|band|edged")
         return 2
     bench = argv[0]
     folder = os.environ.get("SIGNOFF_DIR")
@@ -121,11 +146,7 @@ def main(argv=None) -> int:
         return 2
     try:
         tones = [load_tone(p) for p in paths]
-        if bench == "function":
-            lines = _figures_function(tones)
-        else:
-            static_v = read_static_dc(os.path.join(folder, STATIC_FILE))
-            lines = _figures_band(tones, static_v)
+        lines = FIGURES[bench](tones, folder)
     except MeasureError as exc:
         _err(str(exc))
         return 2
@@ -139,9 +160,11 @@ def main(argv=None) -> int:
             status = 1
     sys.stdout.flush()
     figures = dict(lines)
+    # The edged clock is levelled on its peak-to-peak, not its fundamental.
+    pin = "pin_pp_vpp" if bench == "edged" else "pin_vpp"
     for tone in tones:
         suffix = "" if bench == "function" else f"_{tone.fin_mhz}mhz"
-        vpp = figures[f"pin_vpp{suffix}"]
+        vpp = figures[f"{pin}{suffix}"]
         if not _pin_ok(vpp):
             _err(f"{tone.path}: pin amplitude {vpp:.4g} Vpp at "
                  f"{tone.fin_mhz} MHz is outside {PIN_VPP * (1 - PIN_TOL):.3f} "
