@@ -1,0 +1,86 @@
+NONDA Gilbert core alone, 2f at gp,gn at 1.125 GHz
+* =============================================================================
+* gilbert_core.sp  Gilbert core at 1.125 GHz with a splitter-like drive
+* =============================================================================
+
+.include ../cells/gilbert.spice
+
+.param emf = 0.141
+
+* -----------------------------------------------------------------------------
+* Supplies and bias
+* -----------------------------------------------------------------------------
+
+* vbn, vb_rf and vb_lo are the bias block's outputs at each corner
+vdd    vdd    0 {vdd}
+vbn    vbn    0 {vbn}
+vbrf   brf    0 {vb_rf}
+vblo   blo    0 {vb_lo}
+
+* -----------------------------------------------------------------------------
+* Quadrature drive
+* -----------------------------------------------------------------------------
+
+* Each branch is the splitter's: about 85 ohm into a 2.7 pF coupling MIM, with
+* the gate fed from its bias through 10 kohm. rf lags and lo leads by 45
+* degrees. The envelope rises with a 0.5 ns time constant.
+brfsrc srf 0 v = {emf}*sin(2*pi*1.125e9*time - pi/4)*(1 - exp(-time/0.5n))
+blosrc slo 0 v = {emf}*sin(2*pi*1.125e9*time + pi/4)*(1 - exp(-time/0.5n))
+
+xr1    srf na  0 sky130_fd_pr__res_high_po w=5.73 l=4.73
+xr2    srf na  0 sky130_fd_pr__res_high_po w=5.73 l=4.73
+xr3    srf na  0 sky130_fd_pr__res_high_po w=5.73 l=4.73
+xr4    srf na  0 sky130_fd_pr__res_high_po w=5.73 l=4.73
+xc1    na  rf    sky130_fd_pr__cap_mim_m3_1 w=36.6 l=36.6
+xr5    brf rf  0 sky130_fd_pr__res_high_po w=0.69 l=20
+
+xr6    slo nb  0 sky130_fd_pr__res_high_po w=5.73 l=4.73
+xr7    slo nb  0 sky130_fd_pr__res_high_po w=5.73 l=4.73
+xr8    slo nb  0 sky130_fd_pr__res_high_po w=5.73 l=4.73
+xr9    slo nb  0 sky130_fd_pr__res_high_po w=5.73 l=4.73
+xc2    nb  lo    sky130_fd_pr__cap_mim_m3_1 w=36.6 l=36.6
+xr10   blo lo  0 sky130_fd_pr__res_high_po w=0.69 l=20
+
+* -----------------------------------------------------------------------------
+* Core and buffer-like load
+* -----------------------------------------------------------------------------
+
+xdut   rf lo brf blo gp gn vbn vdd 0 gilbert
+xcp    gp  0     sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcn    gn  0     sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+.save v(gp) v(gn) v(rf) v(lo)
+
+* -----------------------------------------------------------------------------
+* Measurement
+* -----------------------------------------------------------------------------
+
+* Settle 5 ns, then take the f and 2f components of v(gp) - v(gn) over four
+* input periods.
+.control
+let fin = 1.125e9
+let t_start = 5n
+let t_stop = t_start + 4/fin
+tran 2p $&t_stop $&t_start
+linearize v(gp) v(gn) v(rf) v(lo)
+let last = length(time) - 2
+let t = time[0,last]
+let vd = v(gp)[0,last] - v(gn)[0,last]
+let re2 = mean(vd*cos(4*pi*fin*t))
+let im2 = mean(vd*sin(4*pi*fin*t))
+let re1 = mean(vd*cos(2*pi*fin*t))
+let im1 = mean(vd*sin(2*pi*fin*t))
+let a2 = 2*sqrt(re2^2 + im2^2)
+let a1 = 2*sqrt(re1^2 + im1^2)
+let vpp = 2*a2
+let supp = 20*log10(a2/a1)
+let vrf = v(rf)[0,last]
+let vlo = v(lo)[0,last]
+let rf_mv = 2e3*sqrt(mean(vrf*cos(2*pi*fin*t))^2 + mean(vrf*sin(2*pi*fin*t))^2)
+let lo_mv = 2e3*sqrt(mean(vlo*cos(2*pi*fin*t))^2 + mean(vlo*sin(2*pi*fin*t))^2)
+echo "gp_gn_2f_vpp = $&vpp"
+echo "fund_supp_dbc = $&supp"
+echo "rf_gate_mv = $&rf_mv"
+echo "lo_gate_mv = $&lo_mv"
+.endc
+.end
