@@ -36,7 +36,7 @@ The table below is the specification table of the schematic sign-off run made
 by `bash .ci/run` on a fresh clone of commit f72fe65 with an empty HOME (8
 cores, 8 min 13 s wall, verdict SIGNOFF OPEN). Every figure comes from the
 schematic (transistor netlists of the five cells with estimated wire loads);
-no layout is drawn yet and no figure comes from the model. Rows marked open
+no layout was drawn then and no figure comes from the model. Rows marked open
 are listed in `signoff/pending` with their reasons.
 
 | Row | Limit | Worst | Unit | Where | Source | Status |
@@ -80,11 +80,12 @@ The top cell `nonda` (`cells/nonda.spice`) has the ports below.
 Two commands do all set-up on a fresh machine, from the project root:
 
     make typical    # extractor tests, then the whole doubler at typical
-    make test       # extractor tests, signoff run on every configuration, pending list
+    make test       # extractor tests, layout, signoff run on every configuration, pending list
 
 `make typical` prints the function bench's figures at the tt corner.
 `make test` is what CI runs (`.ci/run`, which also installs the Debian
-packages that it uses).
+packages that it uses). It draws the layout into `build/` first, which
+`make layout` does alone. `make picture` redraws `doc/gilbert_layout.png`.
 
 The project needs these tools on the machine:
 
@@ -94,6 +95,7 @@ The project needs these tools on the machine:
 | ngspice 45 | circuit simulation |
 | sky130A in `$PDK_ROOT` | device models (`libs.tech/combined`) |
 | Python 3 with venv | the extractor and the trim bench, in `.venv` from `requirements.txt` (numpy, pytest) |
+| Magic, netgen, KLayout | layout, DRC, LVS and extraction, all called by `make layout` and `signoff` |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A run
 that ends in `SIGNOFF OPEN` has every failing item on the pending list and is
@@ -112,6 +114,7 @@ divider input stage on its own supply.
 | band | deck and post | 1.0, 1.125 and 1.25 GHz, worst of the three, supply power at 1.25 GHz | vout_2f, fund_supp, imbalance, phase, power and their mismatch and stretch rows |
 | trim | command | input static, all 16 codes searched at typical with the run's seed, code held at the run's corner | offset_typical, offset, offset_untrimmed, own buffer_dc_gain row |
 | startup | deck | bias alone from a 1 us and a 100 us supply ramp | startup |
+| core | deck | extracted Gilbert core alone at 1.125 GHz, see section 7 | core_2f in `signoff/gilbert.toml` |
 
 The CPU time of one run of each bench at typical is given below. signoff's
 logs do not record CPU time, so each figure is the user plus system time of
@@ -125,6 +128,7 @@ headroom rows, so the function figure is half of its total.
 | band | 40 | 30 |
 | trim | 3.8 | 15 |
 | startup | 2.9 | 15 |
+| core | 9.6 | 15 |
 
 The band bench exceeds its budget because each tone settles 30 ns before its
 measured periods (see `doc/failures.rst`, entry 5).
@@ -137,3 +141,43 @@ The whole CI run above took 8 min 13 s of wall time on 8 cores.
 | `doc/design_review.rst` | review findings, their fixes and the runs that cover them |
 | `doc/failures.rst` | design failures met on the way, with cause and fix |
 | `signoff/pending` | every row that is not met yet and every part not built yet |
+| `doc/gilbert_layout.png` | picture of the drawn Gilbert core |
+
+## 7. Layout
+
+The Gilbert core is drawn by `layout/gilbert.tcl` in Magic with the kit's
+device generators, and `signoff/gilbert.toml` checks it alone: DRC in KLayout
+and Magic, LVS in netgen, extraction of capacitance, and the core_2f row on
+the extracted netlist. The cell measures 73.1 by 102.1 um, with a substrate
+ring around its devices.
+Its rows are listed below from the bottom up.
+
+| Row | Content |
+|---|---|
+| tail | xm0 as two units of four fingers side by side on the axis |
+| lower pair | xm1 and xm2 interdigitated ABBA in units of four fingers, with shared tail strips |
+| quad | two rows of xm3 to xm6 in units of four fingers, each pair side by side on its shared source, the second row mirrored so that each device has its halves on a diagonal |
+| loads | xr1 to xr8 interleaved gp gn gn gp |
+
+Each row has a dummy at both ends with gate, source and drain on vss, so that
+LVS drops it. The neutralising MIMs xcn_a and xcn_b sit on either side of the
+quad, mirrored. Every size is set in the table at the top of the script, and
+placement follows from the generated cells, so a size change is a one-line
+edit there and in `cells/gilbert.spice`.
+
+The core bench drives rf and lo in quadrature from 141 mV sources through
+85 ohm and the splitter's 2.7 pF coupling MIMs, with the gates fed from fixed
+bias voltages through 10 kohm. The gates then see about 120 mV, close to the
+127 mV and 104 mV of the whole doubler. gp and gn are loaded with 100 fF MIMs.
+The bias voltages are those of the bias block's schematic at each corner.
+The results below are for the extracted core, with the schematic in brackets.
+
+| Corner | 2f at gp,gn (mVpp) | Fundamental suppression at gp,gn (dBc) |
+|---|---|---|
+| tt | 174 (210) | 21.9 (21.5) |
+| ss_cold | 178 (216) | 19.8 (19.0) |
+| ff_hot | 144 (173) | 26.9 (26.9) |
+
+The extracted wiring capacitance, coupling included, is 64 fF on da and on db,
+39 fF on gp and 42 fF on gn. The wiring on gp and gn costs about 14 percent
+of the 2f, so ff_hot misses the 150 mVpp of core_2f.
