@@ -45,8 +45,8 @@ xm6  gp vb_lo db vss sky130_fd_pr__nfet_01v8 w=80 l=0.35 nf=8
 * da and db follow lo at about half its swing. Each MIM feeds from lo the
 * charge that the junctions and gate edges on its node draw at f, so the
 * quad pairs no longer carry it as a current that survives the product.
-xcna lo da sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xcnb lo db sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcn_a lo da sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcn_b lo db sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * -----------------------------------------------------------------------------
 * Loads
@@ -62,14 +62,4 @@ xr5  vdd gn vss sky130_fd_pr__res_high_po w=5.73 l=38.4
 xr6  vdd gn vss sky130_fd_pr__res_high_po w=5.73 l=38.4
 xr7  vdd gn vss sky130_fd_pr__res_high_po w=5.73 l=38.4
 xr8  vdd gn vss sky130_fd_pr__res_high_po w=5.73 l=38.4
-
-* -----------------------------------------------------------------------------
-* Wire loads
-* -----------------------------------------------------------------------------
-
-cw1  gp   vss 12f
-cw2  gn   vss 12f
-cw3  da   vss 6f
-cw4  db   vss 6f
-cw5  tail vss 5f
 .ends gilbert
