@@ -13,9 +13,9 @@ set tail_l          0.5
 set tail_nf         8
 set tail_unit_nf    4
 
-set lower_w         160
-set lower_l         0.35
-set lower_nf        16
+set lower_w         240
+set lower_l         0.5
+set lower_nf        24
 set lower_unit_nf   4
 
 set quad_w          80
