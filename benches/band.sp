@@ -61,8 +61,9 @@ foreach position 1 2 3
   alterparam emf = $&emf_level
   reset
 
-  * settle 30 ns, then eight input periods
-  let t_stop = 30n + 8/$fin
+  * settle 30 ns, then eight input periods; 20 ps more, because the
+  * linearised record can otherwise end a rounding step short of the eighth
+  let t_stop = 30n + 8/$fin + 20p
   tran 2p $&t_stop 30n
   linearize v(in) v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(xdut.rf) v(xdut.lo) v(vdd) i(vdd)
   wrdata tone_{$tone}.txt v(in) v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(xdut.rf) v(xdut.lo)

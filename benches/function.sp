@@ -64,8 +64,9 @@ let emf_level = 0.2/mag(v(in))
 alterparam emf = $&emf_level
 reset
 
-* settle 30 ns, then eight input periods
-let t_stop = 30n + 8/$fin
+* settle 30 ns, then eight input periods; 20 ps more, because the
+* linearised record can otherwise end a rounding step short of the eighth
+let t_stop = 30n + 8/$fin + 20p
 tran 2p $&t_stop 30n
 linearize v(in) v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(xdut.rf) v(xdut.lo)
 wrdata tone_0.txt v(in) v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(xdut.rf) v(xdut.lo)

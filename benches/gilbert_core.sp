@@ -21,9 +21,10 @@ vblo   blo    0 {vb_lo}
 * Quadrature drive
 * -----------------------------------------------------------------------------
 
-* Each branch is the splitter's: about 85 ohm into a 2.7 pF coupling MIM, with
-* the gate fed from its bias through 10 kohm. rf lags and lo leads by 45
-* degrees. The envelope rises with a 0.5 ns time constant.
+* Each branch is the splitter's: about 85 ohm into its coupling MIM (5.4 pF
+* on rf, 4.1 pF on lo), with the gate fed from its bias through 5 kohm. rf
+* lags and lo leads by 45 degrees. The envelope rises with a 0.5 ns time
+* constant.
 brfsrc srf 0 v = {emf}*sin(2*pi*1.125e9*time - pi/4)*(1 - exp(-time/0.5n))
 blosrc slo 0 v = {emf}*sin(2*pi*1.125e9*time + pi/4)*(1 - exp(-time/0.5n))
 
@@ -31,15 +32,15 @@ xr1    srf na  0 sky130_fd_pr__res_high_po w=5.73 l=4.73
 xr2    srf na  0 sky130_fd_pr__res_high_po w=5.73 l=4.73
 xr3    srf na  0 sky130_fd_pr__res_high_po w=5.73 l=4.73
 xr4    srf na  0 sky130_fd_pr__res_high_po w=5.73 l=4.73
-xc1    na  rf    sky130_fd_pr__cap_mim_m3_1 w=36.6 l=36.6
-xr5    brf rf  0 sky130_fd_pr__res_high_po w=0.69 l=20
+xc1    na  rf    sky130_fd_pr__cap_mim_m3_1 w=52 l=52
+xr5    brf rf  0 sky130_fd_pr__res_high_po w=0.69 l=9.3
 
 xr6    slo nb  0 sky130_fd_pr__res_high_po w=5.73 l=4.73
 xr7    slo nb  0 sky130_fd_pr__res_high_po w=5.73 l=4.73
 xr8    slo nb  0 sky130_fd_pr__res_high_po w=5.73 l=4.73
 xr9    slo nb  0 sky130_fd_pr__res_high_po w=5.73 l=4.73
-xc2    nb  lo    sky130_fd_pr__cap_mim_m3_1 w=36.6 l=36.6
-xr10   blo lo  0 sky130_fd_pr__res_high_po w=0.69 l=20
+xc2    nb  lo    sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+xr10   blo lo  0 sky130_fd_pr__res_high_po w=0.69 l=9.3
 
 * -----------------------------------------------------------------------------
 * Core and buffer-like load

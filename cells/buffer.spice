@@ -18,11 +18,13 @@ xcc2 bn gn sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xrb1 vbcm bp vss sky130_fd_pr__res_high_po w=1.41 l=10.8
 xrb2 vbcm bn vss sky130_fd_pr__res_high_po w=1.41 l=10.8
 
-* vbcm copies the multiplier's output level: one tail unit through 16 times
-* a Gilbert load, less the DAC's 10 uA that also returns through it
+* vbcm sits 0.3 V under vdd, 0.15 V above the multiplier's output level,
+* because the split tails below stage 1 reach triode at ss, 1.7 V, 105 C
+* at the lower level. One tail unit sets it through 5 kohm, together with
+* the DAC's 10 uA that also returns through it.
 xmcm vbcm vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrcm vdd vbcm vss sky130_fd_pr__res_high_po w=1.41 l=30.8
+xrcm vdd vbcm vss sky130_fd_pr__res_high_po w=1.41 l=20.4
 xccm vbcm vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * -----------------------------------------------------------------------------
@@ -49,20 +51,22 @@ xm3a s1p vbn vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4
 xm3b s1n vbn vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4
 + ad=3.48 as=5.22 pd=25.2 ps=37.7
 
-* 750 ohm loads, 0.45 V drop
-xr5  vdd d1p vss sky130_fd_pr__res_high_po w=5.73 l=25.2
-xr6  vdd d1p vss sky130_fd_pr__res_high_po w=5.73 l=25.2
-xr7  vdd d1n vss sky130_fd_pr__res_high_po w=5.73 l=25.2
-xr8  vdd d1n vss sky130_fd_pr__res_high_po w=5.73 l=25.2
+* 680 ohm loads, 0.41 V drop, so stage 2's tails keep their Vdsat at
+* ss, 1.7 V, 105 C
+xr5  vdd d1p vss sky130_fd_pr__res_high_po w=5.73 l=22.7
+xr6  vdd d1p vss sky130_fd_pr__res_high_po w=5.73 l=22.7
+xr7  vdd d1n vss sky130_fd_pr__res_high_po w=5.73 l=22.7
+xr8  vdd d1n vss sky130_fd_pr__res_high_po w=5.73 l=22.7
 
 * -----------------------------------------------------------------------------
 * Stage 2, degenerated
 * -----------------------------------------------------------------------------
 
-xm4  outn d1p s2p vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4
-+ ad=3.48 as=5.22 pd=25.2 ps=37.7
-xm5  outp d1n s2n vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4
-+ ad=3.48 as=5.22 pd=25.2 ps=37.7
+* W=32 for a lower Vgs, which lifts s2p,s2n
+xm4  outn d1p s2p vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4
++ ad=4.64 as=6.96 pd=33.2 ps=49.7
+xm5  outp d1n s2n vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4
++ ad=4.64 as=6.96 pd=33.2 ps=49.7
 
 * 700 ohm for a stage DC gain near 1.1
 xr9  s2p s2n vss sky130_fd_pr__res_high_po w=2.85 l=4.9

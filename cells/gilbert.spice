@@ -43,10 +43,12 @@ xm6  gp vb_lo db vss sky130_fd_pr__nfet_01v8 w=80 l=0.35 nf=8
 * -----------------------------------------------------------------------------
 
 * da and db follow lo at about half its swing. Each MIM feeds from lo the
-* charge that the junctions and gate edges on its node draw at f, so the
-* quad pairs no longer carry it as a current that survives the product.
-xcn_a lo da sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xcn_b lo db sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* charge that the junctions, gate edges and wiring on its node draw at f, so
+* the quad pairs no longer carry it as a current that survives the product.
+* 8 x 8 um is the best of a sweep on the extracted core at ss_hot; 7 and
+* 9 um each lose about 6 dB there.
+xcn_a lo da sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xcn_b lo db sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * -----------------------------------------------------------------------------
 * Loads
