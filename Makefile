@@ -82,7 +82,7 @@ CORNERS_SUBSET  = $(if $(CORNERS_BENCHES)$(CORNERS_AT)$(CORNERS_SAMPLES),--subse
 
 # signoff sim exits 1 when a row misses or a run fails, and the record lists
 # both, so the record is written first and that status is returned after it.
-corners: venv
+corners: venv layout
 	$(PYTHON) -m pytest -q tests
 	rm -rf $(CORNERS_BUILD)
 	mkdir -p $(CORNERS_BUILD)

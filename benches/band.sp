@@ -62,9 +62,11 @@ foreach position 1 2 3
   reset
 
   * settle 30 ns, then eight input periods; 20 ps more, because the
-  * linearised record can otherwise end a rounding step short of the eighth
+  * linearised record can otherwise end a rounding step short of the eighth.
+  * A 4 ps step reads within 0.7 dB of 0.5 ps for suppression and 0.1 % for
+  * the 2f amplitude, at two thirds of the CPU time of 2 ps.
   let t_stop = 30n + 8/$fin + 20p
-  tran 2p $&t_stop 30n
+  tran 4p $&t_stop 30n
   linearize v(in) v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(xdut.rf) v(xdut.lo) v(vdd) i(vdd)
   wrdata tone_{$tone}.txt v(in) v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(xdut.rf) v(xdut.lo)
   echo "fin_hz $fin" > tone_{$tone}.freq

@@ -69,7 +69,7 @@ foreach position 1 2 3
   * The pin's peak-to-peak holds the harmonics of the edges, so the level is
   * corrected once from a short transient. The pin load is linear.
   let t_stop = 16n + 2/$fin
-  tran 2p $&t_stop 16n
+  tran 4p $&t_stop 16n
   let emf_level = $emf_first*0.4/(vecmax(v(in)) - vecmin(v(in)))
   alterparam emf = $&emf_level
   reset
@@ -77,7 +77,7 @@ foreach position 1 2 3
   * settle 30 ns, then eight input periods; 20 ps more, because the
   * linearised record can otherwise end a rounding step short of the eighth
   let t_stop = 30n + 8/$fin + 20p
-  tran 2p $&t_stop 30n
+  tran 4p $&t_stop 30n
   linearize v(in) v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(xdut.rf) v(xdut.lo) v(vdd) i(vdd)
   wrdata tone_{$tone}.txt v(in) v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(xdut.rf) v(xdut.lo)
   echo "fin_hz $fin" > tone_{$tone}.freq

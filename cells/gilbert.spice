@@ -45,10 +45,10 @@ xm6  gp vb_lo db vss sky130_fd_pr__nfet_01v8 w=80 l=0.35 nf=8
 * da and db follow lo at about half its swing. Each MIM feeds from lo the
 * charge that the junctions, gate edges and wiring on its node draw at f, so
 * the quad pairs no longer carry it as a current that survives the product.
-* 8 x 8 um is the best of a sweep on the extracted core at ss_hot; 7 and
-* 9 um each lose about 6 dB there.
-xcn_a lo da sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xcn_b lo db sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+* 8.25 x 8.25 um comes from sweeps on the extracted core at ss_hot and at
+* the 1.0 GHz edge at tt and ff_hot; the balance moves 3 dB a half micron.
+xcn_a lo da sky130_fd_pr__cap_mim_m3_1 w=8.25 l=8.25
+xcn_b lo db sky130_fd_pr__cap_mim_m3_1 w=8.25 l=8.25
 
 * -----------------------------------------------------------------------------
 * Loads

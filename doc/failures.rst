@@ -97,3 +97,67 @@ a only and the quad margin on one of its four branches (gp against da). At
 1.7 V, ff_hot the quad's worst branch has 53 mV, not the 90 mV that the one
 branch showed. The bench now takes the minimum over both lower-pair devices
 and all four quad branches.
+
+8. Running output DC through the DC-coupled buffer
+--------------------------------------------------
+
+Entry 4's signal-dependent DC reached the output at a gain near 1. With the
+clock running, the output carried 24 to 66 mV of DC and a duty error of 2.6
+to 6.3 % while the static offset was trimmed to 3 mV. The buffer is now
+AC-coupled from gp,gn through 1 pF MIMs, its inputs are biased from a
+replica level through 2.8 kohm, and the trim DAC steers into the coupled
+nodes. The running DC (band bench, ``dc_running_mv``) is 0.1 to 0.2 mV on the
+schematic with the core extracted.
+
+9. Coupling network too slow for the settling time
+--------------------------------------------------
+
+The first cut of the coupling used 5.6 kohm and 1 pF. At ss_hot its time
+constant was 8.2 ns, and a 150 ns run at 1.25 GHz showed the running DC
+falling from 49 mV at 6 ns to 2.5 mV at 32 ns and to 0.1 mV at 58 ns, so
+the band bench read 2.27 mV after its 30 ns of settling. The resistors were
+halved to 2.8 kohm and the DAC unit doubled to 0.67 uA, which keeps the step.
+The same bench then gave 0.10 mV.
+
+10. Neutralisation tuned on the schematic, not on the drawn core
+----------------------------------------------------------------
+
+The 7 x 7 um neutralising MIMs gave 32.8 dBc at ss_hot on the schematic, but
+the drawn core adds about 60 fF of wiring to da and db, and the extracted
+netlist gave 28.5 dBc nominal and 20.1 dBc in the worst of 20 samples. A sweep
+of the MIM on the extracted core at ss_hot gave a minimum over the band of
+29.3, 32.1, 35.2, 32.1 and 29.4 dBc at 7.5, 8, 8.5 and 9 um a side (7 um:
+28.5 dBc), so 8 x 8 um was chosen. The balance is sharp, about 3 dB for each
+half micron, because the capacitance on da and db moves with the junction
+corner while the MIM moves with its own.
+
+11. A longer lower pair loses conversion gain
+---------------------------------------------
+
+The first try at a smaller lower-pair offset kept W=160 and doubled L to 0.7
+um. The 20-sample worst at ss_hot and 1.25 GHz did not improve (20.3 dBc),
+because the rf gate fell from 103 to 92 mV under the doubled gate load and the
+higher overdrive cost 3 dB of 2f (0.44 against 0.62 Vpp). The pair is now
+240/0.5 um, which doubles the area at the old overdrive, with a larger rf
+coupling MIM to keep the gate amplitude.
+
+12. Buffer tails in triode at ss_hot
+------------------------------------
+
+With the buffer inputs at the multiplier's output level (vdd - 0.52 V at
+ss_hot), stage 1's split tails sat at 0.294 V against a Vdsat of 0.320 V and
+stage 2's at 0.319 V. The tails' low output resistance shunted the
+degeneration, and the buffer's DC gain rose from 1.07 at typical to 1.53 at
+ss_hot. The DAC step rose with it, and two of 80 samples left 6.4 and 8.0 mV
+with the typical code held. vbcm now sits 0.3 V under vdd, stage 1's loads are
+680 ohm and stage 2's pair is 32 um wide, which gives the tails 105 and 30 mV
+of margin at ss_hot and a DC gain of 0.90 to 1.18 over the four corners.
+
+13. High-pass input network as a tilt toward 2f
+-----------------------------------------------
+
+An input coupling of 0.55 pF into 200 ohm would put a high-pass corner near
+1.3 GHz and give 2f about 2 dB more gain than f. It loads gp,gn with about
+240 ohm at 2f against the 562 ohm loads, and the 2f output fell from 0.58 to
+0.31 Vpp at ss_hot. Smaller bypass MIMs in the buffer's degeneration tilt
+the response by only 0.4 to 1.5 dB for 1.4 to 3 dB less 2f. Neither was kept.

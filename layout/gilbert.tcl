@@ -26,8 +26,8 @@ set quad_unit_nf    4
 set load_l          38.4
 set load_count      4
 
-set cn_w            8
-set cn_l            8
+set cn_w            8.25
+set cn_l            8.25
 
 # -----------------------------------------------------------------------------
 # Drawing rules
