@@ -56,8 +56,9 @@ xcn    gn  0     sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * Measurement
 * -----------------------------------------------------------------------------
 
-* Settle 5 ns, then take the f and 2f components of v(gp) - v(gn) over four
-* input periods.
+* Settle 5 ns, then take the 2f component of v(gp) - v(gn) over four input
+* periods. The gate bias is still settling then, so the fundamental is not
+* read here; the whole-doubler benches measure it.
 .control
 let fin = 1.125e9
 let t_start = 5n
@@ -69,18 +70,13 @@ let t = time[0,last]
 let vd = v(gp)[0,last] - v(gn)[0,last]
 let re2 = mean(vd*cos(4*pi*fin*t))
 let im2 = mean(vd*sin(4*pi*fin*t))
-let re1 = mean(vd*cos(2*pi*fin*t))
-let im1 = mean(vd*sin(2*pi*fin*t))
 let a2 = 2*sqrt(re2^2 + im2^2)
-let a1 = 2*sqrt(re1^2 + im1^2)
 let vpp = 2*a2
-let supp = 20*log10(a2/a1)
 let vrf = v(rf)[0,last]
 let vlo = v(lo)[0,last]
 let rf_mv = 2e3*sqrt(mean(vrf*cos(2*pi*fin*t))^2 + mean(vrf*sin(2*pi*fin*t))^2)
 let lo_mv = 2e3*sqrt(mean(vlo*cos(2*pi*fin*t))^2 + mean(vlo*sin(2*pi*fin*t))^2)
 echo "gp_gn_2f_vpp = $&vpp"
-echo "fund_supp_dbc = $&supp"
 echo "rf_gate_mv = $&rf_mv"
 echo "lo_gate_mv = $&lo_mv"
 .endc

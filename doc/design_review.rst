@@ -202,18 +202,21 @@ Each was run in the shortest simulation that shows it and is kept as a row of
      - An AC-coupled first buffer stage meets the DC gain maximum with a gain
        of 0, but then no trim code reaches the output, and a 3 mV offset in
        the second stage leaves 6 mV.
-     - The AC-coupling option is deleted. Both stages are DC-coupled with
-       split-tail degeneration, and the buffer's DC gain must lie between
-       0.8 and 1.5.
-     - Own row buffer_dc_gain from the trim bench, at three corners.
+     - First fixed by a DC-coupled buffer with a DC gain between 0.8 and
+       1.5. Finding L3 then made the buffer AC-coupled, with the trim DAC
+       steering into the coupled nodes bp,bn, so every code reaches the
+       output through the buffer's own DC gain (0.90 to 1.18).
+     - Own row trim_step (step at the output at least 1.5 mV at every
+       corner); the trim bench prints ``range_mv`` and ``reach_margin_mv``.
 
-4. Later findings
------------------
+4. Review of the first landing
+------------------------------
 
-The finding below was raised after the schematic sign-off run named in the
-README. Its figures come from the schematic, taken by the stability bench
-with ``signoff sim signoff/nonda.toml stability --samples 0`` at commit
-796f708.
+The first schematic was run again at extra corners and taken apart by adding
+elements to a copy. The fixes below are in the design that the README's
+results table names. Figures are from the whole doubler with the Gilbert core
+extracted (capacitance only) and the other blocks schematic, unless marked
+schematic.
 
 .. list-table::
    :header-rows: 1
@@ -224,15 +227,184 @@ with ``signoff sim signoff/nonda.toml stability --samples 0`` at commit
      - Failing case
      - Fix or reason for none
      - Covered by
+   * - L1
+     - high
+     - The single-ended LO moves da and db at about half its swing, and
+       their capacitance draws an f current through the quad: 21.3 dBc at
+       ss, 1.7 V, 105 C, high R and C, 1.25 GHz, nominal.
+     - Two 8.25 x 8.25 um MIMs from lo to da and db supply that charge. The
+       size was swept on the extracted core (``doc/failures.rst``, entry
+       10). Nominal suppression over the band is 32 to 36 dBc at the four
+       corners.
+     - fund_supp and fund_supp_mismatch at four corners; ``make corners``
+       records both band edges over the grid.
+   * - L2
+     - high
+     - 15 of 60 samples missed 25 dBc (worst 20.4 dBc); the lower pair's
+       offset set most of it.
+     - Lower pair 240/0.5 um (120 um2 each), the rf coupling MIM and RC
+       branch resized for its load, the neutralisation above. The
+       decomposition of the final worst sample is in ``doc/failures.rst``,
+       entry 15.
+     - fund_supp_mismatch at 20 seeds and four corners; 200 seeds at tt in
+       ``make corners``.
+   * - L3
+     - high
+     - With the clock running the output carried 24 to 66 mV of DC and 2.6
+       to 6.3 % of duty error.
+     - The buffer is AC-coupled (1 pF MIMs, 2.8 kohm to a replica level
+       vbcm) and the trim DAC steers after the coupling.
+     - Own rows dc_running and dc_running_mismatch (at most 3 mV); the band
+       bench prints ``duty_error_pct``.
+   * - L4
+     - medium
+     - One tt sample kept 3.26 mV after trim, from -24.8 mV untrimmed
+       against a 22.5 mV reach.
+     - The coupling removes the multiplier's offset, so the untrimmed
+       offset is the buffer's own (9.1 mV at most in 80 samples). The step
+       is 3.8 mV at tt (reach +-28 mV), and the buffer's tails were lifted
+       off triode at ss_hot (``doc/failures.rst``, entry 12) so that a held
+       code tracks the corners.
+     - offset_typical and offset at 20 seeds; 200 seeds at tt in ``make
+       corners``.
    * - L5
      - medium
-     - The V/R loop's stability is shown only outside the project, by a
-       scratch AC analysis, and no bench checks that the constant-gm loop
-       gain stays under 1.
+     - The V/R loop's stability was shown only outside the project.
      - A loop-gain bench breaks the V/R loop at the gate of xmp9 and the
        constant-gm loop at the gates of xmn2a to xmn2d, by voltage and
-       current injection at every corner. The phase margin must be at least
-       60 degrees and the constant-gm loop gain is printed. The schematic
-       gives 85.5 to 86.2 degrees and a loop gain of 0.594 to 0.653.
-     - Own rows bias_loop_pm and bias_cgm_loop_gain (stability bench at tt,
-       ss_cold, ss_hot and ff_hot).
+       current injection. Schematic: 85.5 to 86.2 degrees of phase margin
+       and a constant-gm loop gain of 0.59 to 0.65 at the four corners
+       (``signoff sim signoff/nonda.toml stability --samples 0``, commit
+       796f708).
+     - Own rows bias_loop_pm (at least 60 degrees) and bias_cgm_loop_gain
+       (under 1).
+   * - L6
+     - medium
+     - The function bench read ``@m`` probes of the core, which the
+       extracted netlist renumbers, and the quad fault patched only the
+       schematic.
+     - Vdsat is read from the bias replicas that run at the core devices'
+       length and current density (xmn3, xmn4, xmn5). The quad_uncrossed
+       patch edits ``layout/gilbert.tcl`` as well.
+     - function rows and the headroom rows with the core extracted; the
+       quad_uncrossed fault against function_typical.
+   * - L7
+     - low
+     - The band bench took 40 s of CPU against 30 s.
+     - The benches step at 4 ps instead of 2 ps. The extracted core still
+       makes the band bench slower than its budget, which stays listed.
+     - README benchmark table; bench_cpu in ``signoff/pending``.
+
+5. Findings on the repair plan
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - F1
+     - high
+     - The repairs could close at three corners while ss, 1.7 V, 105 C with
+       high R stays near 21 dBc.
+     - The fourth corner ss_hot is judged in CI, and the grid's nominal
+       suppression at both band edges is recorded.
+     - Every row at ss_hot; ``make corners``.
+   * - F2
+     - high
+     - Less capacitance on da and db buys about 2 dB, and more current fails
+       the 1.7 V hot headroom and the power row.
+     - Neutralisation, as L1. A core current of 2.4 mA was also simulated
+       and left the offset sensitivities within 5 % (``doc/failures.rst``,
+       entry 15).
+     - fund_supp at four corners.
+   * - F3
+     - medium
+     - Drawing the core breaks the function bench's probes and leaves the
+       quad fault on the schematic.
+     - As L6.
+     - function rows; quad_uncrossed fault.
+   * - F4
+     - medium
+     - A step of at most 3 mV at every corner would fail on the corners'
+       drift; the residual is half a step.
+     - Only a floor of 1.5 mV is held at every corner. The step is 3.5 to
+       4.5 mV over the four corners.
+     - trim_step.
+   * - F5
+     - medium
+     - A running-DC row read at code 8 includes the static half step.
+     - ``dc_running_mv`` is the running mean less the same run's operating
+       point (``static.dc``, written by the band bench after its ``op``).
+     - dc_running and dc_running_mismatch.
+
+6. Review of the changed architecture
+-------------------------------------
+
+AC coupling, neutralisation, the larger lower pair and a moved splitter
+corner were reviewed before they were built by a reviewer who had the
+specification and the changed plan only, with small decks of its own on the
+kit (ideal splitter R and C, no buffer, no layout). The splitter corner move
+was not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - V1
+     - high
+     - In the reviewer's core deck at ss_hot and 1.25 GHz, suppression at
+       gp - gn fell from 37.0 dBc with no lo-to-da capacitance to 22.9 dBc
+       with 100 fF.
+     - Not reproduced in the whole doubler. There the same sweep raised the
+       output's suppression from 18.6 dBc (no MIM) to 36.5 dBc (7.5 um) on
+       the schematic, and the extracted core peaks at 8 to 8.5 um. The
+       reviewer's deck carries no junction areas on da and db. The MIMs
+       stay, sized on the extracted core.
+     - fund_supp at four corners; the sweep in ``doc/failures.rst``,
+       entry 10.
+   * - V2
+     - medium
+     - The plan's nominal leak of 21.3 dBc was not reproduced at gp - gn in
+       the reviewer's deck, which suggested a buffer conversion.
+     - The band bench's records give the same ratio of f to 2f at gp,gn and
+       at the output within 1 dB (8.4 % against 8.5 %, ss_hot, 1.25 GHz,
+       2 mV of lower-pair offset), so the buffer does not make the leak.
+     - fund_supp; the band bench prints ``cm_ratio_gp``.
+   * - V3
+     - low
+     - vbcm sat about 50 mV under the Gilbert output, and stage 1's tails
+       came near triode at ss, 1.7 V.
+     - vbcm now sits 0.3 V under vdd with the DAC current counted, and the
+       tails keep 105 mV (stage 1) and 30 mV (stage 2) of margin at ss_hot.
+     - offset at four corners; ``doc/failures.rst``, entry 12.
+   * - V4
+     - low
+     - The untrimmed-offset estimate left out the tail mismatch through the
+       degeneration, about 7 mV sigma in all.
+     - None needed. The largest untrimmed offset of 80 samples is 9.1 mV
+       against a reach of 26 to 34 mV.
+     - offset_untrimmed printed; offset rows.
+   * - V5
+     - low
+     - The plan drops the buffer_dc_gain row.
+     - The row was the project's own and guarded the DC-coupled trim path.
+       With AC coupling the trim reaches the output through the buffer's
+       DC gain, which trim_step guards at every corner.
+     - trim_step; ``buffer_dc_gain`` is still printed by the trim bench.
+   * - V6
+     - low
+     - With 5.4 pF of rf coupling and 10 kohm the rf bias time constant
+       reaches 59 to 78 ns, longer than the 30 ns of settling.
+     - The feeds are 5 kohm. A later 120 ns run still showed slower drift
+       of the bias nodes at ss_hot (``doc/failures.rst``, entry 14).
+     - The settling record in ``doc/failures.rst``.

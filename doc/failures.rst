@@ -161,3 +161,44 @@ An input coupling of 0.55 pF into 200 ohm would put a high-pass corner near
 240 ohm at 2f against the 562 ohm loads, and the 2f output fell from 0.58 to
 0.31 Vpp at ss_hot. Smaller bypass MIMs in the buffer's degeneration tilt
 the response by only 0.4 to 1.5 dB for 1.4 to 3 dB less 2f. Neither was kept.
+
+14. Bias nodes still drifting after 30 ns
+-----------------------------------------
+
+Runs of 120 ns at one tone, with the same deck as the band bench and the
+suppression taken over the eight periods before each time, gave the figures
+below (extracted core, 8 x 8 um neutralising MIMs, 2 ps step).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - 20 ns
+     - 30 ns
+     - 60 ns
+     - 113 ns
+   * - ss_hot, 1.25 GHz, 5 kohm feeds
+     - 36.8 dBc
+     - 35.7 dBc
+     - 34.1 dBc
+     - 32.6 dBc
+   * - ss_hot, 1.25 GHz, 2.3 kohm feeds
+     - 36.8 dBc
+     - 36.2 dBc
+     - 35.5 dBc
+     - 34.7 dBc
+   * - tt, 1.0 GHz, 5 kohm feeds
+     - 32.5 dBc
+     - 33.1 dBc
+     - 33.4 dBc
+     - 33.6 dBc
+
+vb_rf and vb_lo rise by about 1 mV over the first 100 ns while the clock
+runs, and the rf gate follows vb_rf through its feed with a 30 ns lag, so the
+lower pair sees 0.1 to 0.4 mV of transient offset. At 3.4 % of f per mV, that
+moves the suppression by several dB near 35 dBc. The benches still settle
+30 ns, so their suppression at ss_hot and 1.25 GHz can read up to 3 dB
+optimistic against the state at 113 ns, and the run was not carried on to a
+settled value. Lower feed resistance shortens the lag, and a replica with a
+decoupled source node would settle vb_rf faster. Neither is built yet, and
+the item is listed in ``signoff/pending``.

@@ -8,26 +8,32 @@ NONDA is a clock frequency doubler IP on SKY130 at 1.8 V. It takes a 1.0 to
 1.25 GHz single-ended clock and gives the phase interpolators of a 10 Gb/s
 receiver a balanced differential 2.0 to 2.5 GHz clock of at least 250 mVpp.
 An RC-CR splitter drives a CMOS Gilbert cell in quadrature, so the product
-carries no DC term and its 2f component is differential. A two-stage
-source-coupled buffer rejects the common-mode 2f left by LO feedthrough and
-drives the input stage of a CML divider. A constant-gm bias with start-up
-feeds every tail, and a 4-bit current DAC removes the output DC offset from
-static trim pins. Every block is hand-written SPICE on the kit's devices.
+carries no DC term and its 2f component is differential. Two MIMs from the
+LO gate to the quad's source nodes cancel the fundamental that the
+single-ended LO would otherwise leak. A two-stage source-coupled buffer,
+AC-coupled from the multiplier, rejects the common-mode 2f left by LO
+feedthrough and drives the input stage of a CML divider. A constant-gm bias
+with start-up feeds every tail, and a 4-bit current DAC steering into the
+buffer's coupled inputs removes the output DC offset from static trim pins.
+Every block is hand-written SPICE on the kit's devices, and the Gilbert core
+is drawn in Magic and simulated extracted.
 
 ## 1. Block diagram
 
 The CML divider input stage is part of every testbench and not part of the IP.
 
 ```
-            +----------+  rf   +-----------+  gp,gn  +-------------+  outp,outn  +-------------+
- in --50R-->| splitter |------>|  gilbert  |-------->|   buffer    |------------>| CML divider |
-  (pin)     |  RC-CR   |  lo   | lower pair|    ^    |  2 stages,  |             | input stage |
-            | + MIM    |------>| quad, R   |    |    |  split-tail |             | (testbench) |
-            +----------+       +-----------+    |    +-------------+             +-------------+
-                ^ vb_rf, vb_lo       ^ vbn      |          ^ vbn
-            +-------------------------------------+-----------------+
-            | bias: constant-gm, start-up, replicas for vb_rf, vb_lo | --> vbu --> trim_dac --> gp,gn
-            +--------------------------------------------------------+          (trim3..trim0)
+            +----------+  rf   +-------------+ gp,gn  +--------------+ outp,outn +-------------+
+ in --50R-->| splitter |------>|   gilbert   |--||--->|    buffer    |---------->| CML divider |
+  (pin)     |  RC-CR   |  lo   | lower pair, |  1 pF  |  bp,bn from  |           | input stage |
+            |  + MIM   |------>| quad, R,    |   ^    |  vbcm, two   |           | (testbench) |
+            +----------+       | lo->da,db   |   |    |  split-tail  |           +-------------+
+                ^ vb_rf, vb_lo | MIMs        |   |    |  stages      |
+                |              +-------------+   |    +--------------+
+                |                    ^ vbn       |         ^ vbn
+            +--------------------------------------------------------+
+            | bias: constant-gm, start-up, replicas for vb_rf, vb_lo | --> vbu --> trim_dac --> bp,bn
+            +--------------------------------------------------------+           (trim3..trim0)
 ```
 
 ## 2. Results
@@ -113,9 +119,9 @@ divider input stage on its own supply.
 
 | Bench | Kind | Content | Rows |
 |---|---|---|---|
-| function | deck and post | 1.125 GHz, trim code 8, 30 ns settling then eight periods | function_typical, function, own headroom rows |
-| band | deck and post | 1.0, 1.125 and 1.25 GHz, worst of the three, supply power at 1.25 GHz | vout_2f, fund_supp, imbalance, phase, power and their mismatch and stretch rows |
-| trim | command | input static, all 16 codes searched at typical with the run's seed, code held at the run's corner | offset_typical, offset, offset_untrimmed, own buffer_dc_gain row |
+| function | deck and post | 1.125 GHz, trim code 8, 30 ns settling then eight periods, Vdsat from the bias replicas | function_typical, function, own headroom rows |
+| band | deck and post | operating point, then 1.0, 1.125 and 1.25 GHz, worst of the three, supply power at 1.25 GHz, running DC against the operating point, duty error | vout_2f, fund_supp, imbalance, phase, power, own dc_running rows, and their mismatch and stretch rows |
+| trim | command | input static, all 16 codes searched at typical with the run's seed, code held at the run's corner; prints step, reach and the buffer's DC gain from bp,bn | offset_typical, offset, offset_untrimmed, own trim_step row |
 | startup | deck | bias alone from a 1 us and a 100 us supply ramp | startup |
 | stability | command | bias alone, V/R loop broken at the gate of xmp9 and constant-gm loop at the gates of xmn2a to xmn2d, voltage and current injection from 10 Hz to 10 GHz | own bias_loop_pm and bias_cgm_loop_gain rows |
 | core | deck | extracted Gilbert core alone at 1.125 GHz, see section 7 | core_2f in `signoff/gilbert.toml` |
@@ -210,17 +216,9 @@ covers a subset and is not committed.
 
     make corners CORNERS_BENCHES="band trim" CORNERS_AT=tt,ss_1v7_105_rchigh CORNERS_SAMPLES=3
 
-## 7. Documents
-
-| File | Content |
-|---|---|
-| `doc/design_review.rst` | review findings, their fixes and the runs that cover them |
-| `doc/failures.rst` | design failures met on the way, with cause and fix |
-| `doc/corners.rst` | corner grid record, generated by `make corners` (no whole-grid run made yet) |
-| `signoff/pending` | every row that is not met yet and every part not built yet |
-| `doc/gilbert_layout.png` | picture of the drawn Gilbert core |
-
 ## 7. Layout
+
+![Drawn Gilbert core](doc/gilbert_layout.png)
 
 The Gilbert core is drawn by `layout/gilbert.tcl` in Magic with the kit's
 device generators, and `signoff/gilbert.toml` checks it alone: DRC in KLayout
@@ -243,18 +241,29 @@ placement follows from the generated cells, so a size change is a one-line
 edit there and in `cells/gilbert.spice`.
 
 The core bench drives rf and lo in quadrature from 141 mV sources through
-85 ohm and the splitter's 2.7 pF coupling MIMs, with the gates fed from fixed
-bias voltages through 10 kohm. The gates then see about 120 mV, close to the
-127 mV and 104 mV of the whole doubler. gp and gn are loaded with 100 fF MIMs.
-The bias voltages are those of the bias block's schematic at each corner.
-The results below are for the extracted core, with the schematic in brackets.
+85 ohm and the splitter's coupling MIMs (5.4 pF on rf, 4.1 pF on lo), with
+the gates fed from fixed bias voltages through 5 kohm, and loads gp and gn
+with 100 fF MIMs. The gates then see about 120 mV, close to the whole
+doubler's. The bias voltages are those of the bias block's schematic at each
+corner. Its rows hold the core's budget for the 2f at gp,gn: at least 150
+mVpp at typical and 90 mVpp at every corner. The results below are for the
+extracted core, from `signoff run signoff/gilbert.toml` at commit 03d5638.
 
-| Corner | 2f at gp,gn (mVpp) | Fundamental suppression at gp,gn (dBc) |
+| Corner | 2f at gp,gn (mVpp) | Source |
 |---|---|---|
-| tt | 174 (210) | 21.9 (21.5) |
-| ss_cold | 178 (216) | 19.8 (19.0) |
-| ff_hot | 144 (173) | 26.9 (26.9) |
+| tt | 168 | extracted |
+| ss_cold | 164 | extracted |
+| ff_hot | 144 | extracted |
 
-The extracted wiring capacitance, coupling included, is 64 fF on da and on db,
-39 fF on gp and 42 fF on gn. The wiring on gp and gn costs about 14 percent
-of the 2f, so ff_hot misses the 150 mVpp of core_2f.
+The extracted wiring capacitance, coupling included, is about 75 fF on da
+and on db, 39 fF on gp and 42 fF on gn.
+
+## 8. Documents
+
+| File | Content |
+|---|---|
+| `doc/design_review.rst` | review findings, their fixes and the runs that cover them |
+| `doc/failures.rst` | design failures met on the way, with cause and fix |
+| `doc/corners.rst` | corner grid record, generated by `make corners` (no whole-grid run made yet) |
+| `signoff/pending` | every row that is not met yet and every part not built yet |
+| `doc/gilbert_layout.png` | picture of the drawn Gilbert core |
