@@ -202,3 +202,55 @@ optimistic against the state at 113 ns, and the run was not carried on to a
 settled value. Lower feed resistance shortens the lag, and a replica with a
 decoupled source node would settle vb_rf faster. Neither is built yet, and
 the item is listed in ``signoff/pending``.
+
+15. Fundamental suppression over mismatch, final design
+-------------------------------------------------------
+
+The worst sample of CI's 80 is sample 18 at ss_hot and 1.25 GHz. It was run
+again at that tone with chosen instances made mismatch-free (the kit scales
+every mismatch draw by 1/sqrt(mult), so a huge mult removes it), on the
+extracted core with the final 8.25 um MIMs and a 2 ps step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatch-free
+     - Suppression
+   * - none
+     - 26.1 dBc
+   * - lower pair
+     - 30.8 dBc
+   * - quad
+     - 27.1 dBc
+   * - tail
+     - 26.1 dBc
+   * - whole core
+     - 32.4 dBc
+   * - bias cell
+     - 29.8 dBc
+   * - buffer
+     - 25.8 dBc
+   * - splitter
+     - 26.1 dBc
+   * - every block (nominal)
+     - 36.1 dBc
+
+The lower pair's offset still sets most of the leak, and the bias cell adds
+to it. Offsets of 2 mV put in series with one gate gave 3.4 % of f per mV for
+the lower pair and 1.3 % per mV for one quad pair at ss_hot and 1.25 GHz,
+and 2.2 % per mV for the lower pair at 1.0 GHz. Extra capacitance on da and
+db (50 fF) or on the tail (100 fF) left both figures within 1 %, and so did
+1.5 times the core current, so the leak is the offsets' own and not a product
+of the capacitance that the MIMs cancel. Doubling the quad (attempt 2) gained
+1.5 dB at ss_hot for 1.7 dB less 2f, and a 112/0.5 um quad lost 2.4 dB of
+2f. The bias cell's share follows the settling of vb_rf and vb_lo (entry 14),
+since a changed bias moves the transient offset that the bench sees after
+30 ns.
+
+With 20 seeds at four corners the worst is 24.5 dBc with a 4 ps step (the
+sign-off run at commit 03d5638) and 24.7 dBc with 2 ps (attempt 3), so the
+row stays open. Three recorded
+attempts are in ``doc/records/`` (fund_supp_mismatch_1 to 3). The leak is
+proportional to the lower pair's offset over the rf amplitude, so the next
+step is four times the lower-pair area at the same overdrive, which needs
+twice the rf coupling and a lower splitter impedance.

@@ -616,6 +616,16 @@ foreach net {gp gn} {
     port_label $net m2 [expr {$x1 - 0.4}] $y0 $x1 $y1
 }
 bus_port vbn   $tail   $xedge
+
+# Inner nets carry plain labels too, so that their names survive an
+# extraction that does not match the schematic and the benches can still
+# probe them.
+foreach net {tail da db} {
+    lassign [dict get $lower straps $net] y0 y1
+    set x1 [dict get $lower sx1]
+    box values [on_grid [expr {$x1 - 0.4}]]um [on_grid $y0]um [on_grid $x1]um [on_grid $y1]um
+    label $net c m2
+}
 lassign [dict get $load_bus vdd] y0 y1
 port_label vdd m2 -$vdd_x $y0 [expr {-$vdd_x + 0.4}] $y1
 port_label vss m1 [expr {-$ring_x - $tap_h + 0.15}] 0.15 [expr {-$ring_x - 0.15}] 0.45
