@@ -234,8 +234,8 @@ schematic.
        ss, 1.7 V, 105 C, high R and C, 1.25 GHz, nominal.
      - Two 8.25 x 8.25 um MIMs from lo to da and db supply that charge. The
        size was swept on the extracted core (``doc/failures.rst``, entry
-       10). Nominal suppression over the band is 32 to 36 dBc at the four
-       corners.
+       10). Nominal suppression, worst over the band, is 31.9 to 34.6 dBc
+       at the four corners in the CI run named in the README.
      - fund_supp and fund_supp_mismatch at four corners; ``make corners``
        records both band edges over the grid.
    * - L2
@@ -261,7 +261,7 @@ schematic.
      - One tt sample kept 3.26 mV after trim, from -24.8 mV untrimmed
        against a 22.5 mV reach.
      - The coupling removes the multiplier's offset, so the untrimmed
-       offset is the buffer's own (9.1 mV at most in 80 samples). The step
+       offset is the buffer's own (8.0 mV at most in 80 samples). The step
        is 3.8 mV at tt (reach +-28 mV), and the buffer's tails were lifted
        off triode at ss_hot (``doc/failures.rst``, entry 12) so that a held
        code tracks the corners.
@@ -391,8 +391,8 @@ was not built.
      - low
      - The untrimmed-offset estimate left out the tail mismatch through the
        degeneration, about 7 mV sigma in all.
-     - None needed. The largest untrimmed offset of 80 samples is 9.1 mV
-       against a reach of 26 to 34 mV.
+     - None needed. The largest untrimmed offset of 80 samples is 8.0 mV
+       against a reach of 26 to 34 mV (CI run named in the README).
      - offset_untrimmed printed; offset rows.
    * - V5
      - low

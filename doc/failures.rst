@@ -106,8 +106,9 @@ clock running, the output carried 24 to 66 mV of DC and a duty error of 2.6
 to 6.3 % while the static offset was trimmed to 3 mV. The buffer is now
 AC-coupled from gp,gn through 1 pF MIMs, its inputs are biased from a
 replica level through 2.8 kohm, and the trim DAC steers into the coupled
-nodes. The running DC (band bench, ``dc_running_mv``) is 0.1 to 0.2 mV on the
-schematic with the core extracted.
+nodes. The running DC (band bench, ``dc_running_mv``) is 0.06 to 0.87 mV at
+the four corners and at most 1.5 mV over 80 samples, with the core extracted
+(CI run named in the README).
 
 9. Coupling network too slow for the settling time
 --------------------------------------------------

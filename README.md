@@ -38,40 +38,50 @@ The CML divider input stage is part of every testbench and not part of the IP.
 
 ## 2. Results
 
-The table below is the specification table of the schematic sign-off run made
-by `bash .ci/run` on a fresh clone of commit f72fe65 with an empty HOME (8
-cores, 8 min 13 s wall, verdict SIGNOFF OPEN). Every figure comes from the
-schematic (transistor netlists of the five cells with estimated wire loads);
-no layout was drawn then and no figure comes from the model. Rows marked open
+The table below is the specification table of the sign-off run made by
+`bash .ci/run` on a fresh clone of commit 3b0091a with an empty HOME (8
+cores, verdict SIGNOFF OPEN). In every whole-doubler bench the Gilbert core
+is the drawn layout, extracted with capacitance only, and the other four
+blocks are schematic with estimated wire loads. signoff's own table labels
+each row of this configuration "schematic", while its run notes list only
+the four other blocks as simulated from SPICE; the netlist column below
+follows the run notes. No figure comes from the model yet. Rows marked open
 are listed in `signoff/pending` with their reasons.
 
-| Row | Limit | Worst | Unit | Where | Source | Status |
+| Row | Limit | Worst | Unit | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Differential 2f output at 2.25 GHz, typical | at least 0.25 | 1.0414 | V | tt | schematic | met |
-| Differential 2f output at 2.25 GHz | at least 0.25 | 0.573 | V | ff_hot | schematic | met |
-| Differential 2f output, 2.0 to 2.5 GHz | at least 0.25 | 0.55382 | V | ff_hot | schematic | met |
-| Fundamental suppression, 2.0 to 2.5 GHz | at least 25 | 26.08 | dBc | ss_cold | schematic | met |
-| Fundamental suppression, every mismatch sample | at least 25 | 20.444 | dBc | ss_cold sample 15 | schematic | missed, open |
-| Amplitude imbalance at 2f | at most 1 | 0.094462 | dB | ff_hot | schematic | met |
-| Amplitude imbalance at 2f, every mismatch sample | at most 1 | 0.184 | dB | ff_hot sample 5 | schematic | met |
-| Deviation from 180 degrees between the outputs | at most 5 | 1.4996 | deg | ss_cold | schematic | met |
-| Deviation from 180 degrees, every mismatch sample | at most 5 | 1.835 | deg | ss_cold sample 14 | schematic | met |
-| Power at 2.5 GHz output, typical | at most 12 | 7.9463 | mW | tt | schematic | met |
-| Trimmed differential DC offset, input static, typical | at most 3 | 3.2561 | mV | tt sample 7 | schematic | missed, open |
-| Trimmed differential DC offset, input static, trim held | at most 6 | 4.6488 | mV | ss_cold sample 7 | schematic | met |
-| Untrimmed differential DC offset, reported | no limit | 26.449 | mV | largest of 60 samples | schematic | reported (stretch, gates nothing) |
-| Bias start-up after the supply reaches 90 percent | at most 5 | 0 | us | tt | schematic | met |
+| Differential 2f output at 2.25 GHz, typical | at least 0.25 | 0.64676 | V | tt | gilbert extracted, rest schematic | met |
+| Differential 2f output at 2.25 GHz | at least 0.25 | 0.35541 | V | ff_hot | gilbert extracted, rest schematic | met |
+| Differential 2f output, 2.0 to 2.5 GHz | at least 0.25 | 0.33895 | V | ff_hot | gilbert extracted, rest schematic | met |
+| Fundamental suppression, 2.0 to 2.5 GHz | at least 25 | 31.953 | dBc | tt | gilbert extracted, rest schematic | met |
+| Fundamental suppression, every mismatch sample | at least 25 | 24.473 | dBc | ss_hot sample 18 | gilbert extracted, rest schematic | missed, open |
+| Amplitude imbalance at 2f | at most 1 | 0.064897 | dB | ss_hot | gilbert extracted, rest schematic | met |
+| Amplitude imbalance at 2f, every mismatch sample | at most 1 | 0.09481 | dB | ss_cold sample 14 | gilbert extracted, rest schematic | met |
+| Deviation from 180 degrees between the outputs | at most 5 | 0.54524 | deg | ss_hot | gilbert extracted, rest schematic | met |
+| Deviation from 180 degrees, every mismatch sample | at most 5 | 0.85067 | deg | ss_hot sample 18 | gilbert extracted, rest schematic | met |
+| Power at 2.5 GHz output, typical | at most 12 | 8.0619 | mW | tt | gilbert extracted, rest schematic | met |
+| Trimmed differential DC offset, input static, typical | at most 3 | 1.7991 | mV | tt sample 17 | gilbert extracted, rest schematic | met |
+| Trimmed differential DC offset, input static, trim held | at most 6 | 2.8732 | mV | ss_hot sample 2 | gilbert extracted, rest schematic | met |
+| Untrimmed differential DC offset, reported | no limit | 3.7793 | mV | tt sample 1 | gilbert extracted, rest schematic | measured (stretch) |
+| Bias start-up after the supply reaches 90 percent | at most 5 | 0 | us | tt | bias schematic | met |
 | 2f amplitude, model against transistors | at most 1 |  | dB |  | model (not built) | open, no bench yet |
 | Differential 2f output over the full 2.0 to 2.5 GHz range, model | at least 0.25 |  | V |  | model (not built) | open, no bench yet |
-| Fundamental suppression, stretch | at least 35 | 20.444 | dBc | ss_cold sample 15 | schematic | missed (stretch, gates nothing) |
-| Amplitude imbalance at 2f, stretch | at most 0.3 | 0.184 | dB | ff_hot sample 5 | schematic | met (stretch, gates nothing) |
-| Buffer DC gain from gp,gn to the output, so the trim reaches the output | at least 0.8, at most 1.5 | 1.0287 |  | ff_hot | schematic | met |
-| Gilbert tail saturation margin at 1.7 V, ff_hot | at least 0 | 0.050907 | V | ff_hot vdd=1.7 | schematic | met |
-| Lower-pair saturation margin at 1.7 V, ff_hot | at least 0 | 0.055077 | V | ff_hot vdd=1.7 | schematic | met |
-| Quad saturation margin at 1.7 V, ff_hot | at least 0 | 0.052844 | V | ff_hot vdd=1.7 | schematic | met |
+| Fundamental suppression, stretch | at least 35 | 24.473 | dBc | ss_hot sample 18 | gilbert extracted, rest schematic | missed (stretch) |
+| Amplitude imbalance at 2f, stretch | at most 0.3 | 0.09481 | dB | ss_cold sample 14 | gilbert extracted, rest schematic | met (stretch) |
+| Trim step at the output, so every code reaches the output | at least 1.5 | 3.5383 | mV | ff_hot | gilbert extracted, rest schematic | met |
+| Output DC with the clock running, less the static operating point | at most 3 | 0.87451 | mV | ss_cold | gilbert extracted, rest schematic | met |
+| Output DC with the clock running, every mismatch sample | at most 3 | 1.5241 | mV | ss_cold sample 1 | gilbert extracted, rest schematic | met |
+| Gilbert tail saturation margin at 1.7 V, ff_hot | at least 0 | 0.041589 | V | ff_hot vdd=1.7 | gilbert extracted, rest schematic | met |
+| Lower-pair saturation margin at 1.7 V, ff_hot | at least 0 | 0.05221 | V | ff_hot vdd=1.7 | gilbert extracted, rest schematic | met |
+| Quad saturation margin at 1.7 V, ff_hot | at least 0 | 0.089678 | V | ff_hot vdd=1.7 | gilbert extracted, rest schematic | met |
+| Phase margin of the bias V/R loop | at least 60 | 85.467 | deg | ss_cold | bias schematic | met |
+| Constant-gm core loop gain at its operating point, 10 Hz | at most 1 | 0.6525 |  | ff_hot | bias schematic | met |
 
-The own rows bias_loop_pm and bias_cgm_loop_gain were added after this run.
-Their figures are given with the stability bench in section 5.
+The core alone is signed off in `signoff/gilbert.toml` (SIGNOFF PASS in the
+same run): zero DRC errors in KLayout and Magic, an LVS match, and its 2f
+rows on the extracted netlist (section 7). The planted faults were caught:
+quad_uncrossed fails function_typical (10 mVpp), startup_disabled fails
+startup, and dummy_tied fails LVS.
 
 ## 3. Ports
 
@@ -128,22 +138,28 @@ divider input stage on its own supply.
 
 The CPU time of one run of each bench at typical is given below. signoff's
 logs do not record CPU time, so each figure is the user plus system time of
-`signoff sim signoff/nonda.toml BENCH --corner tt --samples 0`, signoff's own
-start-up included. That call also runs the function bench at 1.7 V for the
-headroom rows, so the function figure is half of its total.
+`signoff sim signoff/nonda.toml BENCH --corner tt --samples 0 -j 1` (the core
+bench from `signoff/gilbert.toml`), signoff's own start-up and the core's
+extraction included. That call also runs the function bench at 1.7 V for the
+headroom rows, so the function figure covers two runs. The runs were made
+at commit 3b0091a while the corner grid ran on four of the eight cores.
 
 | Bench | CPU s at typical | Budget s |
 |---|---|---|
-| function | 15 | 15 |
-| band | 40 | 30 |
-| trim | 3.8 | 15 |
-| startup | 2.9 | 15 |
-| stability | 2.2 | 15 |
-| core | 9.6 | 15 |
+| function | 82 (two runs) | 15 |
+| band | 112 | 30 |
+| trim | 17 | 15 |
+| startup | 2.7 | 15 |
+| stability | 2.3 | 15 |
+| core | 14 | 15 |
 
-The band bench exceeds its budget because each tone settles 30 ns before its
-measured periods (see `doc/failures.rst`, entry 5).
-The whole CI run above took 8 min 13 s of wall time on 8 cores.
+The benches step at 4 ps, which reads within 0.7 dB of 0.5 ps for the
+suppression and 0.1 % for the 2f amplitude at two thirds of the CPU of 2 ps.
+The band and function benches still exceed their budgets, because the
+extracted core adds nodes and each tone settles 30 ns, and the item is
+listed in `signoff/pending`. The CI run above took 33 min 9 s of wall time
+and 160 CPU-minutes on 8 cores, while `make corners` ran on four of them;
+its CPU time alone would fill 20 minutes of 8 cores.
 
 The stability bench simulates a copy of the bias cell in which each loop is
 broken by a zero-volt source in series and a zero-current source into the
