@@ -5,9 +5,9 @@
 import math
 import os
 import re
-import subprocess
-import sys
 from pathlib import Path
+
+import batch
 
 CELL          = "bias"
 PROBED        = "bias_probed"
@@ -36,34 +36,7 @@ MEASURES = {
 
 FIGURES = ["vr_pm_deg", "vr_gm_db", "vr_ugf_mhz", "vr_dc_gain_db", "cgm_loop_gain", "core_ua"]
 
-SPICE_INIT = """\
-set num_threads=1
-set ng_nomodcheck
-set ngbehavior=hsa
-set norefvalue
-set numdgt=10
-"""
-
-# ngspice falls back to a transient operating point when gmin and source
-# stepping fail, and reports it only as a note, so that note counts as failure.
-FAILURES = re.compile(
-    r"Transient op started|simulation\(s\) aborted|Timestep too small|no such vector|"
-    r"^\s*(Error|ERROR|Fatal)\b|error:|Unable to open|Too (few|many) parameters|"
-    r"Undefined parameter|unknown subckt|iteration limit|is not available|failed!",
-    re.MULTILINE,
-)
-
-
-def fail(message):
-    print(f"stability: {message}", file=sys.stderr)
-    sys.exit(1)
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if value is None:
-        fail(f"{name} is not set")
-    return value
+fail = batch.failer("stability")
 
 
 # -----------------------------------------------------------------------------
@@ -203,16 +176,8 @@ def simulate(folder, header, netlist, corner):
     path = folder / "stability.sp"
     path.write_text(deck(f"NONDA bias loop gain at {corner}", header, probed))
 
-    (folder / ".spiceinit").write_text(SPICE_INIT)
-    env = os.environ | {"OMP_NUM_THREADS": "1", "SPICE_USERINIT_DIR": str(folder)}
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env,
-                          stdin=subprocess.DEVNULL, capture_output=True, text=True)
     log = folder / "stability.log"
-    log.write_text(done.stdout + done.stderr)
-
-    if done.returncode != 0:
-        fail(f"ngspice exited with {done.returncode} on {path.name}, see {log}")
-    trouble = [line.strip() for line in (done.stdout + "\n" + done.stderr).split("\n") if FAILURES.search(line)]
+    stdout, trouble = batch.run(path, log, fail)
     for measure, meaning in MEASURES.items():
         if any(f"meas ac {measure} " in line for line in trouble):
             fail(f"{meaning} at {corner}, see {log}")
@@ -220,7 +185,7 @@ def simulate(folder, header, netlist, corner):
         fail(f"{path.name} failed ({trouble[0][:120]}), see {log}")
 
     values = {}
-    for name, text in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout):
+    for name, text in re.findall(r"(?m)^(\w+) = (\S+)$", stdout):
         try:
             values[name] = float(text)
         except ValueError:
@@ -238,9 +203,9 @@ def simulate(folder, header, netlist, corner):
 # -----------------------------------------------------------------------------
 
 def main():
-    folder = Path(environment("SIGNOFF_DIR"))
-    netlist = environment("SIGNOFF_NETLIST")
-    header = environment("SIGNOFF_HEADER")
+    folder = Path(batch.environment("SIGNOFF_DIR", fail))
+    netlist = batch.environment("SIGNOFF_NETLIST", fail)
+    header = batch.environment("SIGNOFF_HEADER", fail)
     corner = os.environ.get("SIGNOFF_CORNER", "corner")
 
     values = simulate(folder, header, netlist, corner)

@@ -5,9 +5,9 @@
 import math
 import os
 import re
-import subprocess
-import sys
 from pathlib import Path
+
+import batch
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -18,14 +18,6 @@ STEP_FLOOR    = 0.3e-3    # V, a DAC without vbu gives none
 
 TYPICAL_TEMP  = 27
 TYPICAL_VDD   = 1.8
-
-SPICE_INIT = """\
-set num_threads=1
-set ng_nomodcheck
-set ngbehavior=hsa
-set norefvalue
-set numdgt=10
-"""
 
 # The kit's own .lib sections are slow to parse, so the typical header is made
 # by pointing the corner header's includes at the typical files instead.
@@ -41,26 +33,7 @@ TYPICAL_SWAPS = [
     (r"(?m)^\.param\s+vdd\s*=\s*\S+",                f".param vdd={TYPICAL_VDD}"),
 ]
 
-# ngspice falls back to a transient operating point when gmin and source
-# stepping fail, and reports it only as a note, so that note counts as failure.
-FAILURES = re.compile(
-    r"Transient op started|simulation\(s\) aborted|Timestep too small|no such vector|"
-    r"^\s*(Error|ERROR|Fatal)\b|error:|Unable to open|Too (few|many) parameters|"
-    r"Undefined parameter|unknown subckt|iteration limit",
-    re.MULTILINE,
-)
-
-
-def fail(message):
-    print(f"trim: {message}", file=sys.stderr)
-    sys.exit(1)
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if value is None:
-        fail(f"{name} is not set")
-    return value
+fail = batch.failer("trim")
 
 
 # -----------------------------------------------------------------------------
@@ -134,21 +107,13 @@ def simulate(name, title, header_text, netlist, folder):
     path = folder / f"{name}.sp"
     path.write_text(deck(title, header, netlist, supply_of(header_text)))
 
-    (folder / ".spiceinit").write_text(SPICE_INIT)
-    env = os.environ | {"OMP_NUM_THREADS": "1", "SPICE_USERINIT_DIR": str(folder)}
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env,
-                          stdin=subprocess.DEVNULL, capture_output=True, text=True)
     log = folder / f"{name}.log"
-    log.write_text(done.stdout + done.stderr)
-
-    if done.returncode != 0:
-        fail(f"ngspice exited with {done.returncode} on {path.name}, see {log}")
-    trouble = [line.strip() for line in (done.stdout + "\n" + done.stderr).split("\n") if FAILURES.search(line)]
+    stdout, trouble = batch.run(path, log, fail)
     if trouble:
         fail(f"{path.name} failed ({trouble[0][:120]}), see {log}")
 
     points = {}
-    for block in re.split(r"(?m)^point ", done.stdout)[1:]:
+    for block in re.split(r"(?m)^point ", stdout)[1:]:
         code = int(block.split()[0])
         values = dict(re.findall(r"(?m)^(offset|inner|supply)\s*=\s*(\S+)", block))
         try:
@@ -180,9 +145,9 @@ def check(points, where):
 # -----------------------------------------------------------------------------
 
 def main():
-    folder = Path(environment("SIGNOFF_DIR"))
-    netlist = environment("SIGNOFF_NETLIST")
-    corner_header = Path(environment("SIGNOFF_HEADER")).read_text()
+    folder = Path(batch.environment("SIGNOFF_DIR", fail))
+    netlist = batch.environment("SIGNOFF_NETLIST", fail)
+    corner_header = Path(batch.environment("SIGNOFF_HEADER", fail)).read_text()
     corner = os.environ.get("SIGNOFF_CORNER", "corner")
 
     # Mismatch draws follow the seed and not the section, so the code found

@@ -6,19 +6,14 @@ from __future__ import annotations
 
 import numpy as np
 
-from measure.harmonics import N_PERIODS, MeasureError, _window
+from measure.harmonics import N_PERIODS, MeasureError, _window, checked_arrays
 
 LOW_SHARE  = 0.1
 HIGH_SHARE = 0.9
 
 
 def _last_periods(t, x, f, n_periods, source):
-    t = np.asarray(t, dtype=float)
-    x = np.asarray(x, dtype=float)
-    if x.shape != t.shape:
-        raise MeasureError(f"{source}: {x.size} values for {t.size} time points")
-    if not np.all(np.isfinite(x)):
-        raise MeasureError(f"{source}: non-finite values")
+    t, x = checked_arrays(t, x, source)
     t_start, first = _window(t, f, n_periods, source)
     return t[first:], x[first:]
 

@@ -23,6 +23,7 @@ __all__ = [
     "Tone",
     "read_fin",
     "read_static_dc",
+    "checked_arrays",
     "mean_and_duty",
     "read_waveform",
     "load_tone",
@@ -289,6 +290,26 @@ def _interp_lagrange(t: np.ndarray, x: np.ndarray, tau: np.ndarray) -> np.ndarra
     return out
 
 
+def checked_arrays(t, x, source: str = "signal"):
+    """t and x as float arrays of one shape, x finite."""
+    t = np.asarray(t, dtype=float)
+    x = np.asarray(x, dtype=float)
+    if x.shape != t.shape:
+        raise MeasureError(f"{source}: {x.size} values for {t.size} time points")
+    if not np.all(np.isfinite(x)):
+        raise MeasureError(f"{source}: non-finite values")
+    return t, x
+
+
+def _record(t, x, f: float, n_periods: int, source: str):
+    """Window start and the samples from one stencil before the last
+    n_periods whole periods, so that the interpolation stays centred."""
+    t, x = checked_arrays(t, x, source)
+    t_start, i0 = _window(t, f, n_periods, source)
+    lo = max(i0 - (_STENCIL // 2 - 1), 0)
+    return t_start, t[lo:], x[lo:]
+
+
 def phasors(t, x, f: float, harmonics=HARMONICS, n_periods: int = N_PERIODS,
             source: str = "signal") -> dict:
     """Complex amplitudes {k: A_k} of x at k*f over the last n_periods whole
@@ -297,23 +318,14 @@ def phasors(t, x, f: float, harmonics=HARMONICS, n_periods: int = N_PERIODS,
     periods makes DC and the other harmonics orthogonal.  A projection below
     1e-12 of the peak of x is rounding noise and is returned as exactly
     zero."""
-    t = np.asarray(t, dtype=float)
-    x = np.asarray(x, dtype=float)
-    if x.shape != t.shape:
-        raise MeasureError(f"{source}: {x.size} values for {t.size} time points")
-    if not np.all(np.isfinite(x)):
-        raise MeasureError(f"{source}: non-finite values")
-    t_start, i0 = _window(t, f, n_periods, source)
+    t_start, seg_t, seg_x = _record(t, x, f, n_periods, source)
     period = 1.0 / f
-    # keep neighbours before the window so the stencil stays centred
-    lo = max(i0 - (_STENCIL // 2 - 1), 0)
-    seg_t, seg_x = t[lo:], x[lo:]
     per_period = max(_MIN_GRID_PER_PERIOD,
                      int(math.ceil(period / np.median(np.diff(seg_t)))))
     m = n_periods * per_period
     u = np.arange(m) / per_period                 # in input periods
     tau = t_start + u * period
-    tau[0] = max(tau[0], t[0])
+    tau[0] = max(tau[0], seg_t[0])
     xu = _interp_lagrange(seg_t, seg_x, tau)
     base = math.fmod(f * t_start, 1.0)
     # below this the projection is rounding noise: report an exact zero so
@@ -338,21 +350,13 @@ def mean_and_duty(t, x, f: float, n_periods: int = N_PERIODS,
     last n_periods whole input periods.  The time above zero is summed
     segment by segment of the uniform grid, with each crossing placed by
     linear interpolation, so it does not step with the grid."""
-    t = np.asarray(t, dtype=float)
-    x = np.asarray(x, dtype=float)
-    if x.shape != t.shape:
-        raise MeasureError(f"{source}: {x.size} values for {t.size} time points")
-    if not np.all(np.isfinite(x)):
-        raise MeasureError(f"{source}: non-finite values")
-    t_start, i0 = _window(t, f, n_periods, source)
+    t_start, seg_t, seg_x = _record(t, x, f, n_periods, source)
     period = 1.0 / f
-    lo = max(i0 - (_STENCIL // 2 - 1), 0)
-    seg_t, seg_x = t[lo:], x[lo:]
     per_period = _DUTY_GRID_PER_PERIOD
     m = n_periods * per_period
     tau = t_start + np.arange(m + 1) / per_period * period
-    tau[0] = max(tau[0], t[0])
-    tau[-1] = min(tau[-1], t[-1])
+    tau[0] = max(tau[0], seg_t[0])
+    tau[-1] = min(tau[-1], seg_t[-1])
     xu = _interp_lagrange(seg_t, seg_x, tau)
     mean = float(np.mean(xu[:-1]))
     a, b = xu[:-1], xu[1:]
