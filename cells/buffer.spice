@@ -41,8 +41,8 @@ xm2  d1p bn s1n vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4
 * bias current, so it costs no headroom
 xr1  s1p s1n vss sky130_fd_pr__res_high_po w=2.85 l=8.0
 
-* 0.4 pF bypass: zero near 0.37 GHz and pole near 1.5 GHz, so the gain
-* rises through the band and 2f sees 2 to 3 dB more than f
+* 0.4 pF bypass: zero near 0.37 GHz, so 2f sees about 1.5 dB more gain than
+* f at the 1.0 GHz band edge, and about the same at 1.25 GHz
 xc1  s1p s1n sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * split tails, 12 bias units a side
