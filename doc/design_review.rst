@@ -38,11 +38,11 @@ named.
      - high
      - Fundamental suppression over 20 mismatch samples fails 25 dBc in 47 to
        84 % of sets with 1.3 mV per pair, counting the kit's length factor.
-     - Lower pair 56 um2 (160/0.35) and quad 28 um2 (80/0.35). The schematic
-       misses in 15 of 60 samples (worst 20.4 dBc at ss_cold), so the row is
-       pending. Doubling both areas made it worse, because the third-order
-       leak grows with the lower pair's gate capacitance.
-     - fund_supp_mismatch at 20 seeds and three corners.
+     - First lower pair 56 um2 (160/0.35) and quad 28 um2 (80/0.35), which
+       missed in 15 of 60 samples. After L1 and L2 the lower pair is 120 um2
+       (240/0.5) and 2 of 80 samples still miss (worst 24.5 dBc at ss_hot),
+       so the row stays pending (``doc/failures.rst``, entry 15).
+     - fund_supp_mismatch at 20 seeds and four corners.
    * - R3
      - high
      - Multiplier gain falls about 4.7 dB at ff_hot, and 105 to 152 fF at gp
@@ -55,8 +55,10 @@ named.
      - high
      - Untrimmed output sigma of 11 to 14 mV against a ±30 mV trim range, with
        the code held across corners, fails the 6 mV row in 46 to 76 % of sets.
-     - DC gain from gp,gn to the output near 1 with at least 3.5 at 2.5 GHz,
-       DAC step at most 3 mV, range at least ±22 mV, unit current V/R.
+     - First a DC gain from gp,gn to the output near 1; now the buffer is
+       AC-coupled (L3), so only its own offset remains, and the DAC steers
+       into the coupled nodes with a step of 3.5 to 4.5 mV and a reach of
+       about ±28 mV. Unit current V/R.
      - offset_typical and offset at 20 seeds; trim prints ``code``,
        ``offset_untrimmed_mv`` and ``step_mv``.
    * - R5
@@ -97,9 +99,11 @@ named.
      - medium
      - One RF gate against two LO gates gives 1.4 degrees of quadrature
        error with a 1 pF network.
-     - Lower-pair gate area twice the quad's. The simulated port loads are
-       268 fF (rf) and 244 fF (lo) at 1.125 GHz, and each branch's time
-       constant counts its own port load.
+     - Each branch's time constant and coupling MIM count its own port
+       load, which are no longer equal since the lower pair grew (L2) and
+       the neutralising MIMs load lo (L1). Quadrature error is 0.9 to 2.8
+       degrees over the four corners; with the AC-coupled buffer it no
+       longer reaches the output as DC.
      - band and function print ``quad_error_deg``.
    * - R10
      - low
@@ -131,9 +135,9 @@ the kit's models at the worst corners.
      - medium
      - Untrimmed output sigma of 7.2 mV from the buffer pairs, the split
        tails and the quad, so ±22.5 mV of trim covers 3.0 sigma.
-     - None in the first cut. The trim bench reports the untrimmed offset
-       per sample, and a larger stage-2 pair and tails are the planned fix
-       if the offset rows miss.
+     - None in the first cut. The AC coupling of L3 later removed the
+       quad's share, and the untrimmed offset is at most 8.0 mV in 80
+       samples.
      - offset_untrimmed and offset_typical at 20 seeds; ``make corners``
        runs 200 seeds.
    * - C2
@@ -156,9 +160,9 @@ the kit's models at the worst corners.
      - low
      - The buffer's DC gain of 0.73 at ff_hot fell under its 0.8 minimum.
      - The degeneration resistors were lowered by 10 % (1.06 kohm and
-       700 ohm). The buffer alone now gives 1.07, 1.41 and 0.87 at tt,
-       ss_cold and ff_hot.
-     - trim prints ``buffer_dc_gain`` at every corner.
+       700 ohm). The row was later replaced by trim_step (L3, V5); the
+       buffer's DC gain from bp,bn is 0.90 to 1.18 over the four corners.
+     - trim prints ``buffer_dc_gain`` at every corner; trim_step.
    * - C5
      - low
      - Unit arrays written with ``m`` share one mismatch draw.
