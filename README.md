@@ -212,9 +212,13 @@ every failure. A grid point whose nominal suppression is under 32 dBc at
 either band edge, or whose 2f output is under 250 mVpp, is listed in the
 record as pending.
 
-The whole grid takes about 3.3 h of CPU, estimated from the CPU time of each
-bench. The 200 band runs at typical take about two thirds of it. With
-`CORNERS_JOBS=8` the run takes about 25 min of wall time on 8 cores.
+The run recorded in `doc/corners.rst` (commit 6f2abcb, `CORNERS_JOBS=4`)
+took 2 h 6 min of wall time while the CI run shared the machine. The 200
+band runs at typical are about two thirds of its CPU time. It met every 2f
+row (worst 279 mVpp at ss, 1.7 V, 105 C, low R and C), missed the grid's
+32 dBc bar at 19 of 37 points (worst 25.8 dBc, same corner), left the lower
+pair 16 mV out of saturation at that corner, and 5 of 200 seeds at typical
+under 25 dBc. Each miss is listed in `signoff/pending`.
 `make corners` returns the status of `signoff sim` after the record is
 written, so a missed row fails the command and still leaves the record.
 
