@@ -63,8 +63,8 @@ foreach position 1 2 3
 
   * settle 30 ns, then eight input periods; 20 ps more, because the
   * linearised record can otherwise end a rounding step short of the eighth.
-  * A 4 ps step reads within 0.7 dB of 0.5 ps for suppression and 0.1 % for
-  * the 2f amplitude, at two thirds of the CPU time of 2 ps.
+  * At tt and 1.125 GHz a 4 ps step read within 0.7 dB of 0.5 ps for the
+  * suppression and 0.1 % for the 2f amplitude, at two thirds of the CPU of 2 ps.
   let t_stop = 30n + 8/$fin + 20p
   tran 4p $&t_stop 30n
   linearize v(in) v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(xdut.rf) v(xdut.lo) v(vdd) i(vdd)

@@ -153,8 +153,9 @@ at commit 3b0091a while the corner grid ran on four of the eight cores.
 | stability | 2.3 | 15 |
 | core | 14 | 15 |
 
-The benches step at 4 ps, which reads within 0.7 dB of 0.5 ps for the
-suppression and 0.1 % for the 2f amplitude at two thirds of the CPU of 2 ps.
+The benches step at 4 ps, which read within 0.7 dB of 0.5 ps for the
+suppression and 0.1 % for the 2f amplitude in one comparison (function bench,
+tt), at two thirds of the CPU of 2 ps.
 The band and function benches still exceed their budgets, because the
 extracted core adds nodes and each tone settles 30 ns, and the item is
 listed in `signoff/pending`. The CI run above took 33 min 9 s of wall time
