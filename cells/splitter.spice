@@ -2,7 +2,7 @@
 * splitter.spice  RC-CR quadrature splitter with gate coupling
 * =============================================================================
 
-.subckt splitter in rf lo vb_rf vb_lo vss
+.subckt splitter in rf lo rf_ref lo_ref vb_rf vb_lo vss
 
 * -----------------------------------------------------------------------------
 * RC branch, lags by 45 degrees at 1.12 GHz
@@ -41,11 +41,24 @@ xc3  na rf sky130_fd_pr__cap_mim_m3_1 w=52 l=52
 xc4  nb lo sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
 * The gate's DC steps when the clock starts, because its capacitance is
-* nonlinear, and relaxes through this feed. 5 kohm keeps that time constant
-* near 30 ns with the larger coupling MIMs, and against 6 pF it costs 0.3
-* degrees at 1.1 GHz.
-xr9  vb_rf rf vss sky130_fd_pr__res_high_po w=0.69 l=9.3
-xr10 vb_lo lo vss sky130_fd_pr__res_high_po w=0.69 l=9.3
+* nonlinear, and relaxes through this feed. 1.2 kohm against about 6 pF
+* settles it in 7 ns and costs about 1.5 degrees at 1.1 GHz.
+xr9  vb_rf rf vss sky130_fd_pr__res_high_po w=1.41 l=4.2
+xr10 vb_lo lo vss sky130_fd_pr__res_high_po w=1.41 l=4.2
+
+* -----------------------------------------------------------------------------
+* Reference gate filters
+* -----------------------------------------------------------------------------
+
+* The twin gates of the lower pair and the quad take their bias through the
+* same resistor and capacitance as the driven gates, so a drift of vb_rf or
+* vb_lo reaches both gates of a pair together instead of as an offset that
+* lags by the feed's time constant. The MIMs also hold the twin gates at AC
+* ground against the tail's swing, which vb_rf alone did not.
+xr11 vb_rf rf_ref vss sky130_fd_pr__res_high_po w=1.41 l=4.2
+xr12 vb_lo lo_ref vss sky130_fd_pr__res_high_po w=1.41 l=4.2
+xc5  rf_ref vss sky130_fd_pr__cap_mim_m3_1 w=52 l=52
+xc6  lo_ref vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
 * -----------------------------------------------------------------------------
 * Wire and bottom-plate loads
@@ -55,5 +68,7 @@ cw1  na vss 15f
 cw2  nb vss 15f
 cw3  rf vss 5f
 cw4  lo vss 5f
+cw6  rf_ref vss 5f
+cw7  lo_ref vss 5f
 cw5  in vss 10f
 .ends splitter
