@@ -412,3 +412,57 @@ was not built.
      - The feeds are 5 kohm. A later 120 ns run still showed slower drift
        of the bias nodes at ss_hot (``doc/failures.rst``, entry 14).
      - The settling record in ``doc/failures.rst``.
+
+7. Review of the filtered twin-gate feeds
+-----------------------------------------
+
+The filters on the twin gates' bias (``doc/failures.rst``, entry 16) were
+reviewed before they were built by a fresh reviewer that had the
+specification, the changed plan and the cell netlists. Its decks used the
+schematic core, a stand-in divider load and trim code 8 held, with runs of
+60 to 80 ns. The drift that the change removes was seen on the extracted
+core, where the wiring couples the tail to vb_rf. On the schematic core
+vb_rf moved by only about 1 mV, so the reviewer saw little of the benefit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - T1
+     - high
+     - Nominal suppression at 1.0 GHz fell on the schematic core, from
+       31.3 to 29.8 dBc at tt, 33.1 to 30.7 dBc at ss, 1.7 V, -40 C and
+       30.9 to 28.7 dBc at ff, 1.9 V, -40 C with low R and C. Six seeds at
+       that ff corner lost 1.0 to 4.3 dB each.
+     - Confirmed on the extracted core: tt at 1.0 GHz fell from 31.95 to
+       30.4 dBc, while ss_hot at 1.25 GHz rose from 36.8 to 42.4 dBc. The
+       twin gates' ripple at f had been part of the neutralisation's
+       balance. A sweep of the neutralising MIMs shows that a 7.4 um side
+       would hold every nominal band edge of the four corners above
+       32.8 dBc but drops the worst mismatch sample at ss_hot from 24.3 to
+       21.4 dBc, so the MIMs stay at 8.25 um. The mismatch row stays open.
+     - fund_supp and fund_supp_mismatch at four corners;
+       ``doc/failures.rst``, entry 16; the grid in ``doc/corners.rst``.
+   * - T3
+     - low
+     - The two new MIMs add 4,729 um2, 36 % more MIM area.
+     - Accepted. The MIMs must match the coupling MIMs so that both gates
+       of a pair follow a drift with the same time constant, and the
+       specification sets no area limit.
+     - None; the area is stated in the README.
+   * - T4
+     - low
+     - Found outside the change: at ff, 1.7 V, 105 C with low R and C and
+       1.0 GHz, the driven lower-pair device reaches 6 mV into triode at
+       the rf peak, taking its own Vdsat at that instant.
+     - The function bench takes the lower pair's Vdsat from its replica at
+       the static current. At the rf peak the driven device's overdrive is
+       higher, so the bench's margin is the static one. The excursion lasts
+       a small part of the period and costs no row. The grid's worst static
+       margin is listed as grid_headroom_lower.
+     - headroom_lower_1v7_hot; grid_headroom_lower in ``signoff/pending``.

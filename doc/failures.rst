@@ -198,11 +198,9 @@ vb_rf and vb_lo rise by about 1 mV over the first 100 ns while the clock
 runs, and the rf gate follows vb_rf through its feed with a 30 ns lag, so the
 lower pair sees 0.1 to 0.4 mV of transient offset. At 3.4 % of f per mV, that
 moves the suppression by several dB near 35 dBc. The benches still settle
-30 ns, so their suppression at ss_hot and 1.25 GHz can read up to 3 dB
-optimistic against the state at 113 ns, and the run was not carried on to a
-settled value. Lower feed resistance shortens the lag, and a replica with a
-decoupled source node would settle vb_rf faster. Neither is built yet, and
-the item is listed in ``signoff/pending``.
+30 ns, so their suppression at ss_hot and 1.25 GHz could read up to 3 dB
+optimistic against the state at 113 ns. Entry 16 gives the cause and the
+fix.
 
 15. Fundamental suppression over mismatch, final design
 -------------------------------------------------------
@@ -255,3 +253,147 @@ attempts are in ``doc/records/`` (fund_supp_mismatch_1 to 3). The leak is
 proportional to the lower pair's offset over the rf amplitude, so the next
 step is four times the lower-pair area at the same overdrive, which needs
 twice the rf coupling and a lower splitter impedance.
+
+16. Twin gates on the bias nodes
+--------------------------------
+
+The twin gates of the lower pair and the quad sat on vb_rf and vb_lo
+directly, while the driven gates took the same bias through their 5 kohm
+feeds. The tail and the quad's source nodes swing at f, and the twin gates'
+capacitance carried that swing onto vb_rf and vb_lo, where the replica
+diodes rectified it. With the extracted core at ss_hot and 1.25 GHz, vb_rf
+fell 12 mV and vb_lo 3 mV over 120 ns of running clock. The driven gate
+followed with the feed's 30 ns lag and the twin at once, so the pair saw a
+moving offset. Sample 18 read 24.7 dBc at 30 ns and 23.7 dBc at 120 ns, which
+is the drift of entry 14.
+
+Each twin gate now takes its bias through a copy of the driven gate's feed,
+1.2 kohm and a MIM of the coupling MIM's size to vss (rf_ref and lo_ref in
+the splitter), and the driven gates' feeds drop to 1.2 kohm. A drift of
+vb_rf or vb_lo then reaches both gates of a pair together, and the MIMs hold
+the twin gates at AC ground. Runs of 80 ns at one tone gave the suppression
+below over the eight periods before each time (4 ps step, extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - 36 ns
+     - 56 ns
+     - 76 ns
+   * - tt, 1.0 GHz
+     - 30.4 dBc
+     - 30.4 dBc
+     - 30.4 dBc
+   * - ss_cold, 1.0 GHz
+     - 31.8 dBc
+     - 31.8 dBc
+     - 31.8 dBc
+   * - ff_hot, 1.0 GHz
+     - 32.1 dBc
+     - 32.1 dBc
+     - 32.1 dBc
+   * - ss_hot, 1.25 GHz, sample 2
+     - 24.3 dBc
+     - 24.2 dBc
+     - 24.2 dBc
+   * - ss_hot, 1.25 GHz, nominal
+     - 42.3 dBc
+     - 42.9 dBc
+     - 43.0 dBc
+
+vb_rf and vb_lo now move by less than 2 mV and 5 mV over the run, and the
+band bench's window from 30 ns reads within 0.7 dB of the settled value,
+so the benches keep their 30 ns of settling.
+
+The twin gates no longer carry a ripple at f, and that moved the balance of
+the neutralising MIMs. Nominal suppression at 1.0 GHz fell from 31.95 to
+30.4 dBc at tt, while ss_hot at 1.25 GHz rose from 36.8 to 42.4 dBc. A sweep
+of the MIM's side on the extracted netlist gave the nominal figures below
+(dBc).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - 6.5 um
+     - 7.0 um
+     - 7.5 um
+     - 8.0 um
+     - 8.25 um
+   * - tt, 1.0 GHz
+     - 37.0
+     - 34.7
+     - 32.8
+     - 31.2
+     - 30.4
+   * - tt, 1.25 GHz
+     - 47.0
+     - 41.0
+     - 36.1
+     - 32.7
+     - 31.3
+   * - ss_cold, 1.0 GHz
+     - 51.3
+     - 41.7
+     - 36.5
+     - 33.1
+     - 31.8
+   * - ss_hot, 1.25 GHz
+     - 27.1
+     - 30.1
+     - 35.3
+     - 46.2
+     - 42.4
+   * - ff_hot, 1.0 GHz
+     - 36.9
+     - 35.3
+     - 33.9
+     - 32.7
+     - 32.1
+
+A side near 7.4 um would hold every nominal edge above 32.8 dBc, but the
+worst mismatch sample at ss_hot and 1.25 GHz needs the larger MIM. Sample 2
+gave 21.4, 23.3 and 24.3 dBc at 7.4, 8.0 and 8.25 um, so the MIMs stay at
+8.25 um, which serves the specification's mismatch row ahead of the nominal
+margin.
+
+The same sample was taken apart by making chosen instances mismatch-free
+(mult = 1e12), or by scaling the lower pair's mismatch down as four or two
+times its area would (mult = 4 and 2), at ss_hot and 1.25 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Suppression
+   * - none
+     - 24.3 dBc
+   * - lower pair mismatch-free
+     - 45.7 dBc
+   * - lower pair at twice the area
+     - 27.1 dBc
+   * - lower pair at four times the area
+     - 29.8 dBc
+   * - quad mismatch-free
+     - 24.5 dBc
+   * - load resistors mismatch-free
+     - 24.3 dBc
+   * - bias cell mismatch-free
+     - 25.1 dBc
+   * - buffer mismatch-free
+     - 24.2 dBc
+   * - whole core mismatch-free
+     - 44.5 dBc
+
+The lower pair's mismatch sets the leak alone, and the leak falls with the
+square root of the pair's area. Its static offset is small in this sample
+(7.5 uV from the pair's currents with lo held high and the tail near its
+running current), and the sample's suppression falls from 31.0 dBc at
+1.0 GHz to 24.3 dBc at 1.25 GHz,
+so the mismatch acts through the pair's charge at f rather than through a
+DC offset. Four times the lower-pair area would bring this sample near
+30 dBc. It quadruples the rf port's gate load (about 2.3 pF), so the RC
+branch's resistor and the coupling MIM must be redone with it. The
+decompositions of entry 15 were taken before this fix, while the drift was
+still in the runs.
