@@ -1,15 +1,40 @@
-NONDA bias start-up from 1 us and 100 us supply ramps
+NONDA bias start-up from 1 us and 100 us supply ramps, doubler loads
 * =============================================================================
-* startup.sp  Bias start-up from fast and slow supply ramps
+* startup.sp  Bias start-up into the doubler from two supply ramps
 * =============================================================================
+
+.include divider_load.spice
 
 .param trise=1u
 
-* ramped supply
-vdd     vdd   0     pwl(0 0 {trise} {vdd})
-xdut    vbn   vb_rf vb_lo vbu vdd 0 bias
+* -----------------------------------------------------------------------------
+* Ramped supplies and trim code 8
+* -----------------------------------------------------------------------------
 
-* bench units on a steady supply
+vdd     vdd   0     pwl(0 0 {trise} {vdd})
+vdiv    vdiv  0     pwl(0 0 {trise} {vdd})
+vt3     trim3 vdd   0
+vt2     trim2 0     0
+vt1     trim1 0     0
+vt0     trim0 0     0
+
+* -----------------------------------------------------------------------------
+* Doubler, input static
+* -----------------------------------------------------------------------------
+
+rsrc    in    0     50
+
+xsplit  in rf lo rf_ref lo_ref vb_rf vb_lo 0 splitter
+xcore   rf lo rf_ref lo_ref gp gn vbn vdd 0 gilbert
+xbuf    gp gn bp bn outp outn vbn vdd 0 buffer
+xbias   vbn vb_rf vb_lo vbu vdd 0 bias
+xtrim   bp bn trim3 trim2 trim1 trim0 vbu vdd 0 trim_dac
+xload   outp outn vdiv 0 divider_load
+
+* -----------------------------------------------------------------------------
+* Bench units on a steady supply
+* -----------------------------------------------------------------------------
+
 vbench  bench 0     {vdd}
 vunit   bench dunit 0
 xunit   dunit vbn   0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -24,26 +49,44 @@ set num_threads=1
 * then reads as the 10 us window observed after the 90 % point, which fails the 5 us
 * limit.
 
+* The gates count as biased after the last sample at which any of rf, rf_ref, lo
+* and lo_ref lies more than 5 mV from its value at the end of the run. vb_lo sits a
+* fixed drop below vdd, so on the slow ramp it follows the last 10 % of the supply
+* until 100 us, and the gates of that ramp are timed from the end of the ramp.
+* A run of 40 us after the fast ramp moved no gate by more than 0.1 mV beyond the
+* 20 us kept here.
+
 * -----------------------------------------------------------------------------
 * Fast ramp
 * -----------------------------------------------------------------------------
 
-tran 5n 10.9u 0 20n
-let t90    = 0.9u
-let window = 10u
-let late   = time ge t90
-let above  = (i(vunit) gt 25u) * late
-let first  = vecmin(time + (1 - above) * 1)
-let start  = first - t90
-if first = vecmin(time + (1 - late) * 1)
-  let start = 0
+tran 5n 20.9u 0 20n
+let t90_fast    = 0.9u
+let window_fast = 10u
+let late_fast   = time ge t90_fast
+let above_fast  = (i(vunit) gt 25u) * late_fast
+let first_fast  = vecmin(time + (1 - above_fast) * 1)
+let unit_fast   = first_fast - t90_fast
+if first_fast = vecmin(time + (1 - late_fast) * 1)
+  let unit_fast = 0
 end
-if start > window
-  let start = window
+if unit_fast > window_fast
+  let unit_fast = window_fast
 end
-let start_fast_us = start * 1e6
-set start_fast = "$&start_fast_us"
-print start_fast_us
+let start_unit_fast_us = unit_fast * 1e6
+set start_unit_fast = "$&start_unit_fast_us"
+print start_unit_fast_us
+
+let last_fast    = length(time) - 1
+let outside_fast = (abs(v(rf) - v(rf)[last_fast]) gt 5m) + (abs(v(rf_ref) - v(rf_ref)[last_fast]) gt 5m)
+let outside_fast = outside_fast + (abs(v(lo) - v(lo)[last_fast]) gt 5m) + (abs(v(lo_ref) - v(lo_ref)[last_fast]) gt 5m)
+let gates_fast   = vecmax(time * (outside_fast gt 0) * late_fast) - t90_fast
+if gates_fast < 0
+  let gates_fast = 0
+end
+let start_gates_fast_us = gates_fast * 1e6
+set start_gates_fast = "$&start_gates_fast_us"
+print start_gates_fast_us
 
 * -----------------------------------------------------------------------------
 * Slow ramp
@@ -51,34 +94,47 @@ print start_fast_us
 
 alterparam trise=100u
 reset
-tran 50n 110u 0 200n
-let t90    = 90u
-let window = 10u
-let late   = time ge t90
-let above  = (i(vunit) gt 25u) * late
-let first  = vecmin(time + (1 - above) * 1)
-let start  = first - t90
-if first = vecmin(time + (1 - late) * 1)
-  let start = 0
+tran 50n 120u 0 100n
+let t90_slow    = 90u
+let t100_slow   = 100u
+let window_slow = 10u
+let late_slow   = time ge t90_slow
+let above_slow  = (i(vunit) gt 25u) * late_slow
+let first_slow  = vecmin(time + (1 - above_slow) * 1)
+let unit_slow   = first_slow - t90_slow
+if first_slow = vecmin(time + (1 - late_slow) * 1)
+  let unit_slow = 0
 end
-if start > window
-  let start = window
+if unit_slow > window_slow
+  let unit_slow = window_slow
 end
-let start_slow_us = start * 1e6
-print start_slow_us
+let start_unit_slow_us = unit_slow * 1e6
+print start_unit_slow_us
+
+let last_slow    = length(time) - 1
+let outside_slow = (abs(v(rf) - v(rf)[last_slow]) gt 5m) + (abs(v(rf_ref) - v(rf_ref)[last_slow]) gt 5m)
+let outside_slow = outside_slow + (abs(v(lo) - v(lo)[last_slow]) gt 5m) + (abs(v(lo_ref) - v(lo_ref)[last_slow]) gt 5m)
+let gates_slow   = vecmax(time * (outside_slow gt 0) * (time ge t100_slow)) - t100_slow
+if gates_slow < 0
+  let gates_slow = 0
+end
+let start_gates_slow_us = gates_slow * 1e6
+print start_gates_slow_us
 
 * -----------------------------------------------------------------------------
 * Figures
 * -----------------------------------------------------------------------------
 
-let start_us  = max($start_fast, start_slow_us)
-let last      = length(time) - 1
-let iunit_ua  = i(vunit)[last] * 1e6
-let vb_rf_v   = v(vb_rf)[last]
-let vb_lo_v   = v(vb_lo)[last]
-let iu_dac_ua = i(vdac)[last] * 1e6
-let idd_ua    = -i(vdd)[last] * 1e6
-print start_us iunit_ua vb_rf_v vb_lo_v iu_dac_ua idd_ua
+let start_unit_us  = max($start_unit_fast, start_unit_slow_us)
+let start_gates_us = max($start_gates_fast, start_gates_slow_us)
+let start_us       = max(start_unit_us, start_gates_us)
+let iunit_ua       = i(vunit)[last_slow] * 1e6
+let vb_rf_v        = v(vb_rf)[last_slow]
+let vb_lo_v        = v(vb_lo)[last_slow]
+let iu_dac_ua      = i(vdac)[last_slow] * 1e6
+let idd_ua         = -i(vdd)[last_slow] * 1e6
+print start_unit_us start_gates_us start_us
+print iunit_ua vb_rf_v vb_lo_v iu_dac_ua idd_ua
 .endc
 
 .end

@@ -132,7 +132,7 @@ divider input stage on its own supply.
 | function | deck and post | 1.125 GHz, trim code 8, 30 ns settling then eight periods, Vdsat from the bias replicas | function_typical, function, own headroom rows |
 | band | deck and post | operating point, then 1.0, 1.125 and 1.25 GHz, worst of the three, supply power at 1.25 GHz, running DC against the operating point, duty error | vout_2f, fund_supp, imbalance, phase, power, own dc_running rows, and their mismatch and stretch rows |
 | trim | command | input static, all 16 codes searched at typical with the run's seed, code held at the run's corner; prints step, reach and the buffer's DC gain from bp,bn | offset_typical, offset, offset_untrimmed, own trim_step row |
-| startup | deck | bias alone from a 1 us and a 100 us supply ramp | startup |
+| startup | deck | whole doubler, input static, trim code 8, from a 1 us and a 100 us supply ramp; later of the unit current reaching 25 uA and rf, rf_ref, lo, lo_ref within 5 mV of final | startup |
 | stability | command | bias alone, V/R loop broken at the gate of xmp9 and constant-gm loop at the gates of xmn2a to xmn2d, voltage and current injection from 10 Hz to 10 GHz | own bias_loop_pm and bias_cgm_loop_gain rows |
 | core | deck | extracted Gilbert core alone at 1.125 GHz, see section 7 | core_2f in `signoff/gilbert.toml` |
 
@@ -149,7 +149,7 @@ at commit 3b0091a while the corner grid ran on four of the eight cores.
 | function | 82 (two runs) | 15 |
 | band | 112 | 30 |
 | trim | 17 | 15 |
-| startup | 2.7 | 15 |
+| startup | 9.7 | 15 |
 | stability | 2.3 | 15 |
 | core | 14 | 15 |
 
