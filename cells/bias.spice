@@ -131,11 +131,9 @@ xmn9    pgate      start      vss        vss     sky130_fd_pr__nfet_01v8 w=1 l=0
 * Decoupling and wiring
 * -----------------------------------------------------------------------------
 
-* vb_lo has no MIM of its own, because the splitter's lo and lo_ref MIMs already
-* hold about 8 pF on it. Its weak-inversion mirror of 6 to 11 uA charges that load,
-* and a further 2 pF held the gates' settling at ss, 1.7 V, -40 C to 5 us.
 xc1     vbn        vss                           sky130_fd_pr__cap_mim_m3_1 w=34 l=34      ; 2.06 pF at cap low
 xc2     vb_rf      vss                           sky130_fd_pr__cap_mim_m3_1 w=34 l=34
+xc3     vb_lo      vss                           sky130_fd_pr__cap_mim_m3_1 w=34 l=34
 xc4     vbu        vss                           sky130_fd_pr__cap_mim_m3_1 w=34 l=34
 
 * estimated routing

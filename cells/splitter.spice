@@ -58,7 +58,11 @@ xr10 vb_lo lo vss sky130_fd_pr__res_high_po w=1.41 l=4.2
 xr11 vb_rf rf_ref vss sky130_fd_pr__res_high_po w=1.41 l=4.2
 xr12 vb_lo lo_ref vss sky130_fd_pr__res_high_po w=1.41 l=4.2
 xc5  rf_ref vss sky130_fd_pr__cap_mim_m3_1 w=52 l=52
-xc6  lo_ref vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+
+* Half the lo coupling MIM, because vb_lo's weak-inversion mirror charges
+* every farad on it at start-up. The lags then differ by about 3 ns, which
+* leaves well under 0.1 mV of quad offset from vb_lo's drift.
+xc6  lo_ref vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * -----------------------------------------------------------------------------
 * Wire and bottom-plate loads
