@@ -10,7 +10,9 @@ receiver a balanced differential 2.0 to 2.5 GHz clock of at least 250 mVpp.
 An RC-CR splitter drives a CMOS Gilbert cell in quadrature, so the product
 carries no DC term and its 2f component is differential. Two MIMs from the
 LO gate to the quad's source nodes cancel the fundamental that the
-single-ended LO would otherwise leak. A two-stage source-coupled buffer,
+single-ended LO would otherwise leak. The twin gates of the lower pair and
+the quad take their bias through the same resistor and MIM as the driven
+gates, so a drift of the bias reaches both gates of a pair together. A two-stage source-coupled buffer,
 AC-coupled from the multiplier, rejects the common-mode 2f left by LO
 feedthrough and drives the input stage of a CML divider. A constant-gm bias
 with start-up feeds every tail, and a 4-bit current DAC steering into the
@@ -27,10 +29,11 @@ The CML divider input stage is part of every testbench and not part of the IP.
  in --50R-->| splitter |------>|   gilbert   |--||--->|    buffer    |---------->| CML divider |
   (pin)     |  RC-CR   |  lo   | lower pair, |  1 pF  |  bp,bn from  |           | input stage |
             |  + MIM   |------>| quad, R,    |   ^    |  vbcm, two   |           | (testbench) |
-            +----------+       | lo->da,db   |   |    |  split-tail  |           +-------------+
-                ^ vb_rf, vb_lo | MIMs        |   |    |  stages      |
-                |              +-------------+   |    +--------------+
-                |                    ^ vbn       |         ^ vbn
+            | feeds,   |rf_ref,| lo->da,db   |   |    |  split-tail  |           +-------------+
+            | twin RCs |------>| MIMs        |   |    |  stages      |
+            +----------+lo_ref +-------------+   |    +--------------+
+                ^ vb_rf, vb_lo       ^ vbn       |         ^ vbn
+                |                    |           |         |
             +--------------------------------------------------------+
             | bias: constant-gm, start-up, replicas for vb_rf, vb_lo | --> vbu --> trim_dac --> bp,bn
             +--------------------------------------------------------+           (trim3..trim0)
