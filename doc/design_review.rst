@@ -445,15 +445,33 @@ vb_rf moved by only about 1 mV, so the reviewer saw little of the benefit.
        balance. A sweep of the neutralising MIMs shows that a 7.4 um side
        would hold every nominal band edge of the four corners above
        32.8 dBc but drops the worst mismatch sample at ss_hot from 24.3 to
-       21.4 dBc, so the MIMs stay at 8.25 um. The mismatch row stays open.
+       21.4 dBc, so the MIMs stay at 8.25 um. Halving the lo_ref MIM (T2)
+       lets a little ripple back onto the quad's twin gates, and CI at
+       commit 2b9beef gives a nominal worst of 31.6 dBc (tt, 1.0 GHz). The
+       mismatch row stays open.
      - fund_supp and fund_supp_mismatch at four corners;
        ``doc/failures.rst``, entry 16; the grid in ``doc/corners.rst``.
+   * - T2
+     - medium
+     - vb_lo's weak-inversion mirror charges the new MIMs as well. At ss,
+       1.7 V, -40 C vb_lo came within 1 mV of its final value 6.1 us after
+       the supply ramp (4.0 us before the change). The start-up bench
+       loaded the bias cell with nothing, so it could not see this.
+     - The start-up bench now brings up the whole doubler with the input
+       static and times the gates too: start_us is the later of the unit
+       current reaching 25 uA and rf, rf_ref, lo and lo_ref coming within
+       5 mV of their final values. It read 5.01 us at ss_cold, so the
+       lo_ref MIM was halved to 32 x 32 um, which leaves well under 0.1 mV
+       of quad offset from vb_lo's drift. CI at commit 2b9beef gives
+       4.13 us at ss_cold.
+     - startup at four corners; the startup_disabled fault.
    * - T3
      - low
      - The two new MIMs add 4,729 um2, 36 % more MIM area.
-     - Accepted. The MIMs must match the coupling MIMs so that both gates
-       of a pair follow a drift with the same time constant, and the
-       specification sets no area limit.
+     - Accepted at 3,728 um2 after the lo_ref MIM was halved (T2). The rf_ref
+       MIM matches the rf coupling MIM so that both gates of the lower pair
+       follow a drift with the same time constant, and the specification
+       sets no area limit.
      - None; the area is stated in the README.
    * - T4
      - low

@@ -356,7 +356,10 @@ A side near 7.4 um would hold every nominal edge above 32.8 dBc, but the
 worst mismatch sample at ss_hot and 1.25 GHz needs the larger MIM. Sample 2
 gave 21.4, 23.3 and 24.3 dBc at 7.4, 8.0 and 8.25 um, so the MIMs stay at
 8.25 um, which serves the specification's mismatch row ahead of the nominal
-margin.
+margin. The lo_ref MIM was later halved to 32 x 32 um so that vb_lo settles
+within 5 us at ss_cold. That lets a little ripple back onto the quad's twin
+gates, and the nominal band edges at the four corners then read 31.6 to
+42.2 dBc (tt at 1.0 GHz the lowest, band bench at commit 2b9beef).
 
 The same sample was taken apart by making chosen instances mismatch-free
 (mult = 1e12), or by scaling the lower pair's mismatch down as four or two
@@ -397,3 +400,20 @@ DC offset. Four times the lower-pair area would bring this sample near
 branch's resistor and the coupling MIM must be redone with it. The
 decompositions of entry 15 were taken before this fix, while the drift was
 still in the runs.
+
+17. Twice the lower-pair width spreads the neutralisation
+---------------------------------------------------------
+
+A lower pair of 480/0.5 um (24 fingers of 20 um) halved the part of the leak
+that follows its mismatch, with the rf coupling and the RC branch redone so
+that the gates kept their swing, and it raised the 2f output at tt by 12 %.
+It also doubled the drain junction on da and db, so the neutralising MIMs
+had twice the charge to cancel, and the balance then moved too far with the
+corner and the tone for any one MIM. The best side (9.9 um) left 30.0 dBc
+nominal at ss_hot and 1.25 GHz, and the worst of six samples there read
+23.6 dBc, against 23.3 dBc for the worst of 80 in the design that stays. The
+runs are in ``doc/records/fund_supp_mismatch_5.txt``, and the change was not
+kept. The leak over mismatch and the spread of the neutralisation both come
+from the quad's source nodes following the single-ended LO, so a further
+gain needs an LO drive that leaves da and db still, for example a
+differential LO from the splitter.

@@ -42,49 +42,55 @@ The CML divider input stage is part of every testbench and not part of the IP.
 ## 2. Results
 
 The table below is the specification table of the sign-off run made by
-`bash .ci/run` on a fresh clone of commit 3b0091a with an empty HOME (8
-cores, verdict SIGNOFF OPEN). In every whole-doubler bench the Gilbert core
-is the drawn layout, extracted with capacitance only, and the other four
-blocks are schematic with estimated wire loads. signoff's own table labels
-each row of this configuration "schematic", while its run notes list only
-the four other blocks as simulated from SPICE; the netlist column below
-follows the run notes. No figure comes from the model yet. Rows marked open
-are listed in `signoff/pending` with their reasons.
+`bash .ci/run` on a fresh clone of commit 2b9beef with an empty HOME (8
+cores, 14 min 19 s of wall time, verdict SIGNOFF OPEN). In every
+whole-doubler bench the Gilbert core is the drawn layout, extracted with
+capacitance only, and the other four blocks are schematic with estimated
+wire loads. signoff's own table labels each row of this configuration
+"schematic", while its run notes list only the four other blocks as
+simulated from SPICE; the netlist column below follows the run notes. No
+figure comes from the model yet. Rows marked open are listed in
+`signoff/pending` with their reasons.
 
 | Row | Limit | Worst | Unit | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Differential 2f output at 2.25 GHz, typical | at least 0.25 | 0.64676 | V | tt | gilbert extracted, rest schematic | met |
-| Differential 2f output at 2.25 GHz | at least 0.25 | 0.35541 | V | ff_hot | gilbert extracted, rest schematic | met |
-| Differential 2f output, 2.0 to 2.5 GHz | at least 0.25 | 0.33895 | V | ff_hot | gilbert extracted, rest schematic | met |
-| Fundamental suppression, 2.0 to 2.5 GHz | at least 25 | 31.953 | dBc | tt | gilbert extracted, rest schematic | met |
-| Fundamental suppression, every mismatch sample | at least 25 | 24.473 | dBc | ss_hot sample 18 | gilbert extracted, rest schematic | missed, open |
-| Amplitude imbalance at 2f | at most 1 | 0.064897 | dB | ss_hot | gilbert extracted, rest schematic | met |
-| Amplitude imbalance at 2f, every mismatch sample | at most 1 | 0.09481 | dB | ss_cold sample 14 | gilbert extracted, rest schematic | met |
-| Deviation from 180 degrees between the outputs | at most 5 | 0.54524 | deg | ss_hot | gilbert extracted, rest schematic | met |
-| Deviation from 180 degrees, every mismatch sample | at most 5 | 0.85067 | deg | ss_hot sample 18 | gilbert extracted, rest schematic | met |
-| Power at 2.5 GHz output, typical | at most 12 | 8.0619 | mW | tt | gilbert extracted, rest schematic | met |
-| Trimmed differential DC offset, input static, typical | at most 3 | 1.7991 | mV | tt sample 17 | gilbert extracted, rest schematic | met |
-| Trimmed differential DC offset, input static, trim held | at most 6 | 2.8732 | mV | ss_hot sample 2 | gilbert extracted, rest schematic | met |
-| Untrimmed differential DC offset, reported | no limit | 3.7793 | mV | tt sample 1 | gilbert extracted, rest schematic | measured (stretch) |
-| Bias start-up after the supply reaches 90 percent | at most 5 | 0 | us | tt | bias schematic | met |
+| Differential 2f output at 2.25 GHz, typical | at least 0.25 | 0.64002 | V | tt | gilbert extracted, rest schematic | met |
+| Differential 2f output at 2.25 GHz | at least 0.25 | 0.3488 | V | ff_hot | gilbert extracted, rest schematic | met |
+| Differential 2f output, 2.0 to 2.5 GHz | at least 0.25 | 0.33386 | V | ff_hot | gilbert extracted, rest schematic | met |
+| Fundamental suppression, 2.0 to 2.5 GHz | at least 25 | 31.623 | dBc | tt | gilbert extracted, rest schematic | met |
+| Fundamental suppression, every mismatch sample | at least 25 | 23.257 | dBc | ss_hot sample 2 | gilbert extracted, rest schematic | missed, open |
+| Amplitude imbalance at 2f | at most 1 | 0.073551 | dB | ss_hot | gilbert extracted, rest schematic | met |
+| Amplitude imbalance at 2f, every mismatch sample | at most 1 | 0.11148 | dB | ss_cold sample 18 | gilbert extracted, rest schematic | met |
+| Deviation from 180 degrees between the outputs | at most 5 | 0.51686 | deg | ss_hot | gilbert extracted, rest schematic | met |
+| Deviation from 180 degrees, every mismatch sample | at most 5 | 1.076 | deg | ss_hot sample 19 | gilbert extracted, rest schematic | met |
+| Power at 2.5 GHz output, typical | at most 12 | 8.0628 | mW | tt | gilbert extracted, rest schematic | met |
+| Trimmed differential DC offset, input static, typical | at most 3 | 1.7283 | mV | tt sample 19 | gilbert extracted, rest schematic | met |
+| Trimmed differential DC offset, input static, trim held | at most 6 | 3.0143 | mV | ff_hot sample 5 | gilbert extracted, rest schematic | met |
+| Untrimmed differential DC offset, reported | no limit | 5.3712 | mV | tt sample 1 | gilbert extracted, rest schematic | measured (stretch) |
+| Bias start-up after the supply reaches 90 percent | at most 5 | 4.13 | us | ss_cold | gilbert extracted, rest schematic | met |
 | 2f amplitude, model against transistors | at most 1 |  | dB |  | model (not built) | open, no bench yet |
 | Differential 2f output over the full 2.0 to 2.5 GHz range, model | at least 0.25 |  | V |  | model (not built) | open, no bench yet |
-| Fundamental suppression, stretch | at least 35 | 24.473 | dBc | ss_hot sample 18 | gilbert extracted, rest schematic | missed (stretch) |
-| Amplitude imbalance at 2f, stretch | at most 0.3 | 0.09481 | dB | ss_cold sample 14 | gilbert extracted, rest schematic | met (stretch) |
+| Fundamental suppression, stretch | at least 35 | 23.257 | dBc | ss_hot sample 2 | gilbert extracted, rest schematic | missed (stretch) |
+| Amplitude imbalance at 2f, stretch | at most 0.3 | 0.11148 | dB | ss_cold sample 18 | gilbert extracted, rest schematic | met (stretch) |
 | Trim step at the output, so every code reaches the output | at least 1.5 | 3.5383 | mV | ff_hot | gilbert extracted, rest schematic | met |
-| Output DC with the clock running, less the static operating point | at most 3 | 0.87451 | mV | ss_cold | gilbert extracted, rest schematic | met |
-| Output DC with the clock running, every mismatch sample | at most 3 | 1.5241 | mV | ss_cold sample 1 | gilbert extracted, rest schematic | met |
-| Gilbert tail saturation margin at 1.7 V, ff_hot | at least 0 | 0.041589 | V | ff_hot vdd=1.7 | gilbert extracted, rest schematic | met |
-| Lower-pair saturation margin at 1.7 V, ff_hot | at least 0 | 0.05221 | V | ff_hot vdd=1.7 | gilbert extracted, rest schematic | met |
-| Quad saturation margin at 1.7 V, ff_hot | at least 0 | 0.089678 | V | ff_hot vdd=1.7 | gilbert extracted, rest schematic | met |
+| Output DC with the clock running, less the static operating point | at most 3 | 0.85928 | mV | ss_cold | gilbert extracted, rest schematic | met |
+| Output DC with the clock running, every mismatch sample | at most 3 | 1.8211 | mV | ss_cold sample 16 | gilbert extracted, rest schematic | met |
+| Gilbert tail saturation margin at 1.7 V, ff_hot | at least 0 | 0.04618 | V | ff_hot vdd=1.7 | gilbert extracted, rest schematic | met |
+| Lower-pair saturation margin at 1.7 V, ff_hot | at least 0 | 0.055507 | V | ff_hot vdd=1.7 | gilbert extracted, rest schematic | met |
+| Quad saturation margin at 1.7 V, ff_hot | at least 0 | 0.087888 | V | ff_hot vdd=1.7 | gilbert extracted, rest schematic | met |
 | Phase margin of the bias V/R loop | at least 60 | 85.467 | deg | ss_cold | bias schematic | met |
 | Constant-gm core loop gain at its operating point, 10 Hz | at most 1 | 0.6525 |  | ff_hot | bias schematic | met |
 
 The core alone is signed off in `signoff/gilbert.toml` (SIGNOFF PASS in the
 same run): zero DRC errors in KLayout and Magic, an LVS match, and its 2f
 rows on the extracted netlist (section 7). The planted faults were caught:
-quad_uncrossed fails function_typical (10 mVpp), startup_disabled fails
-startup, and dummy_tied fails LVS.
+quad_uncrossed fails function_typical (13 mVpp), startup_disabled fails
+startup (10 us at every corner), and dummy_tied fails LVS.
+
+The fundamental suppression over mismatch misses in one sample of 80
+(23.3 dBc at ss_hot, 1.25 GHz). The lower pair's mismatch sets that leak,
+and five recorded attempts (`doc/records/`) did not bring the worst sample to
+25 dBc. The analysis is in `doc/failures.rst`, entries 15 to 17.
 
 ## 3. Ports
 
@@ -144,26 +150,27 @@ logs do not record CPU time, so each figure is the user plus system time of
 `signoff sim signoff/nonda.toml BENCH --corner tt --samples 0 -j 1` (the core
 bench from `signoff/gilbert.toml`), signoff's own start-up and the core's
 extraction included. That call also runs the function bench at 1.7 V for the
-headroom rows, so the function figure covers two runs. The runs were made
-at commit 3b0091a while the corner grid ran on four of the eight cores.
+headroom rows, so the function figure covers two runs. The band and function
+figures were taken at commit 06d09d5 while `make corners` ran on six of the
+eight cores, and the others at the commits named.
 
-| Bench | CPU s at typical | Budget s |
-|---|---|---|
-| function | 82 (two runs) | 15 |
-| band | 112 | 30 |
-| trim | 17 | 15 |
-| startup | 9.7 | 15 |
-| stability | 2.3 | 15 |
-| core | 14 | 15 |
+| Bench | CPU s at typical | Budget s | Commit |
+|---|---|---|---|
+| function | 58 (two runs) | 15 | 06d09d5 |
+| band | 76 | 30 | 06d09d5 |
+| trim | 17 | 15 | 3b0091a |
+| startup | 9.7 | 15 | 2e7e45d |
+| stability | 2.3 | 15 | 3b0091a |
+| core | 14 | 15 | 3b0091a |
 
 The benches step at 4 ps, which read within 0.7 dB of 0.5 ps for the
 suppression and 0.1 % for the 2f amplitude in one comparison (function bench,
-tt), at two thirds of the CPU of 2 ps.
-The band and function benches still exceed their budgets, because the
-extracted core adds nodes and each tone settles 30 ns, and the item is
-listed in `signoff/pending`. The CI run above took 33 min 9 s of wall time
-and 160 CPU-minutes on 8 cores, while `make corners` ran on four of them;
-its CPU time alone would fill 20 minutes of 8 cores.
+tt), at two thirds of the CPU of 2 ps. Each tone settles 30 ns, which reads
+within 0.7 dB of an 80 ns run (`doc/failures.rst`, entry 16). The band and
+function benches still exceed their budgets, because the extracted core adds
+nodes and each tone settles 30 ns, and the item is listed in
+`signoff/pending`. The whole CI run took 14 min 19 s of wall time on 8 cores
+with nothing else running.
 
 The stability bench simulates a copy of the bias cell in which each loop is
 broken by a zero-volt source in series and a zero-current source into the
