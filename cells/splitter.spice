@@ -42,7 +42,7 @@ xc4  nb lo sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
 * The gate's DC steps when the clock starts, because its capacitance is
 * nonlinear, and relaxes through this feed. 1.2 kohm against about 6 pF
-* settles it in 7 ns and costs about 1.5 degrees at 1.1 GHz.
+* settles it in 7 ns and costs about 0.25 dB of gate swing.
 xr9  vb_rf rf vss sky130_fd_pr__res_high_po w=1.41 l=4.2
 xr10 vb_lo lo vss sky130_fd_pr__res_high_po w=1.41 l=4.2
 
