@@ -223,13 +223,16 @@ every failure. A grid point whose nominal suppression is under 32 dBc at
 either band edge, or whose 2f output is under 250 mVpp, is listed in the
 record as pending.
 
-The run recorded in `doc/corners.rst` (commit 6f2abcb, `CORNERS_JOBS=4`)
-took 2 h 6 min of wall time while the CI run shared the machine. The 200
-band runs at typical are about two thirds of its CPU time. It met every 2f
-row (worst 279 mVpp at ss, 1.7 V, 105 C, low R and C), missed the grid's
-32 dBc bar at 19 of 37 points (worst 25.8 dBc, same corner), left the lower
-pair 16 mV out of saturation at that corner, and 5 of 200 seeds at typical
-under 25 dBc. Each miss is listed in `signoff/pending`.
+The run recorded in `doc/corners.rst` (commit 06d09d5, `CORNERS_JOBS=6`)
+took 64 min of wall time while two more cores ran other work. The 200 band
+runs at typical are about two thirds of its CPU time. It met every 2f row
+(worst 274 mVpp at ss, 1.7 V, 105 C, low R and C), missed the grid's 32 dBc
+bar at 21 of 37 points (worst 28.1 dBc at 1.0 GHz, same corner), left the
+lower pair 14 mV out of saturation at that corner, and left 4 of 200 seeds
+at typical under 25 dBc (worst 23.7 dBc). Each miss is listed in
+`signoff/pending`. The previous record, made at commit 6f2abcb before the
+twin-gate filters, had a worst nominal figure of 25.8 dBc and 19 points
+under the bar.
 `make corners` returns the status of `signoff sim` after the record is
 written, so a missed row fails the command and still leaves the record.
 
