@@ -409,9 +409,12 @@ was not built.
      - low
      - With 5.4 pF of rf coupling and 10 kohm the rf bias time constant
        reaches 59 to 78 ns, longer than the 30 ns of settling.
-     - The feeds are 5 kohm. A later 120 ns run still showed slower drift
-       of the bias nodes at ss_hot (``doc/failures.rst``, entry 14).
-     - The settling record in ``doc/failures.rst``.
+     - The feeds were cut to 5 kohm, and later to 1.2 kohm with matched
+       filters on the twin gates (section 7), after 120 ns runs showed the
+       bias nodes drifting at ss_hot (``doc/failures.rst``, entries 14 and
+       16). The band bench's 30 ns of settling now reads within 0.7 dB of
+       80 ns.
+     - The settling records in ``doc/failures.rst``, entry 16.
 
 7. Review of the filtered twin-gate feeds
 -----------------------------------------
