@@ -3,6 +3,7 @@ NONDA bias start-up from 1 us and 100 us supply ramps, doubler loads
 * startup.sp  Bias start-up into the doubler from two supply ramps
 * =============================================================================
 
+.include ../cells/nonda.spice
 .include divider_load.spice
 
 .param trise=1u
@@ -23,18 +24,17 @@ vt0     trim0 0     0
 * -----------------------------------------------------------------------------
 
 rsrc    in    0     50
-
-xsplit  in rf lo rf_ref lo_ref vb_rf vb_lo 0 splitter
-xcore   rf lo rf_ref lo_ref gp gn vbn vdd 0 gilbert
-xbuf    gp gn bp bn outp outn vbn vdd 0 buffer
-xbias   vbn vb_rf vb_lo vbu vdd 0 bias
-xtrim   bp bn trim3 trim2 trim1 trim0 vbu vdd 0 trim_dac
+xdut    in outp outn trim3 trim2 trim1 trim0 vdd 0 nonda
 xload   outp outn vdiv 0 divider_load
 
 * -----------------------------------------------------------------------------
 * Bench units on a steady supply
 * -----------------------------------------------------------------------------
 
+* The units copy the voltages of the doubler's inner bias nodes, so they load
+* nothing inside it.
+bvbn    vbn   0     v = v(xdut.vbn)
+bvbu    vbu   0     v = v(xdut.vbu)
 vbench  bench 0     {vdd}
 vunit   bench dunit 0
 xunit   dunit vbn   0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -78,8 +78,8 @@ set start_unit_fast = "$&start_unit_fast_us"
 print start_unit_fast_us
 
 let last_fast    = length(time) - 1
-let outside_fast = (abs(v(rf) - v(rf)[last_fast]) gt 5m) + (abs(v(rf_ref) - v(rf_ref)[last_fast]) gt 5m)
-let outside_fast = outside_fast + (abs(v(lo) - v(lo)[last_fast]) gt 5m) + (abs(v(lo_ref) - v(lo_ref)[last_fast]) gt 5m)
+let outside_fast = (abs(v(xdut.rf) - v(xdut.rf)[last_fast]) gt 5m) + (abs(v(xdut.rf_ref) - v(xdut.rf_ref)[last_fast]) gt 5m)
+let outside_fast = outside_fast + (abs(v(xdut.lo) - v(xdut.lo)[last_fast]) gt 5m) + (abs(v(xdut.lo_ref) - v(xdut.lo_ref)[last_fast]) gt 5m)
 let gates_fast   = vecmax(time * (outside_fast gt 0) * late_fast) - t90_fast
 if gates_fast < 0
   let gates_fast = 0
@@ -112,8 +112,8 @@ let start_unit_slow_us = unit_slow * 1e6
 print start_unit_slow_us
 
 let last_slow    = length(time) - 1
-let outside_slow = (abs(v(rf) - v(rf)[last_slow]) gt 5m) + (abs(v(rf_ref) - v(rf_ref)[last_slow]) gt 5m)
-let outside_slow = outside_slow + (abs(v(lo) - v(lo)[last_slow]) gt 5m) + (abs(v(lo_ref) - v(lo_ref)[last_slow]) gt 5m)
+let outside_slow = (abs(v(xdut.rf) - v(xdut.rf)[last_slow]) gt 5m) + (abs(v(xdut.rf_ref) - v(xdut.rf_ref)[last_slow]) gt 5m)
+let outside_slow = outside_slow + (abs(v(xdut.lo) - v(xdut.lo)[last_slow]) gt 5m) + (abs(v(xdut.lo_ref) - v(xdut.lo_ref)[last_slow]) gt 5m)
 let gates_slow   = vecmax(time * (outside_slow gt 0) * (time ge t100_slow)) - t100_slow
 if gates_slow < 0
   let gates_slow = 0
@@ -129,8 +129,8 @@ let start_unit_us  = max($start_unit_fast, start_unit_slow_us)
 let start_gates_us = max($start_gates_fast, start_gates_slow_us)
 let start_us       = max(start_unit_us, start_gates_us)
 let iunit_ua       = i(vunit)[last_slow] * 1e6
-let vb_rf_v        = v(vb_rf)[last_slow]
-let vb_lo_v        = v(vb_lo)[last_slow]
+let vb_rf_v        = v(xdut.vb_rf)[last_slow]
+let vb_lo_v        = v(xdut.vb_lo)[last_slow]
 let iu_dac_ua      = i(vdac)[last_slow] * 1e6
 let idd_ua         = -i(vdd)[last_slow] * 1e6
 print start_unit_us start_gates_us start_us

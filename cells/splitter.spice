@@ -72,7 +72,7 @@ cw1  na vss 15f
 cw2  nb vss 15f
 cw3  rf vss 5f
 cw4  lo vss 5f
+cw5  in vss 10f
 cw6  rf_ref vss 5f
 cw7  lo_ref vss 5f
-cw5  in vss 10f
 .ends splitter
