@@ -248,8 +248,10 @@ schematic.
        offset set most of it.
      - Lower pair 240/0.5 um (120 um2 each), the rf coupling MIM and RC
        branch resized for its load, the neutralisation above. The
-       decomposition of the final worst sample is in ``doc/failures.rst``,
-       entry 15.
+       decompositions are in ``doc/failures.rst``, entries 15 and 16, and a
+       pair of twice the width (entry 17) was tried and not kept. The row
+       stays open with 1 of 80 samples at 23.3 dBc (CI at commit 2b9beef,
+       core extracted) after five recorded attempts.
      - fund_supp_mismatch at 20 seeds and four corners; 200 seeds at tt in
        ``make corners``.
    * - L3
@@ -395,8 +397,9 @@ was not built.
      - low
      - The untrimmed-offset estimate left out the tail mismatch through the
        degeneration, about 7 mV sigma in all.
-     - None needed. The largest untrimmed offset of 80 samples is 8.0 mV
-       against a reach of 26 to 34 mV (CI run named in the README).
+     - None needed. The largest untrimmed offset of 80 samples is 20.8 mV
+       against a reach of 26 to 34 mV (CI at commit 2b9beef, core extracted,
+       rest schematic).
      - offset_untrimmed printed; offset rows.
    * - V5
      - low

@@ -406,7 +406,8 @@ still in the runs.
 
 A lower pair of 480/0.5 um (24 fingers of 20 um) halved the part of the leak
 that follows its mismatch, with the rf coupling and the RC branch redone so
-that the gates kept their swing, and it raised the 2f output at tt by 12 %.
+that the gates kept their swing, and it raised the 2f output at tt by 12 %
+(core redrawn and extracted, other blocks schematic).
 It also doubled the drain junction on da and db, so the neutralising MIMs
 had twice the charge to cancel, and the balance then moved too far with the
 corner and the tone for any one MIM. The best side (9.9 um) left 30.0 dBc

@@ -159,7 +159,7 @@ eight cores, and the others at the commits named.
 | function | 58 (two runs) | 15 | 06d09d5 |
 | band | 76 | 30 | 06d09d5 |
 | trim | 17 | 15 | 3b0091a |
-| startup | 9.7 | 15 | 2e7e45d |
+| startup | 11.6 | 15 | 046b5c5 |
 | stability | 2.3 | 15 | 3b0091a |
 | core | 14 | 15 | 3b0091a |
 
@@ -223,8 +223,9 @@ every failure. A grid point whose nominal suppression is under 32 dBc at
 either band edge, or whose 2f output is under 250 mVpp, is listed in the
 record as pending.
 
-The run recorded in `doc/corners.rst` (commit 06d09d5, `CORNERS_JOBS=6`)
-took 64 min of wall time while two more cores ran other work. The 200 band
+The run recorded in `doc/corners.rst` (commit 06d09d5, `CORNERS_JOBS=6`,
+Gilbert core extracted and the other blocks schematic, although the record
+labels every figure "schematic") took 64 min of wall time while two more cores ran other work. The 200 band
 runs at typical are about two thirds of its CPU time. It met every 2f row
 (worst 274 mVpp at ss, 1.7 V, 105 C, low R and C), missed the grid's 32 dBc
 bar at 21 of 37 points (worst 28.1 dBc at 1.0 GHz, same corner), left the
