@@ -42,8 +42,10 @@ The CML divider input stage is part of every testbench and not part of the IP.
 ## 2. Results
 
 The table below is the specification table of the sign-off run made by
-`bash .ci/run` on a fresh clone of commit 2b9beef with an empty HOME (8
-cores, 14 min 19 s of wall time, verdict SIGNOFF OPEN). In every
+`bash .ci/run` on a fresh clone of commit 72c4a16 with an empty HOME (8
+cores, 18 min 13 s of wall time, verdict SIGNOFF OPEN). An earlier run on
+commit 2b9beef, before the start-up bench instantiated the top cell, gave the
+same table in 14 min 19 s. In every
 whole-doubler bench the Gilbert core is the drawn layout, extracted with
 capacitance only, and the other four blocks are schematic with estimated
 wire loads. signoff's own table labels each row of this configuration
@@ -169,8 +171,8 @@ tt), at two thirds of the CPU of 2 ps. Each tone settles 30 ns, which reads
 within 0.7 dB of an 80 ns run (`doc/failures.rst`, entry 16). The band and
 function benches still exceed their budgets, because the extracted core adds
 nodes and each tone settles 30 ns, and the item is listed in
-`signoff/pending`. The whole CI run took 14 min 19 s of wall time on 8 cores
-with nothing else running.
+`signoff/pending`. The whole CI run took 18 min 13 s of wall time on 8 cores
+at commit 72c4a16 and 14 min 19 s at commit 2b9beef.
 
 The stability bench simulates a copy of the bias cell in which each loop is
 broken by a zero-volt source in series and a zero-current source into the
