@@ -50,10 +50,12 @@ xmn3    vbn        vbn        vss        vss     sky130_fd_pr__nfet_01v8 w=2 l=0
 * Lower-pair bias vb_rf
 * -----------------------------------------------------------------------------
 
-* The tail copy voltage is a core-proportional part plus a V/R part. xrt shares the
-* stack between the tail and the lower pair so that both stay saturated with their
-* swing at 1.7 V, 105 C with fast devices and low resistors, where the load drop is
-* largest and vb_lo can rise no further.
+* The tail copy voltage is a core-proportional part plus a V/R part. xrt splits the
+* stack between the tail and the lower pair at 1.7 V, 105 C with low resistors,
+* where the load drop is largest and vb_lo can rise no further. There the tail and
+* the lower pair keep 14 and 10 mV with their swing at slow devices. The lower pair
+* gets the larger share of what is left, because its fundamental leak grows as it
+* nears triode, while the tail's drain only carries the common mode.
 xmp4a   vb_rf      pgate      vdd        vdd     sky130_fd_pr__pfet_01v8 w=40 nf=4 l=2     ; two units for 25 uA
 + ad=5.8 as=8.7 pd=41.16 ps=61.74
 xmp4b   vb_rf      pgate      vdd        vdd     sky130_fd_pr__pfet_01v8 w=40 nf=4 l=2
@@ -62,7 +64,7 @@ xmn4    vb_rf      vb_rf      rf_source  vss     sky130_fd_pr__nfet_01v8 w=7.5 l
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmp5    rf_source  vr_gate    vdd        vdd     sky130_fd_pr__pfet_01v8 w=6.72 l=1        ; V/R share of the tail copy voltage
 + ad=1.9488 as=1.9488 pd=14.02 ps=14.02
-xrt     rf_source  vss        vss                sky130_fd_pr__res_high_po w=0.69 l=20.0   ; 9.93 kohm, 0.36 V at typical
+xrt     rf_source  vss        vss                sky130_fd_pr__res_high_po w=0.69 l=18.5   ; 9.19 kohm, 0.33 V at typical
 
 * -----------------------------------------------------------------------------
 * Quad bias vb_lo
