@@ -195,10 +195,14 @@ Each was run in the shortest simulation that shows it and is kept as a row of
      - The vb_rf replica resistor was cut from 11.7 to 9.93 kohm, which
        moves about 65 mV of the stack from the tail, which had 0.12 V to
        spare there, to the lower pair. The function bench at ff_hot and 1.7 V
-       now gives margins of 51 mV (tail), 55 mV (lower pair) and 53 mV (quad,
+       then gave margins of 51 mV (tail), 55 mV (lower pair) and 53 mV (quad,
        worst of its four branches),
-       and 37.1 dBc without mismatch. The resistor and capacitor extremes
-       still have to join the ``make corners`` grid, which is pending.
+       and 37.1 dBc without mismatch. The grid later found the lower pair
+       14 mV into triode at 1.7 V, 105 C with slow nfets and low R and C,
+       so the resistor went on to 9.19 kohm (``doc/failures.rst``, entry
+       18). At ff_hot and 1.7 V the margins are now 17 mV (tail), 84 mV
+       (lower pair) and 95 mV (quad), from ``signoff sim signoff/nonda.toml
+       function --corner ff_hot`` at commit 4506705.
      - Own rows headroom_tail_1v7_hot, headroom_lower_1v7_hot and
        headroom_quad_1v7_hot (function bench at ff_hot, 1.7 V).
    * - S2
@@ -488,5 +492,7 @@ vb_rf moved by only about 1 mV, so the reviewer saw little of the benefit.
        the static current. At the rf peak the driven device's overdrive is
        higher, so the bench's margin is the static one. The excursion lasts
        a small part of the period and costs no row. The grid's worst static
-       margin is listed as grid_headroom_lower.
-     - headroom_lower_1v7_hot; grid_headroom_lower in ``signoff/pending``.
+       margin is 10 mV, at ss, 1.7 V, 105 C with low R and C, after the
+       stack was shared anew (``doc/failures.rst``, entry 18).
+     - headroom_lower_1v7_hot; the grid's headroom_lower row in ``make
+       corners``.
