@@ -242,8 +242,12 @@ schematic.
        ss, 1.7 V, 105 C, high R and C, 1.25 GHz, nominal.
      - Two 8.25 x 8.25 um MIMs from lo to da and db supply that charge. The
        size was swept on the extracted core (``doc/failures.rst``, entry
-       10). Nominal suppression, worst over the band, is 31.9 to 34.6 dBc
-       at the four corners in the CI run named in the README.
+       10). Nominal suppression, worst over the band, is 31.6 to 37.0 dBc
+       at the four corners in the CI run named in the README. Over the
+       grid, 21 of 37 points stay under the 32 dBc bar (worst 28.8 dBc),
+       because a second harmonic on the ports leaks too and the MIMs'
+       balance moves with the corner (``doc/failures.rst``, entry 18, and
+       three attempts in ``doc/records/grid_fund_supp_1`` to ``3``).
      - fund_supp and fund_supp_mismatch at four corners; ``make corners``
        records both band edges over the grid.
    * - L2
@@ -253,9 +257,10 @@ schematic.
      - Lower pair 240/0.5 um (120 um2 each), the rf coupling MIM and RC
        branch resized for its load, the neutralisation above. The
        decompositions are in ``doc/failures.rst``, entries 15 and 16, and a
-       pair of twice the width (entry 17) was tried and not kept. The row
-       stays open with 1 of 80 samples at 23.3 dBc (CI at commit 2b9beef,
-       core extracted) after five recorded attempts.
+       pair of twice the width (entry 17) and a higher rf-to-lo drive ratio
+       (entry 19) were tried and not kept. The row stays open with 1 of 80
+       samples at 23.7 dBc (CI at commit a9d76b7, core extracted) after six
+       recorded attempts.
      - fund_supp_mismatch at 20 seeds and four corners; 200 seeds at tt in
        ``make corners``.
    * - L3

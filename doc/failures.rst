@@ -412,7 +412,7 @@ It also doubled the drain junction on da and db, so the neutralising MIMs
 had twice the charge to cancel, and the balance then moved too far with the
 corner and the tone for any one MIM. The best side (9.9 um) left 30.0 dBc
 nominal at ss_hot and 1.25 GHz, and the worst of six samples there read
-23.6 dBc, against 23.3 dBc for the worst of 80 in the design that stays. The
+23.6 dBc, against 23.3 dBc for the worst of 80 in the design of attempt 4. The
 runs are in ``doc/records/fund_supp_mismatch_5.txt``, and the change was not
 kept. The leak over mismatch and the spread of the neutralisation both come
 from the quad's source nodes following the single-ended LO, so a further

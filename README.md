@@ -42,10 +42,8 @@ The CML divider input stage is part of every testbench and not part of the IP.
 ## 2. Results
 
 The table below is the specification table of the sign-off run made by
-`bash .ci/run` on a fresh clone of commit 72c4a16 with an empty HOME (8
-cores, 18 min 13 s of wall time, verdict SIGNOFF OPEN). An earlier run on
-commit 2b9beef, before the start-up bench instantiated the top cell, gave the
-same table in 14 min 19 s. In every
+`bash .ci/run` on a fresh clone of commit a9d76b7 with an empty HOME (8
+cores, 15 min 46 s of wall time, verdict SIGNOFF OPEN). In every
 whole-doubler bench the Gilbert core is the drawn layout, extracted with
 capacitance only, and the other four blocks are schematic with estimated
 wire loads. signoff's own table labels each row of this configuration
@@ -56,43 +54,43 @@ figure comes from the model yet. Rows marked open are listed in
 
 | Row | Limit | Worst | Unit | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Differential 2f output at 2.25 GHz, typical | at least 0.25 | 0.64002 | V | tt | gilbert extracted, rest schematic | met |
-| Differential 2f output at 2.25 GHz | at least 0.25 | 0.3488 | V | ff_hot | gilbert extracted, rest schematic | met |
-| Differential 2f output, 2.0 to 2.5 GHz | at least 0.25 | 0.33386 | V | ff_hot | gilbert extracted, rest schematic | met |
-| Fundamental suppression, 2.0 to 2.5 GHz | at least 25 | 31.623 | dBc | tt | gilbert extracted, rest schematic | met |
-| Fundamental suppression, every mismatch sample | at least 25 | 23.257 | dBc | ss_hot sample 2 | gilbert extracted, rest schematic | missed, open |
-| Amplitude imbalance at 2f | at most 1 | 0.073551 | dB | ss_hot | gilbert extracted, rest schematic | met |
-| Amplitude imbalance at 2f, every mismatch sample | at most 1 | 0.11148 | dB | ss_cold sample 18 | gilbert extracted, rest schematic | met |
-| Deviation from 180 degrees between the outputs | at most 5 | 0.51686 | deg | ss_hot | gilbert extracted, rest schematic | met |
-| Deviation from 180 degrees, every mismatch sample | at most 5 | 1.076 | deg | ss_hot sample 19 | gilbert extracted, rest schematic | met |
-| Power at 2.5 GHz output, typical | at most 12 | 8.0628 | mW | tt | gilbert extracted, rest schematic | met |
+| Differential 2f output at 2.25 GHz, typical | at least 0.25 | 0.63874 | V | tt | gilbert extracted, rest schematic | met |
+| Differential 2f output at 2.25 GHz | at least 0.25 | 0.35131 | V | ff_hot | gilbert extracted, rest schematic | met |
+| Differential 2f output, 2.0 to 2.5 GHz | at least 0.25 | 0.3362 | V | ff_hot | gilbert extracted, rest schematic | met |
+| Fundamental suppression, 2.0 to 2.5 GHz | at least 25 | 31.632 | dBc | tt | gilbert extracted, rest schematic | met |
+| Fundamental suppression, every mismatch sample | at least 25 | 23.703 | dBc | ss_hot sample 2 | gilbert extracted, rest schematic | missed, open |
+| Amplitude imbalance at 2f | at most 1 | 0.0782 | dB | ss_hot | gilbert extracted, rest schematic | met |
+| Amplitude imbalance at 2f, every mismatch sample | at most 1 | 0.11403 | dB | ss_cold sample 18 | gilbert extracted, rest schematic | met |
+| Deviation from 180 degrees between the outputs | at most 5 | 0.54089 | deg | ss_hot | gilbert extracted, rest schematic | met |
+| Deviation from 180 degrees, every mismatch sample | at most 5 | 1.1561 | deg | ss_hot sample 19 | gilbert extracted, rest schematic | met |
+| Power at 2.5 GHz output, typical | at most 12 | 8.029 | mW | tt | gilbert extracted, rest schematic | met |
 | Trimmed differential DC offset, input static, typical | at most 3 | 1.7283 | mV | tt sample 19 | gilbert extracted, rest schematic | met |
 | Trimmed differential DC offset, input static, trim held | at most 6 | 3.0143 | mV | ff_hot sample 5 | gilbert extracted, rest schematic | met |
 | Untrimmed differential DC offset, reported | no limit | 5.3712 | mV | tt sample 1 | gilbert extracted, rest schematic | measured (stretch) |
 | Bias start-up after the supply reaches 90 percent | at most 5 | 4.13 | us | ss_cold | gilbert extracted, rest schematic | met |
 | 2f amplitude, model against transistors | at most 1 |  | dB |  | model (not built) | open, no bench yet |
 | Differential 2f output over the full 2.0 to 2.5 GHz range, model | at least 0.25 |  | V |  | model (not built) | open, no bench yet |
-| Fundamental suppression, stretch | at least 35 | 23.257 | dBc | ss_hot sample 2 | gilbert extracted, rest schematic | missed (stretch) |
-| Amplitude imbalance at 2f, stretch | at most 0.3 | 0.11148 | dB | ss_cold sample 18 | gilbert extracted, rest schematic | met (stretch) |
+| Fundamental suppression, stretch | at least 35 | 23.703 | dBc | ss_hot sample 2 | gilbert extracted, rest schematic | missed (stretch) |
+| Amplitude imbalance at 2f, stretch | at most 0.3 | 0.11403 | dB | ss_cold sample 18 | gilbert extracted, rest schematic | met (stretch) |
 | Trim step at the output, so every code reaches the output | at least 1.5 | 3.5383 | mV | ff_hot | gilbert extracted, rest schematic | met |
-| Output DC with the clock running, less the static operating point | at most 3 | 0.85928 | mV | ss_cold | gilbert extracted, rest schematic | met |
-| Output DC with the clock running, every mismatch sample | at most 3 | 1.8211 | mV | ss_cold sample 16 | gilbert extracted, rest schematic | met |
-| Gilbert tail saturation margin at 1.7 V, ff_hot | at least 0 | 0.04618 | V | ff_hot vdd=1.7 | gilbert extracted, rest schematic | met |
-| Lower-pair saturation margin at 1.7 V, ff_hot | at least 0 | 0.055507 | V | ff_hot vdd=1.7 | gilbert extracted, rest schematic | met |
-| Quad saturation margin at 1.7 V, ff_hot | at least 0 | 0.087888 | V | ff_hot vdd=1.7 | gilbert extracted, rest schematic | met |
+| Output DC with the clock running, less the static operating point | at most 3 | 0.8678 | mV | ss_cold | gilbert extracted, rest schematic | met |
+| Output DC with the clock running, every mismatch sample | at most 3 | 1.8179 | mV | ss_cold sample 16 | gilbert extracted, rest schematic | met |
+| Gilbert tail saturation margin at 1.7 V, ff_hot | at least 0 | 0.016859 | V | ff_hot vdd=1.7 | gilbert extracted, rest schematic | met |
+| Lower-pair saturation margin at 1.7 V, ff_hot | at least 0 | 0.083612 | V | ff_hot vdd=1.7 | gilbert extracted, rest schematic | met |
+| Quad saturation margin at 1.7 V, ff_hot | at least 0 | 0.094933 | V | ff_hot vdd=1.7 | gilbert extracted, rest schematic | met |
 | Phase margin of the bias V/R loop | at least 60 | 85.467 | deg | ss_cold | bias schematic | met |
 | Constant-gm core loop gain at its operating point, 10 Hz | at most 1 | 0.6525 |  | ff_hot | bias schematic | met |
 
 The core alone is signed off in `signoff/gilbert.toml` (SIGNOFF PASS in the
 same run): zero DRC errors in KLayout and Magic, an LVS match, and its 2f
 rows on the extracted netlist (section 7). The planted faults were caught:
-quad_uncrossed fails function_typical (13 mVpp), startup_disabled fails
+quad_uncrossed fails function_typical (12 mVpp), startup_disabled fails
 startup (10 us at every corner), and dummy_tied fails LVS.
 
 The fundamental suppression over mismatch misses in one sample of 80
-(23.3 dBc at ss_hot, 1.25 GHz). The lower pair's mismatch sets that leak,
-and five recorded attempts (`doc/records/`) did not bring the worst sample to
-25 dBc. The analysis is in `doc/failures.rst`, entries 15 to 17.
+(23.7 dBc at ss_hot, 1.25 GHz). The lower pair's mismatch sets that leak,
+and six recorded attempts (`doc/records/`) did not bring the worst sample of
+the set to 25 dBc. The analysis is in `doc/failures.rst`, entries 15 to 19.
 
 ## 3. Ports
 
@@ -171,8 +169,11 @@ tt), at two thirds of the CPU of 2 ps. Each tone settles 30 ns, which reads
 within 0.7 dB of an 80 ns run (`doc/failures.rst`, entry 16). The band and
 function benches still exceed their budgets, because the extracted core adds
 nodes and each tone settles 30 ns, and the item is listed in
-`signoff/pending`. The whole CI run took 18 min 13 s of wall time on 8 cores
-at commit 72c4a16 and 14 min 19 s at commit 2b9beef.
+`signoff/pending`. The extracted core has a device for every finger. One tone of
+the band deck (tt, 1.125 GHz, ngspice alone) took 18.7 s of CPU with it and
+8.4 s with the schematic core, on the netlists of commit f20179b.
+The whole CI run took 15 min 46 s of wall time on 8 cores at commit a9d76b7,
+18 min 13 s at commit 72c4a16 and 14 min 19 s at commit 2b9beef.
 
 The stability bench simulates a copy of the bias cell in which each loop is
 broken by a zero-volt source in series and a zero-current source into the
