@@ -453,13 +453,13 @@ dBc, and fs at the same supply, temperature and R and C went from 28.4 to
 
 Two routes at the port harmonic were measured and not kept. A lower port
 impedance (50 ohm resistors in the splitter) removes most of it, and a
-common-mode conductance at da and db cancels it. Both then leave the
-neutralising MIMs' own spread over the corners, where a MIM follows the
-capacitor corner and the junction at da and db follows temperature and
-the transistor corner. Both lower the worst mismatch sample at ss_hot
-(``doc/records/grid_fund_supp_2.txt`` and ``grid_fund_supp_3.txt``). A
-neutralising element that tracks the junction, together with the lower port
-impedance, would be a change to the architecture and was not built. The
+common-mode conductance at da and db cancels it. Both then leave the spread
+of the MIMs' null over the corners, a factor of two to three in area
+between the slow, hot points and the fast, cold ones. That is more than the MIM or
+a junction capacitance spreads, so the balance itself moves with the
+transistor corner and temperature, and no element of fixed size holds every
+point. Both routes also lower the worst mismatch sample at ss_hot
+(``doc/records/grid_fund_supp_2.txt`` and ``grid_fund_supp_3.txt``). The
 grid points that still miss the bar are listed in ``signoff/pending``.
 
 19. The drive ratio trades the mismatch leak against the port harmonic
