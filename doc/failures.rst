@@ -459,8 +459,13 @@ between the slow, hot points and the fast, cold ones. That is more than the MIM 
 a junction capacitance spreads, so the balance itself moves with the
 transistor corner and temperature, and no element of fixed size holds every
 point. Both routes also lower the worst mismatch sample at ss_hot
-(``doc/records/grid_fund_supp_2.txt`` and ``grid_fund_supp_3.txt``). The
-grid points that still miss the bar are listed in ``signoff/pending``.
+(``doc/records/grid_fund_supp_2.txt`` and ``grid_fund_supp_3.txt``).
+
+The grid rerun on the shared stack (commit 4506705) still has 21 of 37
+points under the bar, with the worst at 28.8 dBc (sf, 1.9 V, 105 C, high R
+and C, 1.25 GHz), and every point under 30 dBc is an sf point. The lower
+pair's worst margin over the grid is now 10 mV and the worst 2f output 295
+mVpp. The points that miss the bar are listed in ``signoff/pending``.
 
 19. The drive ratio trades the mismatch leak against the port harmonic
 ---------------------------------------------------------------------

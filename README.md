@@ -237,7 +237,7 @@ missed the grid's 32 dBc bar at 21 of 37 points (worst 28.8 dBc at sf, 1.9 V,
 25 dBc (worst 23.7 dBc). Each miss is listed in `signoff/pending`, and three
 recorded attempts at the bar are in `doc/records/` (`doc/failures.rst`,
 entry 18). Note that the kit's sf parameter file carries a faster nfet than
-its ff file, and the cold sf and ff points are where the bar is missed most.
+its ff file, and every point under 30 dBc is an sf point.
 The previous record, made at commit 06d09d5 before the stack was shared
 anew, had a worst nominal figure of 28.1 dBc and the lower pair 14 mV out of
 saturation at ss, 1.7 V, 105 C, low R and C.
