@@ -64,7 +64,7 @@ xmn4    vb_rf      vb_rf      rf_source  vss     sky130_fd_pr__nfet_01v8 w=7.5 l
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmp5    rf_source  vr_gate    vdd        vdd     sky130_fd_pr__pfet_01v8 w=6.72 l=1        ; V/R share of the tail copy voltage
 + ad=1.9488 as=1.9488 pd=14.02 ps=14.02
-xrt     rf_source  vss        vss                sky130_fd_pr__res_high_po w=0.69 l=18.5   ; 9.19 kohm, 0.33 V at typical
+xrt     rf_source  vss        vss                sky130_fd_pr__res_high_po w=0.69 l=18.5   ; 9.19 kohm, 0.34 V at typical
 
 * -----------------------------------------------------------------------------
 * Quad bias vb_lo

@@ -201,8 +201,8 @@ Each was run in the shortest simulation that shows it and is kept as a row of
        14 mV into triode at 1.7 V, 105 C with slow nfets and low R and C,
        so the resistor went on to 9.19 kohm (``doc/failures.rst``, entry
        18). At ff_hot and 1.7 V the margins are now 17 mV (tail), 84 mV
-       (lower pair) and 95 mV (quad), from ``signoff sim signoff/nonda.toml
-       function --corner ff_hot`` at commit 4506705.
+       (lower pair) and 95 mV (quad), in the CI run at commit a9d76b7
+       (gilbert extracted, rest schematic).
      - Own rows headroom_tail_1v7_hot, headroom_lower_1v7_hot and
        headroom_quad_1v7_hot (function bench at ff_hot, 1.7 V).
    * - S2
@@ -498,6 +498,7 @@ vb_rf moved by only about 1 mV, so the reviewer saw little of the benefit.
        higher, so the bench's margin is the static one. The excursion lasts
        a small part of the period and costs no row. The grid's worst static
        margin is 10 mV, at ss, 1.7 V, 105 C with low R and C, after the
-       stack was shared anew (``doc/failures.rst``, entry 18).
+       stack was shared anew (``make corners`` at commit 4506705, gilbert
+       extracted, rest schematic; ``doc/failures.rst``, entry 18).
      - headroom_lower_1v7_hot; the grid's headroom_lower row in ``make
        corners``.

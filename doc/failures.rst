@@ -423,43 +423,50 @@ differential LO from the splitter.
 -------------------------------------------
 
 The corner grid missed its 32 dBc bar of nominal suppression at 21 of 37
-points (commit 06d09d5). The worst were the cold points with fast nfets
-(29 to 30 dBc at both edges) and the 1.7 V, 105 C points with slow nfets and
-low R and C (28.1 dBc at 1.0 GHz). Note that the kit's sf parameter file
-lowers the nfet's threshold by 27 mV and raises its mobility by 5 %, more
-than its ff file does, so the sf points carry the grid's fastest nfets.
+points (commit 06d09d5). The worst were the cold points with fast nfets (29
+to 30 dBc at both edges) and the 1.7 V, 105 C points with slow nfets and low
+R and C (28.1 dBc at 1.0 GHz). Note that the kit's sf parameter file lowers
+the nfet's threshold by 27 mV and raises its mobility by 5 %, more than its
+ff file does, so the sf points carry the grid's fastest nfets.
+
+Every figure in this entry and the next comes from the whole doubler with
+the Gilbert core extracted and the other blocks schematic, in one-tone runs
+of the band deck whose netlists and edits are named in the records, unless a
+grid run is named.
 
 A sweep of the neutralising MIMs on the grid's worst points put the null at
-1.0 GHz and at 1.25 GHz far apart (``doc/records/grid_fund_supp_1.txt``),
-so part of the leak does not grow with frequency. That part comes from the
+1.0 GHz and at 1.25 GHz far apart (``doc/records/grid_fund_supp_1.txt``), so
+part of the leak does not grow with frequency. That part comes from the
 ports. The core's gate current is nonlinear, its second harmonic flows into
 the splitter's source impedance, and the multiplier mixes the 2f on one port
 with the f on the other. At tt and 1.0 GHz the lo port carries 3.0 % of 2f
 and the rf port 1.7 %, and at ff, 1.9 V, -40 C with low R and C the lo port
 carries 5.0 %. With both ports copied by ideal sources, tt read 40.6 and
-37.7 dBc at the band edges instead of 31.6 and 33.0 dBc. Raising vb_lo by
-60 to 80 mV or vb_rf by 35 to 40 mV, or adding 5 kohm from the tail to vss,
+37.7 dBc at the band edges instead of 31.6 and 33.0 dBc. Raising vb_lo by 60
+to 80 mV or vb_rf by 35 to 40 mV, or adding 5 kohm from the tail to vss,
 moved it by less than 0.4 dB, and a lower pair of 0.7 um length by at most
 1.2 dB for about 13 % less 2f.
 
 A second part appears where the stack is shortest. At 1.7 V, 105 C with slow
-nfets and low R and C, the lower pair sat 14 mV into triode, and with a
-1.8 V supply the same point read 35.9 dBc at 1.0 GHz. xrt in the bias went
-from 20.0 to 18.5 um, which lowers the tail node there by about 30 mV. The
-tail then keeps 14 mV and the lower pair 10 mV with their swing. The point then reads 30.9 and 34.1 dBc instead of 28.1 and 32.1
-dBc, and fs at the same supply, temperature and R and C went from 28.4 to
-31.0 dBc at 1.0 GHz. The worst sample of the CI set (ss_hot sample 2,
-1.25 GHz) went from 23.26 to 23.70 dBc. The change is kept.
+nfets and low R and C, the lower pair sat 14 mV into triode, and with a 1.8
+V supply the same point read 35.9 dBc at 1.0 GHz. xrt in the bias went from
+20.0 to 18.5 um, which lowers the tail node there by about 30 mV. The tail
+then keeps 14 mV and the lower pair 10 mV with their swing. The point then
+reads 30.9 and 34.1 dBc instead of 28.1 and 32.1 dBc, and fs at the same
+supply, temperature and R and C went from 28.4 to 31.0 dBc at 1.0 GHz. The
+worst sample of the CI set (ss_hot sample 2, 1.25 GHz) went from 23.26 to
+23.70 dBc. The change is kept.
 
 Two routes at the port harmonic were measured and not kept. A lower port
 impedance (50 ohm resistors in the splitter) removes most of it, and a
-common-mode conductance at da and db cancels it. Both then leave the spread
-of the MIMs' null over the corners, a factor of two to three in area
-between the slow, hot points and the fast, cold ones. That is more than the MIM or
-a junction capacitance spreads, so the balance itself moves with the
-transistor corner and temperature, and no element of fixed size holds every
-point. Both routes also lower the worst mismatch sample at ss_hot
-(``doc/records/grid_fund_supp_2.txt`` and ``grid_fund_supp_3.txt``).
+common-mode conductance at da and db cancels it. The conductance overshoots
+at the slow, hot points, where that part is small. The lower port impedance
+leaves the spread of the MIMs' null over the corners, a factor of two to
+three in area between the slow, hot points and the fast, cold ones. That is
+more than the MIM or a junction capacitance spreads, so the balance itself
+moves with the transistor corner and temperature, and no element of fixed
+size holds every point. Both routes also lower the worst mismatch sample at
+ss_hot (``doc/records/grid_fund_supp_2.txt`` and ``grid_fund_supp_3.txt``).
 
 The grid rerun on the shared stack (commit 4506705) still has 21 of 37
 points under the bar, with the worst at 28.8 dBc (sf, 1.9 V, 105 C, high R
@@ -468,7 +475,7 @@ pair's worst margin over the grid is now 10 mV and the worst 2f output 295
 mVpp. The points that miss the bar are listed in ``signoff/pending``.
 
 19. The drive ratio trades the mismatch leak against the port harmonic
----------------------------------------------------------------------
+----------------------------------------------------------------------
 
 At ss_hot and 1.25 GHz the worst sample's leak grows as the rf gate's swing
 falls and as the lo gate's swing rises. That points to the LO's feedthrough
@@ -477,5 +484,6 @@ show, because with the LO static the quad splits each pair's current
 equally. A larger rf coupling MIM and a smaller lo coupling MIM lift that
 sample from 23.70 to 25.33 dBc. The smaller lo MIM also raises the lo gate's
 impedance at 2f, so the port harmonic of entry 18 grows, the nominal leak
-rises by 1 to 2 dB at every corner, and tt sample 16 falls to 24.75 dBc
-(``doc/records/fund_supp_mismatch_6.txt``). The ratio was left as it was.
+rises by 1 to 2 dB at the four grid points measured, and tt sample 16 falls
+to 24.75 dBc (``doc/records/fund_supp_mismatch_6.txt``). The ratio was left
+as it was.

@@ -12,13 +12,13 @@ carries no DC term and its 2f component is differential. Two MIMs from the
 LO gate to the quad's source nodes cancel the fundamental that the
 single-ended LO would otherwise leak. The twin gates of the lower pair and
 the quad take their bias through the same resistor and MIM as the driven
-gates, so a drift of the bias reaches both gates of a pair together. A two-stage source-coupled buffer,
-AC-coupled from the multiplier, rejects the common-mode 2f left by LO
-feedthrough and drives the input stage of a CML divider. A constant-gm bias
-with start-up feeds every tail, and a 4-bit current DAC steering into the
-buffer's coupled inputs removes the output DC offset from static trim pins.
-Every block is hand-written SPICE on the kit's devices, and the Gilbert core
-is drawn in Magic and simulated extracted.
+gates, so a drift of the bias reaches both gates of a pair together. A
+two-stage source- coupled buffer, AC-coupled from the multiplier, rejects
+the common-mode 2f left by LO feedthrough and drives the input stage of a
+CML divider. A constant-gm bias with start-up feeds every tail, and a 4-bit
+current DAC steering into the buffer's coupled inputs removes the output DC
+offset from static trim pins. Every block is hand-written SPICE on the kit's
+devices, and the Gilbert core is drawn in Magic and simulated extracted.
 
 ## 1. Block diagram
 
@@ -167,13 +167,13 @@ The benches step at 4 ps, which read within 0.7 dB of 0.5 ps for the
 suppression and 0.1 % for the 2f amplitude in one comparison (function bench,
 tt), at two thirds of the CPU of 2 ps. Each tone settles 30 ns, which reads
 within 0.7 dB of an 80 ns run (`doc/failures.rst`, entry 16). The band and
-function benches still exceed their budgets, because the extracted core adds
-nodes and each tone settles 30 ns, and the item is listed in
-`signoff/pending`. The extracted core has a device for every finger. One tone of
-the band deck (tt, 1.125 GHz, ngspice alone) took 18.7 s of CPU with it and
-8.4 s with the schematic core, on the netlists of commit f20179b.
-The whole CI run took 15 min 46 s of wall time on 8 cores at commit a9d76b7,
-18 min 13 s at commit 72c4a16 and 14 min 19 s at commit 2b9beef.
+function benches still exceed their budgets, because the extracted core has
+a device for every finger and each tone settles 30 ns, and the item is
+listed in `signoff/pending`. One tone of the band deck (tt, 1.125 GHz,
+ngspice alone) took 18.7 s of CPU with the extracted core and 8.4 s with the
+schematic core, on the netlists of commit f20179b. The whole CI run took 15
+min 46 s of wall time on 8 cores at commit a9d76b7, 18 min 13 s at commit
+72c4a16 and 14 min 19 s at commit 2b9beef.
 
 The stability bench simulates a copy of the bias cell in which each loop is
 broken by a zero-volt source in series and a zero-current source into the
