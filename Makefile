@@ -43,7 +43,7 @@ picture: layout
 # Bring-up at typical
 # -----------------------------------------------------------------------------
 
-typical: venv
+typical: venv layout
 	$(PYTHON) -m pytest -q tests
 	signoff sim signoff/nonda.toml function --corner tt
 
