@@ -39,6 +39,13 @@ def environment(name, fail):
     return value
 
 
+def supply_of(header_text, fail):
+    match = re.search(r"(?m)^\.param\s+vdd\s*=\s*([0-9.eE+-]+)\s*$", header_text)
+    if not match:
+        fail("the header sets no numeric .param vdd")
+    return float(match[1])
+
+
 def run(path, log, fail):
     """Run the deck at path in its folder; return stdout and the lines that
     read as failures. A non-zero exit fails the bench at once."""

@@ -48,13 +48,6 @@ def typical_header(text):
     return text
 
 
-def supply_of(header_text):
-    match = re.search(r"(?m)^\.param\s+vdd\s*=\s*([0-9.eE+-]+)\s*$", header_text)
-    if not match:
-        fail("the header sets no numeric .param vdd")
-    return float(match[1])
-
-
 def deck(title, header, netlist, vdd):
     lines = [
         f"* {title}",
@@ -105,7 +98,7 @@ def simulate(name, title, header_text, netlist, folder):
     header = folder / f"{name}_header.spice"
     header.write_text(header_text)
     path = folder / f"{name}.sp"
-    path.write_text(deck(title, header, netlist, supply_of(header_text)))
+    path.write_text(deck(title, header, netlist, batch.supply_of(header_text, fail)))
 
     log = folder / f"{name}.log"
     stdout, trouble = batch.run(path, log, fail)

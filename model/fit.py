@@ -1,0 +1,335 @@
+# =============================================================================
+# fit.py  Model parameters from block simulation results
+# =============================================================================
+
+from __future__ import annotations
+
+import cmath
+import math
+
+import numpy as np
+from scipy.optimize import brentq, least_squares
+
+
+class FitError(Exception):
+    """A parameter could not be taken from the block results."""
+
+
+def _finite(name: str, value: float) -> float:
+    value = float(value)
+    if not math.isfinite(value):
+        raise FitError(f"{name} came out {value}")
+    return value
+
+
+def _positive(name: str, value: float) -> float:
+    value = _finite(name, value)
+    if value <= 0:
+        raise FitError(f"{name} came out {value:.4g}, not positive")
+    return value
+
+
+def _columns(freq, *arrays):
+    freq = np.asarray(freq, dtype=float)
+    if freq.ndim != 1 or len(freq) < 2:
+        raise FitError("a transfer fit needs at least two frequencies")
+    out = [np.asarray(a, dtype=complex) for a in arrays]
+    for a in out:
+        if a.shape != freq.shape:
+            raise FitError("a transfer and its frequencies differ in length")
+        if not np.all(np.isfinite(a)):
+            raise FitError("a transfer holds non-finite values")
+    return freq, out
+
+
+# -----------------------------------------------------------------------------
+# Splitter
+# -----------------------------------------------------------------------------
+
+def fit_splitter(freq, v_in, v_na, v_nb, v_rf, v_lo, i_in, feed_freq=None,
+                 feed_rf=None):
+    """RC and CR branches from AC phasors at the pin, the branch nodes na and
+    nb, the gates and the current into the pin.
+
+    RC branch  na/in = 1 / (1 + s R_rc C_rc)
+    CR branch  in/nb = 1/(s R_cr C_cr) + (C_cr + C_crp)/C_cr
+    pin        i_in  = (in - na)/R_rc + nb/R_cr + s C_pin in
+    gates      rf = k_rf na, lo = k_lo nb in the band; at feed_freq the rf
+               gate's high-pass gives the feed's time constant.
+    """
+    freq, (v_in, v_na, v_nb, v_rf, v_lo, i_in) = _columns(
+        freq, v_in, v_na, v_nb, v_rf, v_lo, i_in)
+    s = 2j * np.pi * freq
+
+    # tau of the RC branch from 1/H - 1 = s tau
+    ratio = v_in / v_na - 1
+    tau_rc = _positive("RC branch time constant",
+                       np.real(np.vdot(s, ratio) / np.vdot(s, s)))
+
+    # CR branch, linear in 1/(R C_cr) and (C_cr + C_crp)/C_cr
+    basis = np.column_stack([1 / s, np.ones_like(s)])
+    coef, *_ = np.linalg.lstsq(basis, v_in / v_nb, rcond=None)
+    inv_rc = _positive("CR branch 1/(R C)", coef[0].real)
+    share = _finite("CR branch capacitance share", coef[1].real)
+    if share < 1:
+        raise FitError(f"CR branch shunt share {share:.4g} is under 1")
+
+    # branch conductances and pin capacitance from the pin current
+    basis = np.column_stack([v_in - v_na, v_nb, s * v_in])
+    rows = np.concatenate([basis.real, basis.imag])
+    rhs = np.concatenate([i_in.real, i_in.imag])
+    cond, *_ = np.linalg.lstsq(rows, rhs, rcond=None)
+    r_rc = 1 / _positive("RC branch conductance", cond[0])
+    r_cr = 1 / _positive("CR branch conductance", cond[1])
+    c_pin = max(_finite("pin capacitance", cond[2]), 0.0)
+
+    c_cr = 1 / (inv_rc * r_cr)
+    params = {
+        "r_rc_ohm": r_rc,
+        "c_rc_f": tau_rc / r_rc,
+        "c_cr_f": c_cr,
+        "c_crp_f": (share - 1) * c_cr,
+        "r_cr_ohm": r_cr,
+        "c_pin_f": c_pin,
+        "coupling_rf": _positive("rf coupling", np.mean(np.abs(v_rf / v_na))),
+        "coupling_lo": _positive("lo coupling", np.mean(np.abs(v_lo / v_nb))),
+    }
+    if feed_freq is not None:
+        # |H| = k w tau / sqrt(1 + (w tau)^2) at a low frequency
+        w = 2 * np.pi * float(feed_freq)
+        x = _positive("feed response", abs(complex(feed_rf))) / params["coupling_rf"]
+        if x >= 1:
+            raise FitError("the rf gate's feed response is not below the band's")
+        params["feed_tau_s"] = x / math.sqrt(1 - x * x) / w
+    return params
+
+
+def branch_transfers(params: dict, freq):
+    """rf and lo gate phasors per volt at the pin, from fitted parameters."""
+    s = 2j * np.pi * np.asarray(freq, dtype=float)
+    na = 1 / (1 + s * params["r_rc_ohm"] * params["c_rc_f"])
+    nb = (s * params["r_cr_ohm"] * params["c_cr_f"]
+          / (1 + s * params["r_cr_ohm"] * (params["c_cr_f"] + params["c_crp_f"])))
+    return params["coupling_rf"] * na, params["coupling_lo"] * nb
+
+
+# -----------------------------------------------------------------------------
+# Multiplier
+# -----------------------------------------------------------------------------
+
+def fit_load(freq, z_diff):
+    """Differential load at gp,gn as R parallel C, from its impedance."""
+    freq, (z_diff,) = _columns(freq, z_diff)
+    w = 2 * np.pi * freq
+    # 1/Z = 1/R + j w C
+    y = 1 / z_diff
+    r = 1 / _positive("load conductance", np.mean(y.real))
+    c = _positive("load capacitance", np.sum(w * y.imag) / np.sum(w * w))
+    return {"r_load_ohm": r, "c_load_f": c}
+
+
+def load_impedance(params: dict, freq: float) -> complex:
+    w = 2 * math.pi * freq
+    return 1 / (1 / params["r_load_ohm"] + 1j * w * params["c_load_f"])
+
+
+def offsets_from_points(points) -> dict:
+    """Input offsets of the rf pair and of the quad from the differential
+    output at four DC shifts (u, w) between the gates of the rf pair and of
+    the quad. Near balance the product is bilinear,
+    dv = c0 + c1 u + c2 w + c3 u w, with c2 = c3 Vos_rf and
+    c1 = c3 (Vos_a + Vos_b)/2."""
+    points = [tuple(float(x) for x in point) for point in points]
+    if len(points) != 4:
+        raise FitError(f"offsets need four operating points, got {len(points)}")
+    for point in points:
+        for value in point:
+            _finite("offset point", value)
+    basis = np.array([[1.0, u, w, u * w] for u, w, _ in points])
+    if abs(np.linalg.det(basis)) < 1e-18:
+        raise FitError("the offset points do not span both gate shifts")
+    c0, c1, c2, c3 = np.linalg.solve(basis, [dv for _, _, dv in points])
+    if c3 == 0:
+        raise FitError("the product shows no bilinear term at the offset points")
+    return {"offset_rf_v": c2 / c3, "offset_quad_v": c1 / c3}
+
+
+def _second_harmonic(x_rf: float, x_lo: float, lag: float) -> float:
+    """|2f component| of tanh(x_rf cos(t - lag)) tanh(x_lo sin t)."""
+    t = np.linspace(0, 2 * np.pi, 256, endpoint=False)
+    y = np.tanh(x_rf * np.cos(t - lag)) * np.tanh(x_lo * np.sin(t))
+    return 2 * abs(np.mean(y * np.exp(-2j * t)))
+
+
+def fit_conversion(points, lag: float) -> dict:
+    """Conversion gain and compression of both ports from the 2f current
+    amplitude at three or more drive points (a_rf, a_lo, i_2f), the product
+    being i = g V_rf V_lo tanh(v_rf / V_rf) tanh(v_lo / V_lo)."""
+    points = [(float(a), float(b), float(i)) for a, b, i in points]
+    if len(points) < 3:
+        raise FitError("conversion needs three drive points")
+    for a, b, i in points:
+        if not (a > 0 and b > 0 and i > 0):
+            raise FitError(f"drive point {a:.4g} V, {b:.4g} V gave {i:.4g} A")
+
+    def model(p, a, b):
+        g, v_rf, v_lo = np.exp(p)
+        return g * v_rf * v_lo * _second_harmonic(a / v_rf, b / v_lo, lag)
+
+    def residual(p):
+        return [math.log(model(p, a, b) / i) for a, b, i in points]
+
+    a0, b0, i0 = points[0]
+    g0 = 2 * i0 / (a0 * b0)
+    start = np.log([g0, 4 * a0, 4 * b0])
+    bounds = (np.log([g0 / 10, 0.03, 0.03]), np.log([g0 * 10, 10.0, 10.0]))
+    result = least_squares(residual, start, bounds=bounds, xtol=1e-12, ftol=1e-12)
+    if not result.success:
+        raise FitError(f"conversion fit failed: {result.message}")
+    worst = max(abs(r) for r in residual(result.x))
+    if worst > 0.02:
+        raise FitError(f"conversion fit misses a drive point by {20 * worst / math.log(10):.2f} dB")
+    g, v_rf, v_lo = np.exp(result.x)
+    return {"gain_conversion": g, "vsat_rf_v": v_rf, "vsat_lo_v": v_lo}
+
+
+def lag_from_phase(ideal: complex, measured: complex) -> tuple:
+    """Lag of the rf path and the product's sign from its 2f phase: the
+    measured 2f against the ideal product of the gate phasors through the
+    load. The lag is taken modulo 180 degrees and the sign carries the rest."""
+    if ideal == 0 or measured == 0:
+        raise FitError("no 2f phase to take the lag from")
+    raw = cmath.phase(ideal) - cmath.phase(measured)
+    lag = math.remainder(raw, math.pi)
+    if lag < 0:
+        raise FitError(f"the product leads its drive by {math.degrees(-lag):.1f} deg")
+    sign = 1.0 if math.cos(raw - lag) > 0 else -1.0
+    return lag, sign
+
+
+def coefficient(response: complex, drive: complex, freq: float) -> tuple:
+    """(in-phase, derivative) coefficients a, b with response = (a + j w b)
+    drive at angular frequency w = 2 pi freq."""
+    if drive == 0:
+        raise FitError("a coefficient's drive phasor is zero")
+    ratio = complex(response) / complex(drive)
+    return ratio.real, ratio.imag / (2 * math.pi * freq)
+
+
+# -----------------------------------------------------------------------------
+# Buffer
+# -----------------------------------------------------------------------------
+
+def buffer_transfer(p, freq):
+    """Two equal degenerated stages behind the coupling high-pass:
+    gain sT/(1+sT) [(1+s z)/((1+s p)(1+s q))]^2."""
+    gain, tau_c, zero, pole, pole_hf = p
+    s = 2j * np.pi * np.asarray(freq, dtype=float)
+    stage = (1 + s * zero) / ((1 + s * pole) * (1 + s * pole_hf))
+    return gain * s * tau_c / (1 + s * tau_c) * stage * stage
+
+
+def _log_fit(transfer, start, freq, h, what, weight=None):
+    freq, (h,) = _columns(freq, h)
+    if np.any(h == 0):
+        raise FitError(f"{what} transfer is zero at some frequency")
+    weight = np.ones(len(freq)) if weight is None else np.asarray(weight, dtype=float)
+
+    def residual(p):
+        ratio = transfer(np.exp(p), freq) / h
+        return np.concatenate([weight * np.log(np.abs(ratio)), weight * np.angle(ratio)])
+
+    result = least_squares(residual, np.log(start), xtol=1e-12, ftol=1e-12,
+                           max_nfev=4000)
+    if not result.success:
+        raise FitError(f"{what} fit failed: {result.message}")
+    return np.exp(result.x), result
+
+
+def fit_buffer(freq, h_diff, band=(2.0e9, 2.5e9)) -> dict:
+    """Differential transfer from gp,gn to the output, weighted to the 2f
+    band, where the fit must hold within 0.2 dB."""
+    freq = np.asarray(freq, dtype=float)
+    inside = (freq >= band[0]) & (freq <= band[1])
+    if not np.any(inside):
+        raise FitError("no buffer frequency inside the 2f band")
+    start = [1.0, 2.8e-9, 0.4e-9, 0.15e-9, 40e-12]
+    p, _ = _log_fit(buffer_transfer, start, freq, h_diff, "buffer",
+                    weight=np.where(inside, 3.0, 1.0))
+    error = np.abs(20 * np.log10(np.abs(buffer_transfer(p, freq[inside])
+                                        / np.asarray(h_diff)[inside])))
+    if np.max(error) > 0.2:
+        raise FitError(f"buffer fit misses the 2f band by {np.max(error):.2f} dB")
+    names = ("gain_buffer", "coupling_tau_s", "zero_s", "pole_s", "pole_hf_s")
+    return dict(zip(names, (float(v) for v in p)))
+
+
+def fit_compression(small: float, large: float, drive: float,
+                    ceiling: float = 10.0) -> float:
+    """Output swing limit V of y = V tanh(x / V) from the small-signal gain
+    and the fundamental gain at a drive of the given peak. A gain drop under
+    0.005 dB gives the ceiling, where the limit no longer shows."""
+    small, large, drive = (_positive(name, value) for name, value in
+                           (("small-signal gain", small), ("large-signal gain", large),
+                            ("drive", drive)))
+    ratio = large / small
+    if ratio > 1.01:
+        raise FitError(f"the buffer gains {20 * math.log10(ratio):.2f} dB at a large drive")
+    if ratio >= 10 ** (-0.005 / 20):
+        return ceiling
+    theta = np.linspace(0, 2 * np.pi, 512, endpoint=False)
+    peak = small * drive
+
+    def shortfall(limit):
+        y = limit * np.tanh(peak * np.sin(theta) / limit)
+        return 2 * np.mean(y * np.sin(theta)) / peak - ratio
+
+    if shortfall(ceiling) < 0:
+        return ceiling
+    if shortfall(0.01 * peak) > 0:
+        raise FitError(f"the buffer's gain drop {ratio:.4f} is beyond a tanh limit")
+    return brentq(shortfall, 0.01 * peak, ceiling, xtol=1e-9)
+
+
+def cm_transfer(p, freq):
+    """Common mode: coupling high-pass, then (g + s d)/(1 + s p), the split
+    tails' capacitance making it rise with frequency."""
+    gain, tau_c, deriv, pole = p
+    s = 2j * np.pi * np.asarray(freq, dtype=float)
+    return s * tau_c / (1 + s * tau_c) * (gain + s * deriv) / (1 + s * pole)
+
+
+def fit_cm(freq, h_cm, tau_c: float, band=(2.0e9, 2.5e9)) -> dict:
+    """Common-mode transfer fitted around the 2f band, where it sets the
+    output's imbalance, with the coupling's time constant held from the
+    differential fit. The 2f band must hold within 0.5 dB."""
+    freq, (h_cm,) = _columns(freq, h_cm)
+    inside = (freq >= band[0] * 0.9) & (freq <= band[1] * 1.2)
+    if np.count_nonzero(inside) < 4:
+        raise FitError("too few common-mode points around the 2f band")
+    f, h = freq[inside], h_cm[inside]
+    if np.any(h == 0):
+        raise FitError("common-mode transfer is zero at some frequency")
+
+    def residual(p):
+        ratio = cm_transfer((p[0], tau_c, p[1] * 1e-12, math.exp(p[2])), f) / h - 1
+        return np.concatenate([ratio.real, ratio.imag])
+
+    middle = np.argmin(np.abs(f - np.mean(band)))
+    deriv = abs(h[middle]) / (2 * np.pi * f[middle]) * 1e12
+    best = None
+    for sign in (1.0, -1.0):
+        result = least_squares(residual, [0.0, sign * deriv, math.log(20e-12)],
+                               xtol=1e-14, ftol=1e-14, max_nfev=4000)
+        if result.success and (best is None or result.cost < best.cost):
+            best = result
+    if best is None:
+        raise FitError("common-mode fit failed")
+    params = (best.x[0], tau_c, best.x[1] * 1e-12, math.exp(best.x[2]))
+    band_only = (freq >= band[0]) & (freq <= band[1])
+    error = np.abs(20 * np.log10(np.abs(cm_transfer(params, freq[band_only])
+                                        / h_cm[band_only])))
+    if np.max(error) > 0.5:
+        raise FitError(f"common-mode fit misses the 2f band by {np.max(error):.2f} dB")
+    return {"cm_gain_buffer": float(params[0]), "cm_deriv_s": float(params[2]),
+            "cm_pole_s": float(params[3])}
