@@ -8,7 +8,7 @@ import cmath
 import math
 
 import numpy as np
-from scipy.optimize import brentq, least_squares
+from scipy.optimize import brentq, least_squares, nnls
 
 
 class FitError(Exception):
@@ -52,8 +52,8 @@ def fit_splitter(freq, v_in, v_na, v_nb, v_rf, v_lo, i_in, feed_freq=None,
     nb, the gates and the current into the pin.
 
     RC branch  na/in = 1 / (1 + s R_rc C_rc)
-    CR branch  in/nb = 1/(s R_cr C_cr) + (C_cr + C_crp)/C_cr
-    pin        i_in  = (in - na)/R_rc + nb/R_cr + s C_pin in
+    pin        i_in  = (in - na)/R_rc + s C_cr (in - nb) + s C_pin in
+    CR branch  s C_cr (in - nb) = nb/R_cr + s C_crp nb
     gates      rf = k_rf na, lo = k_lo nb in the band; at feed_freq the rf
                gate's high-pass gives the feed's time constant.
     """
@@ -66,29 +66,26 @@ def fit_splitter(freq, v_in, v_na, v_nb, v_rf, v_lo, i_in, feed_freq=None,
     tau_rc = _positive("RC branch time constant",
                        np.real(np.vdot(s, ratio) / np.vdot(s, s)))
 
-    # CR branch, linear in 1/(R C_cr) and (C_cr + C_crp)/C_cr
-    basis = np.column_stack([1 / s, np.ones_like(s)])
-    coef, *_ = np.linalg.lstsq(basis, v_in / v_nb, rcond=None)
-    inv_rc = _positive("CR branch 1/(R C)", coef[0].real)
-    share = _finite("CR branch capacitance share", coef[1].real)
-    if share < 1:
-        raise FitError(f"CR branch shunt share {share:.4g} is under 1")
-
-    # branch conductances and pin capacitance from the pin current
-    basis = np.column_stack([v_in - v_na, v_nb, s * v_in])
+    # RC branch conductance, CR series capacitance and pin capacitance from
+    # the pin current, all non-negative
+    basis = np.column_stack([v_in - v_na, s * (v_in - v_nb), s * v_in])
     rows = np.concatenate([basis.real, basis.imag])
-    rhs = np.concatenate([i_in.real, i_in.imag])
-    cond, *_ = np.linalg.lstsq(rows, rhs, rcond=None)
-    r_rc = 1 / _positive("RC branch conductance", cond[0])
-    r_cr = 1 / _positive("CR branch conductance", cond[1])
-    c_pin = max(_finite("pin capacitance", cond[2]), 0.0)
+    (g_rc, c_cr, c_pin), _ = nnls(rows, np.concatenate([i_in.real, i_in.imag]))
+    r_rc = 1 / _positive("RC branch conductance", g_rc)
+    c_cr = _positive("CR branch series capacitance", c_cr)
 
-    c_cr = 1 / (inv_rc * r_cr)
+    # what the series capacitor feeds into nb leaves through R_cr and C_crp
+    y_nb = s * c_cr * (v_in - v_nb) / v_nb
+    basis = np.column_stack([np.ones_like(s), s])
+    rows = np.concatenate([basis.real, basis.imag])
+    (g_cr, c_crp), _ = nnls(rows, np.concatenate([y_nb.real, y_nb.imag]))
+    r_cr = 1 / _positive("CR branch conductance", g_cr)
+
     params = {
         "r_rc_ohm": r_rc,
         "c_rc_f": tau_rc / r_rc,
         "c_cr_f": c_cr,
-        "c_crp_f": (share - 1) * c_cr,
+        "c_crp_f": c_crp,
         "r_cr_ohm": r_cr,
         "c_pin_f": c_pin,
         "coupling_rf": _positive("rf coupling", np.mean(np.abs(v_rf / v_na))),
