@@ -1,0 +1,210 @@
+# =============================================================================
+# test_model_fit.py  Model parameter fits on synthetic block results
+# =============================================================================
+
+import cmath
+import math
+
+import numpy as np
+import pytest
+
+from model.fit import (FitError, buffer_transfer, cm_transfer, coefficient,
+                       fit_buffer, fit_cm, fit_compression, fit_conversion,
+                       fit_load, fit_splitter, lag_from_phase, load_impedance,
+                       offsets_from_points, _second_harmonic)
+
+
+# -----------------------------------------------------------------------------
+# Splitter
+# -----------------------------------------------------------------------------
+
+SPLIT = {"r_rc_ohm": 85.0, "c_rc_f": 1.66e-12, "c_cr_f": 1.34e-12,
+         "c_crp_f": 0.42e-12, "r_cr_ohm": 80.0, "c_pin_f": 18e-15,
+         "coupling_rf": 0.91, "coupling_lo": 0.88}
+
+
+def splitter_phasors(p, freq):
+    s = 2j * np.pi * freq
+    v_in = np.ones_like(s)
+    v_na = v_in / (1 + s * p["r_rc_ohm"] * p["c_rc_f"])
+    y_nb = 1 / p["r_cr_ohm"] + s * p["c_crp_f"]
+    v_nb = v_in * s * p["c_cr_f"] / (s * p["c_cr_f"] + y_nb)
+    i_in = ((v_in - v_na) / p["r_rc_ohm"] + s * p["c_cr_f"] * (v_in - v_nb)
+            + s * p["c_pin_f"] * v_in)
+    return v_in, v_na, v_nb, p["coupling_rf"] * v_na, p["coupling_lo"] * v_nb, i_in
+
+
+def test_splitter_recovers_its_elements():
+    freq = np.linspace(0.9e9, 1.4e9, 11)
+    got = fit_splitter(freq, *splitter_phasors(SPLIT, freq))
+    for name, value in SPLIT.items():
+        assert got[name] == pytest.approx(value, rel=1e-6), name
+
+
+def test_splitter_catches_a_doubled_series_capacitor():
+    freq = np.linspace(0.9e9, 1.4e9, 11)
+    doubled = SPLIT | {"c_cr_f": 2 * SPLIT["c_cr_f"]}
+    got = fit_splitter(freq, *splitter_phasors(doubled, freq))
+    assert got["c_cr_f"] == pytest.approx(2 * SPLIT["c_cr_f"], rel=1e-6)
+
+
+def test_splitter_feed_time_constant():
+    freq = np.linspace(0.9e9, 1.4e9, 11)
+    tau, low = 11e-9, 10e6
+    w = 2 * math.pi * low
+    feed = SPLIT["coupling_rf"] * w * tau / math.sqrt(1 + (w * tau) ** 2)
+    got = fit_splitter(freq, *splitter_phasors(SPLIT, freq), feed_freq=low, feed_rf=feed)
+    assert got["feed_tau_s"] == pytest.approx(tau, rel=1e-9)
+
+
+def test_splitter_refuses_garbled_input():
+    freq = np.linspace(0.9e9, 1.4e9, 11)
+    phasors = list(splitter_phasors(SPLIT, freq))
+    phasors[2] = phasors[2][:-1]
+    with pytest.raises(FitError):
+        fit_splitter(freq, *phasors)
+    phasors = list(splitter_phasors(SPLIT, freq))
+    phasors[5] = phasors[5] * np.nan
+    with pytest.raises(FitError):
+        fit_splitter(freq, *phasors)
+
+
+def test_splitter_refuses_a_branch_that_takes_no_current():
+    freq = np.linspace(0.9e9, 1.4e9, 11)
+    v_in, v_na, v_nb, v_rf, v_lo, i_in = splitter_phasors(SPLIT, freq)
+    # the pin current of the RC branch alone: no CR series capacitance shows
+    i_rc = (v_in - v_na) / SPLIT["r_rc_ohm"]
+    with pytest.raises(FitError):
+        fit_splitter(freq, v_in, v_na, v_nb, v_rf, v_lo, i_rc)
+
+
+# -----------------------------------------------------------------------------
+# Multiplier
+# -----------------------------------------------------------------------------
+
+def test_load_recovers_r_and_c():
+    freq = np.linspace(1e9, 3e9, 9)
+    z = 1 / (1 / 885.0 + 2j * np.pi * freq * 120e-15)
+    got = fit_load(freq, z)
+    assert got["r_load_ohm"] == pytest.approx(885.0, rel=1e-9)
+    assert got["c_load_f"] == pytest.approx(120e-15, rel=1e-9)
+    assert abs(load_impedance(got, 2e9) - z[4]) < 1e-9 * abs(z[4])
+
+
+def test_offsets_from_a_bilinear_product():
+    gain, vos_rf, vos_q, c0 = 40.0, 1.3e-3, -0.7e-3, 2e-4
+    points = []
+    for u, w in ((1.7e-3, -0.6e-3), (1.7e-3, 0.6e-3), (-1.7e-3, -0.6e-3), (-1.7e-3, 0.6e-3)):
+        points.append((u, w, c0 + gain * (u + vos_rf) * (w + vos_q)))
+    got = offsets_from_points(points)
+    assert got["offset_rf_v"] == pytest.approx(vos_rf, rel=1e-9)
+    assert got["offset_quad_v"] == pytest.approx(vos_q, rel=1e-9)
+
+
+def test_offsets_swapped_ports_are_told_apart():
+    gain, vos_rf, vos_q = 40.0, 2e-3, 0.0
+    points = [(u, w, gain * (u + vos_rf) * (w + vos_q))
+              for u, w in ((1e-3, 1e-3), (1e-3, -1e-3), (-1e-3, 1e-3), (-1e-3, -1e-3))]
+    got = offsets_from_points(points)
+    assert got["offset_rf_v"] == pytest.approx(2e-3)
+    assert abs(got["offset_quad_v"]) < 1e-12
+
+
+def test_offsets_refuse_missing_or_degenerate_points():
+    with pytest.raises(FitError):
+        offsets_from_points([(1e-3, 1e-3, 0.1)] * 3)
+    with pytest.raises(FitError):
+        offsets_from_points([(1e-3, 1e-3, 0.1)] * 4)
+
+
+def test_conversion_recovers_gain_and_both_limits():
+    g, v_rf, v_lo, lag = 0.03, 0.25, 0.30, 0.4
+    drives = ((0.125, 0.1), (0.0625, 0.1), (0.125, 0.05))
+    points = [(a, b, g * v_rf * v_lo * _second_harmonic(a / v_rf, b / v_lo, lag))
+              for a, b in drives]
+    got = fit_conversion(points, lag)
+    assert got["gain_conversion"] == pytest.approx(g, rel=1e-4)
+    assert got["vsat_rf_v"] == pytest.approx(v_rf, rel=1e-3)
+    assert got["vsat_lo_v"] == pytest.approx(v_lo, rel=1e-3)
+
+
+def test_conversion_small_signal_is_half_the_product():
+    assert _second_harmonic(1e-4, 2e-4, 0.0) == pytest.approx(0.5 * 1e-4 * 2e-4, rel=1e-6)
+
+
+def test_conversion_refuses_a_dead_point():
+    with pytest.raises(FitError):
+        fit_conversion([(0.1, 0.1, 1e-4), (0.05, 0.1, 0.0), (0.1, 0.05, 5e-5)], 0.0)
+    with pytest.raises(FitError):
+        fit_conversion([(0.1, 0.1, 1e-4), (0.05, 0.1, 5e-5)], 0.0)
+
+
+def test_lag_and_sign_from_the_2f_phase():
+    ideal = cmath.rect(1.0, 0.3)
+    lag, sign = lag_from_phase(ideal, cmath.rect(2.0, 0.3 - 0.5))
+    assert (lag, sign) == (pytest.approx(0.5), 1.0)
+    lag, sign = lag_from_phase(ideal, cmath.rect(2.0, 0.3 - 0.5 + math.pi))
+    assert (lag, sign) == (pytest.approx(0.5), -1.0)
+    with pytest.raises(FitError):
+        lag_from_phase(ideal, cmath.rect(2.0, 0.3 + 0.5))
+
+
+def test_coefficient_splits_in_phase_and_derivative():
+    freq = 1e9
+    a, b = 0.02, 3e-12
+    drive = cmath.rect(0.1, 0.7)
+    response = (a + 2j * math.pi * freq * b) * drive
+    assert coefficient(response, drive, freq) == (pytest.approx(a), pytest.approx(b))
+    with pytest.raises(FitError):
+        coefficient(response, 0j, freq)
+
+
+# -----------------------------------------------------------------------------
+# Buffer
+# -----------------------------------------------------------------------------
+
+BUFFER = (0.94, 2.8e-9, 0.38e-9, 0.13e-9, 38e-12)
+
+
+def buffer_points():
+    freq = np.concatenate([np.logspace(6, np.log10(20e9), 44), np.linspace(2e9, 2.5e9, 11)])
+    return np.sort(freq)
+
+
+def test_buffer_recovers_its_stages():
+    freq = buffer_points()
+    got = fit_buffer(freq, buffer_transfer(BUFFER, freq))
+    names = ("gain_buffer", "coupling_tau_s", "zero_s", "pole_s", "pole_hf_s")
+    for name, value in zip(names, BUFFER):
+        assert got[name] == pytest.approx(value, rel=1e-4), name
+
+
+def test_buffer_refuses_a_sweep_that_misses_the_band():
+    freq = np.logspace(6, 9, 20)
+    with pytest.raises(FitError):
+        fit_buffer(freq, buffer_transfer(BUFFER, freq))
+
+
+def test_common_mode_recovers_its_rise():
+    freq = buffer_points()
+    truth = (-0.002, BUFFER[1], 1.05e-12, 44e-12)
+    got = fit_cm(freq, cm_transfer(truth, freq), BUFFER[1])
+    assert got["cm_deriv_s"] == pytest.approx(truth[2], rel=1e-3)
+    assert got["cm_pole_s"] == pytest.approx(truth[3], rel=1e-2)
+
+
+def test_compression_limit_from_the_gain_drop():
+    small, drive, limit = 4.7, 0.08, 0.9
+    theta = np.linspace(0, 2 * np.pi, 512, endpoint=False)
+    y = limit * np.tanh(small * drive * np.sin(theta) / limit)
+    large = 2 * np.mean(y * np.sin(theta)) / drive
+    assert fit_compression(small, large, drive) == pytest.approx(limit, rel=1e-6)
+
+
+def test_compression_with_no_drop_gives_the_ceiling():
+    assert fit_compression(4.7, 4.7, 0.08) == 10.0
+
+
+def test_compression_refuses_a_gain_rise():
+    with pytest.raises(FitError):
+        fit_compression(4.7, 5.0, 0.08)
