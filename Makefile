@@ -7,7 +7,7 @@ VENV        := .venv
 PYTHON      := $(VENV)/bin/python
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: typical test corners venv layout picture clean
+.PHONY: typical test corners model datasheet venv layout picture clean
 
 # -----------------------------------------------------------------------------
 # Python environment
@@ -94,6 +94,27 @@ corners: venv layout
 	if [ "$$status" -gt 1 ]; then echo "signoff sim stopped with status $$status" >&2; exit $$status; fi; \
 	$(PYTHON) corners/report.py $(CORNERS_SUBSET) || exit $$?; \
 	exit $$status
+
+# -----------------------------------------------------------------------------
+# Model records
+# -----------------------------------------------------------------------------
+
+# The model bench runs at every locked corner for the parameters and at 20
+# seeds at typical for the mismatch sigmas; the long records then run on the
+# model alone.
+MODEL_BUILD := build/model
+MODEL_JOBS  ?= 4
+
+model: venv layout
+	$(PYTHON) -m pytest -q tests
+	rm -rf $(MODEL_BUILD)
+	mkdir -p $(MODEL_BUILD)
+	@{ echo "commit = $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes')"; \
+	   echo "started = $$(date -u '+%Y-%m-%d %H:%M UTC')"; } > $(MODEL_BUILD)/run.info
+	signoff sim signoff/nonda.toml model -j $(MODEL_JOBS) --samples 0 --out $(MODEL_BUILD)/nominal
+	signoff sim signoff/nonda.toml model -j $(MODEL_JOBS) --corner tt --samples 20 --out $(MODEL_BUILD)/seeds
+	$(PYTHON) model/records.py $(MODEL_BUILD) --jobs $(MODEL_JOBS)
+	$(PYTHON) model/report.py $(MODEL_BUILD)
 
 clean:
 	rm -rf build
