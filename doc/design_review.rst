@@ -502,3 +502,101 @@ vb_rf moved by only about 1 mV, so the reviewer saw little of the benefit.
        extracted, rest schematic; ``doc/failures.rst``, entry 18).
      - headroom_lower_1v7_hot; the grid's headroom_lower row in ``make
        corners``.
+
+8. Review of the third landing
+------------------------------
+
+The landed design was run again on a fresh clone with an empty HOME, tried
+with ``make typical`` as a new user would, and run at ss, 1.7 V, 105 C with
+low R and C through the project's own benches with the 20 CI seeds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - H1
+     - high
+     - At ss, 1.7 V, 105 C with low R and C the held typical code leaves up
+       to 10.35 mV of offset (sample 19, 5 of 20 over 6 mV), because the
+       buffer's DC gain from bp,bn rises to 1.27 to 1.87 there.
+     - That point is the fifth locked corner, ss_hot_lowrc, and the miss is
+       listed in ``signoff/pending`` with its figure. The buffer's tails are
+       given their headroom together with the differential drive, which
+       changes the stack above them. Not repaired yet.
+     - offset and offset_typical at five corners with 20 seeds; the trim
+       bench prints ``buffer_dc_gain``.
+   * - H2
+     - high
+     - At the same point one of the 20 samples gives 213 mVpp of 2f output
+       at 1.0 GHz, because the lo gate keeps 78 mV and the lower pair 10 mV
+       of margin, so a sample's bias offset pushes the stack into triode.
+     - The locked vout_2f row is nominal, so no row fails. The own row that
+       holds every sample to 250 mVpp comes with the differential drive,
+       whose larger swing it guards, and is listed in ``signoff/pending``.
+     - vout_2f and function at five corners; the band bench prints
+       ``gp_2f_vpp`` for every sample.
+   * - H3
+     - high
+     - fund_supp_mismatch misses 25 dBc in 1 of 100 CI samples and 5 of 200
+       typical seeds, and 21 of 37 grid points are under 32 dBc nominal.
+     - Six recorded attempts on the single-ended drive are in
+       ``doc/records/``. The differential drive of section 9 is the fix and
+       is not built yet.
+     - fund_supp and fund_supp_mismatch at five corners; ``make corners``.
+   * - H4
+     - high
+     - ``make typical`` failed on a fresh clone because it did not draw the
+       layout before the function bench.
+     - ``make typical`` now draws the layout first, and ``.ci/run`` runs it
+       on its clean clone before ``make test``.
+     - ``.ci/run``.
+
+9. Findings on the differential-drive plan
+------------------------------------------
+
+The plan to put an active balun ahead of a differential RC-CR splitter was
+reviewed by hand calculation and small numerical checks. None of it is
+built yet, so each finding stands open with the part that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - D1
+     - high
+     - The lo gates divide against the CR branch's series capacitor, so with
+       the landed quad they keep 0.36 of inp - inn, not 0.62.
+     - Win the lo swing in the network, not with a smaller quad. Not built.
+     - An own row holding the differential swing at the rf and lo gates to
+       180 mV, with the balun.
+   * - D2
+     - high
+     - A balun tail on vbn moves its swing by -3.9 and +3.4 dB over corners.
+     - Balun tail referenced to V/R. Not built.
+     - The function bench's balun swing and headroom rows, with the balun.
+   * - D3
+     - high
+     - 8.03 mW plus the balun's 2.5 mA exceeds 12 mW with two buffer stages.
+     - Block currents traded to hold 11.5 mW. Not built.
+     - power row at typical and the README's power table.
+   * - D4
+     - medium
+     - The offset formula reads 4 to 6 dB optimistic against simulation.
+     - Size the ports from simulation. Not built.
+     - fund_supp_mismatch at five corners; the mismatch decomposition.
+   * - D5
+     - low
+     - Five corners with 20 seeds need 25 to 30 CPU-minutes more than planned.
+     - CI measured and kept under 30 minutes. The fifth corner and the model
+       bench are in CI now, and the measured time is in the README.
+     - The CI time in the README.

@@ -487,3 +487,73 @@ impedance at 2f, so the port harmonic of entry 18 grows, the nominal leak
 rises by 1 to 2 dB at the four grid points measured, and tt sample 16 falls
 to 24.75 dBc (``doc/records/fund_supp_mismatch_6.txt``). The ratio was left
 as it was.
+
+20. The model's 2f read 6.8 dB low from a lag filter
+----------------------------------------------------
+
+The first model bench at tt put the model's 2f output at 0.29 Vpp against
+0.64 Vpp in transistors. The product's DC at gp,gn with the gates driven
+in quadrature is 0.92 of its 2f, and that DC was read as a lag of the rf
+path of 67 degrees, modelled as a first-order lowpass. The lowpass kept
+only 0.37 of the rf drive. The lag is now taken from the phase of the 2f
+against the product of the gate phasors, which reads 33 degrees, and is
+formed by a first-order all-pass that keeps the amplitude. The same phase
+also gives the product's sign, which had come out inverted and had set
+the model's leak terms against each other wrongly.
+
+21. The model bench drove the core with the twin gates on ideal sources
+-----------------------------------------------------------------------
+
+With the twin gates held by ideal sources, the core gave 159 mVpp of 2f at
+gp,gn for 125 and 100 mV at the gates, while the whole doubler gave 140
+mVpp at about the same swings. The splitter's filters hold the twin gates
+through 1.2 kohm and a MIM, and they still move by 5 to 6 mV at f, which
+costs about 0.9 dB of conversion. The multiplier's deck now keeps the real
+splitter on the twin gates, with the pin static through its 50 ohm, and
+forces only the driven gates. Forcing them about v(vb_rf) and v(vb_lo)
+latched the replicas through the feeds (vb_lo went to -0.71 V at a 20 mV
+shift), so the driven gates are forced about the bias that the whole
+doubler's operating point gives them.
+
+22. A gate shift through the feeds is not the shift between the gates
+---------------------------------------------------------------------
+
+The port offsets come from four operating points with both driven gates
+shifted by 20 mV. The feeds carry the shift into vb_rf and vb_lo, which the
+twin gates follow, so the rf pair saw -1.7 mV and the quad -0.6 mV for a
++20 mV shift at the source. Read as applied, the shifts put a nominal quad
+offset of -0.57 mV into the model, which leaked more than every other term.
+The bench now reads the shift between the two gates of each pair back from
+the operating point. The nominal offsets are then under 3 uV.
+
+23. The model transient needs a 1 ps step
+-----------------------------------------
+
+The model's buffer is a chain of six first-order sections with time
+constants down to 38 ps. At the transistor benches' 4 ps step the model's
+output at 2.25 GHz read 0.8 dB low against a 1 ps step, and 0.5 ps read
+the same as 1 ps. The model runs at 1 ps. It costs under a second a tone.
+
+24. The buffer compresses at ss_cold
+------------------------------------
+
+After entries 20 to 22 the model still read 0.92 dB high at ss_cold, where
+the output is largest. The buffer's small-signal gain at 2.25 GHz is 5.36
+there, but with 80 mV of differential drive it gives 4.89, and in the whole
+doubler it gives 4.91. The model now limits the buffer's output with a tanh
+whose swing is fitted from one transient of the buffer alone at that drive.
+The five locked corners then read 0.08 to 0.40 dB apart.
+
+25. The CR branch fit failed when the series capacitor was tiny
+---------------------------------------------------------------
+
+The planted fault enters the CR series capacitor as 1.34 fF. The first fit
+took the CR branch from the transfer to nb alone, which then no longer has
+the form of a CR section because the lo gate's coupling from da carries
+more than the capacitor, and the fit stopped on a negative time constant.
+The fit now takes the series capacitor from the pin current, and R_cr and
+the shunt capacitance from the current that the capacitor feeds into nb,
+each held non-negative. The gates' second harmonic had been injected into
+na and nb themselves, where its negative incremental capacitance outweighed
+a small branch and stopped the transient. It is now formed on nodes of its
+own with the branch's impedance. The fault then reads 42 mVpp at tt.

@@ -62,7 +62,10 @@ def read_params(path: Path) -> dict:
         match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
         if not match:
             raise RecordError(f"{path}:{number}: cannot read {line!r}")
-        value = float(match[2])
+        try:
+            value = float(match[2])
+        except ValueError:
+            raise RecordError(f"{path}:{number}: {match[2]!r} is not a number") from None
         if not math.isfinite(value):
             raise RecordError(f"{path}:{number}: {match[1]} is {value}")
         params[match[1]] = value
@@ -273,7 +276,7 @@ def main(argv=None) -> int:
     args = parser.parse_args(argv)
     nominal = args.build / "nominal" / "spec" / "model"
     seeds = args.build / "seeds" / "spec" / "model"
-    work = args.build / "records"
+    work = args.build.resolve() / "records"
     work.mkdir(parents=True, exist_ok=True)
     try:
         params = {corner: read_params(nominal / corner / "model_params.txt")

@@ -300,7 +300,41 @@ extracted core, from `signoff run signoff/gilbert.toml` at commit 03d5638.
 The extracted wiring capacitance, coupling included, is about 75 fF on da
 and on db, 39 fF on gp and 42 fF on gn.
 
-## 8. Documents
+## 8. Model
+
+`model/nonda.va` is a continuous-time Verilog-A model of the whole doubler
+with the ports of the top cell (in, outp, outn, vdd, vss, and the trim code
+as a parameter), compiled with OpenVAF. It has one section for each block:
+
+| Section | Content |
+|---|---|
+| splitter | RC and CR branches as real R and C at the pin, the gate coupling and its feed, the gates' second harmonic formed on each branch's impedance, port gain and phase error |
+| multiplier | Gilbert product of tanh pairs with the rf, quad-a and quad-b offsets, conversion gain and both ports' compression, the lower pair's lag as an all-pass, the lo leak of the single-ended drive, the differential load at gp,gn and the common-mode 2f |
+| buffer | AC coupling, two equal degenerated stages with their load poles, output compression, common-mode path, output load mismatch, offset and trim step, output common mode and supply current |
+
+No `cross`, `timer`, `transition`, `idtmod` or `absdelay` is used, because
+they compile in OpenVAF but give wrong results in ngspice. Each filter is an
+RC section written with `ddt`.
+
+The model bench (`benches/fit_model.py`) takes every parameter from block
+simulations at the run's corner: the splitter from an AC run of the whole
+doubler (pin current, branch nodes and gates), the multiplier's load by AC,
+its port offsets from four operating points and its conversion from three
+short transients with the driven gates forced and the twin gates on the
+splitter, and the buffer by AC, three operating points over the trim code and
+one large-signal transient. It then runs the model at seven tones from 1.0
+to 1.25 GHz, with the pin levelled to 400 mVpp, and the whole doubler in
+transistors at 1.125 GHz. A fit that cannot take a parameter stops the bench.
+The figures below come from `make model` at commit 7018e6d's successor
+named in `doc/model.rst`, with the Gilbert core extracted in the bench.
+
+`make model` runs the model bench at the five locked corners and at 20 seeds
+at typical, then the long records on the model alone: the pin amplitude from
+200 to 600 mVpp, the input from 0.9 to 1.4 GHz, and 1000 mismatch draws at
+each corner, with sigmas from the 20 seeds. `model/report.py` writes
+`doc/model.rst` and its plots from the results, failures included.
+
+## 9. Documents
 
 | File | Content |
 |---|---|
