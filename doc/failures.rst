@@ -557,3 +557,22 @@ each held non-negative. The gates' second harmonic had been injected into
 na and nb themselves, where its negative incremental capacitance outweighed
 a small branch and stopped the transient. It is now formed on nodes of its
 own with the branch's impedance. The fault then reads 42 mVpp at tt.
+
+26. The model's nominal leak is off in size and phase
+-----------------------------------------------------
+
+The model's 2f output agrees with the transistors within 0.4 dB at every
+locked corner, but its nominal fundamental suppression does not: 26 dBc
+against 32 dBc at tt and 1.125 GHz, and up to 11 dB apart over the corners.
+Taken apart at tt (model bench, Gilbert core extracted), the leak at gp,gn
+is 0.013 of the lo swing at +57 degrees with ideal gate drive, and 0.024
+at -20 degrees in the whole doubler, so the port harmonic adds 0.024 at
+about -51 degrees in the transistors. In the model the same term comes out
+at 0.050 at about 174 degrees, although the port harmonic itself is within
+about 20 % of the transistors' (rf 1.3 against 1.5 %, lo 2.2 against 2.8 %
+of the fundamental). The tanh product mixes it more strongly than the
+transistor stack does. Injecting the gate current into na and nb themselves
+put the model at 33 dBc, but that loop is unstable once a branch's own
+capacitance is small (entry 25), so the harmonic is formed on a copy of the
+branches by superposition. The discrepancy is recorded in ``doc/model.rst``
+and the model's suppression is used as a guide to the spread only.

@@ -128,8 +128,10 @@ def run_deck(folder: Path, name: str, lines: list) -> str:
 
 def copies_deck(title: str, osdi: Path, cards: list, freq: float, vpp: list,
                 wave: str) -> list:
-    """One model copy for each card, each from its own 50 ohm source, the
-    sources levelled together on copy 0 (every copy shares the splitter)."""
+    """One model copy for each card, each from its own 50 ohm source. The
+    sources are levelled together on copy 0, whose AC source is the same as
+    every other's, and each copy's transient source is scaled to its pin
+    amplitude."""
     count = len(cards)
     lines = [f"* {title}", "vdd vdd 0 1.8", f".param fin = {freq:.6g}", ".param emf = 0.3"]
     for k, (name, params) in enumerate(cards):
@@ -137,7 +139,7 @@ def copies_deck(title: str, osdi: Path, cards: list, freq: float, vpp: list,
         scale = vpp[k] / PIN_VPP
         lines += [
             f"bsrc{k} tone{k} 0 v = {scale:.6g}*emf*sin(2*pi*fin*time)*(1 - exp(-time/2n))",
-            f"vsrc{k} src{k} tone{k} dc 0 ac {scale:.6g}",
+            f"vsrc{k} src{k} tone{k} dc 0 ac 1",
             f"rsrc{k} src{k} in{k} 50",
             f"n{k} in{k} outp{k} outn{k} vdd 0 {name}",
         ]
