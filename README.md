@@ -18,7 +18,10 @@ the common-mode 2f left by LO feedthrough and drives the input stage of a
 CML divider. A constant-gm bias with start-up feeds every tail, and a 4-bit
 current DAC steering into the buffer's coupled inputs removes the output DC
 offset from static trim pins. Every block is hand-written SPICE on the kit's
-devices, and the Gilbert core is drawn in Magic and simulated extracted.
+devices, and the Gilbert core is drawn in Magic and simulated extracted. A
+Verilog-A model fitted from block simulations at each corner runs the
+records that are too long for transistors, and the datasheet is
+`doc/datasheet.rst`.
 
 ## 1. Block diagram
 
@@ -107,28 +110,36 @@ The top cell `nonda` (`cells/nonda.spice`) has the ports below.
 
 Two commands do all set-up on a fresh machine, from the project root:
 
-    make typical    # extractor tests, then the whole doubler at typical
-    make test       # extractor tests, layout, signoff run on every configuration, pending list
+    make typical    # tests, layout, then the whole doubler at typical
+    make test       # tests, layout, signoff run on every configuration, pending list
 
-`make typical` prints the function bench's figures at the tt corner.
-`make test` is what CI runs (`.ci/run`, which also installs the Debian
-packages that it uses). It draws the layout into `build/` first, which
-`make layout` does alone. `make picture` redraws `doc/gilbert_layout.png`.
+`make typical` draws the Gilbert core's layout into `build/` and prints the
+function bench's figures at the tt corner. `make test` is what CI runs
+(`.ci/run`, which also installs the Debian packages that it uses, and runs
+`make typical` on its clean clone first). `make layout` draws the layout
+alone, and `make picture` redraws `doc/gilbert_layout.png`. The longer
+records are make targets whose results are committed:
+
+| Target | Content | Record |
+|---|---|---|
+| `make corners` | supply, temperature, process and R and C grid, 200 seeds at typical, edged clock | `doc/corners.rst` |
+| `make model` | model bench at the five locked corners and 20 seeds, then amplitude, frequency and 1000 mismatch draws on the model | `doc/model.rst` and its plots |
+| `make datasheet` | datasheet from the last runs of the three jobs above and of `make test` | `doc/datasheet.rst` and its plots |
 
 The project needs these tools on the machine:
 
 | Tool | Use |
 |---|---|
 | `signoff` | the sign-off command, which runs the benches at every corner and mismatch sample and judges each row |
-| ngspice 45 | circuit simulation |
+| ngspice 45 | circuit simulation, with OSDI for the model |
+| OpenVAF | compiles `model/nonda.va`, called by the model bench |
 | sky130A in `$PDK_ROOT` | device models (`libs.tech/combined`) |
-| Python 3 with venv | the extractor and the trim and stability benches, in `.venv` from `requirements.txt` (numpy, pytest) |
+| Python 3 with venv | the extractor, the command benches, the model fit and the records, in `.venv` from `requirements.txt` (numpy, scipy, matplotlib, pytest) |
 | Magic, netgen, KLayout | layout, DRC, LVS and extraction, all called by `make layout` and `signoff` |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A run
 that ends in `SIGNOFF OPEN` has every failing item on the pending list and is
-not signed off. The measurement code needs numpy alone, so scipy is not
-installed.
+not signed off.
 
 ## 5. Testbenches
 
@@ -143,37 +154,41 @@ divider input stage on its own supply.
 | trim | command | input static, all 16 codes searched at typical with the run's seed, code held at the run's corner; prints step, reach and the buffer's DC gain from bp,bn | offset_typical, offset, offset_untrimmed, own trim_step row |
 | startup | deck | whole doubler, input static, trim code 8, from a 1 us and a 100 us supply ramp; later of the unit current reaching 25 uA and rf, rf_ref, lo, lo_ref within 5 mV of final | startup |
 | stability | command | bias alone, V/R loop broken at the gate of xmp9 and constant-gm loop at the gates of xmn2a to xmn2d, voltage and current injection from 10 Hz to 10 GHz | own bias_loop_pm and bias_cgm_loop_gain rows |
+| model | command | block characterisation at the run's corner, the fitted Verilog-A model at seven tones from 1.0 to 1.25 GHz, and the whole doubler at 1.125 GHz for the agreement, see section 8 | model_agreement, model_band |
+| noise | deck | `.noise` at the static operating point, differential output from 1 MHz to 5 GHz; an estimate, because ngspice has no periodic noise analysis | none, figures for the datasheet |
 | core | deck | extracted Gilbert core alone at 1.125 GHz, see section 7 | core_2f in `signoff/gilbert.toml` |
 
-The CPU time of one run of each bench at typical is given below. signoff's
-logs do not record CPU time, so each figure is the user plus system time of
-`signoff sim signoff/nonda.toml BENCH --corner tt --samples 0 -j 1` (the core
-bench from `signoff/gilbert.toml`), signoff's own start-up and the core's
-extraction included. That call also runs the function bench at 1.7 V for the
-headroom rows, so the function figure covers two runs. The band and function
-figures were taken at commit 06d09d5 while `make corners` ran on six of the
-eight cores, and the others at the commits named.
+The runs of each bench in one CI run and the CPU time of one run at typical
+are given below. A run is one corner or one mismatch sample, and the
+planted faults rerun their rows. signoff's logs do not record CPU time, so
+each figure is the user plus system time of `signoff sim signoff/nonda.toml
+BENCH --corner tt --samples 0 -j 1` (the core bench from
+`signoff/gilbert.toml`), signoff's own start-up and the core's extraction
+included. The function call also runs the function bench at 1.7 V for the
+headroom rows, so its figure covers two runs. All figures were taken at
+commit 60fcef5 while `make corners` and the model records ran on the other
+cores, which inflates CPU time somewhat.
 
-| Bench | CPU s at typical | Budget s | Commit |
+| Bench | Runs in CI | CPU s at typical | Budget s |
 |---|---|---|---|
-| function | 58 (two runs) | 15 | 06d09d5 |
-| band | 76 | 30 | 06d09d5 |
-| trim | 17 | 15 | 3b0091a |
-| startup | 11.6 | 15 | 046b5c5 |
-| stability | 2.3 | 15 | 3b0091a |
-| core | 14 | 15 | 3b0091a |
+| function | 7 (5 corners, ff_hot at 1.7 V, the quad fault) | 81 (two runs) | 30 a run |
+| band | 105 (5 corners and 20 seeds at each) | 113 | 80 |
+| trim | 105 (5 corners and 20 seeds at each) | 10 | 20 |
+| startup | 10 (5 corners and the start-up fault) | 14 | 15 |
+| stability | 5 | 2.5 | 5 |
+| noise | 5 | 7.9 | none |
+| model | 10 (5 corners and the model fault) | 83 | 150 |
+| core | 3 (`signoff/gilbert.toml`) | 13 | 15 |
 
 The benches step at 4 ps, which read within 0.7 dB of 0.5 ps for the
 suppression and 0.1 % for the 2f amplitude in one comparison (function bench,
 tt), at two thirds of the CPU of 2 ps. Each tone settles 30 ns, which reads
 within 0.7 dB of an 80 ns run (`doc/failures.rst`, entry 16). The band and
-function benches still exceed their budgets, because the extracted core has
-a device for every finger and each tone settles 30 ns, and the item is
-listed in `signoff/pending`. One tone of the band deck (tt, 1.125 GHz,
-ngspice alone) took 18.7 s of CPU with the extracted core and 8.4 s with the
-schematic core, on the netlists of commit f20179b. The whole CI run took 15
-min 46 s of wall time on 8 cores at commit a9d76b7, 18 min 13 s at commit
-72c4a16 and 14 min 19 s at commit 2b9beef.
+function benches exceed their budgets, because the extracted core has a
+device for every finger and each tone settles 30 ns, and the item is listed
+in `signoff/pending`. One tone of the band deck (tt, 1.125 GHz, ngspice
+alone) took 18.7 s of CPU with the extracted core and 8.4 s with the
+schematic core, on the netlists of commit f20179b. CI_TIME_SENTENCE
 
 The stability bench simulates a copy of the bias cell in which each loop is
 broken by a zero-volt source in series and a zero-current source into the
@@ -325,8 +340,12 @@ splitter, and the buffer by AC, three operating points over the trim code and
 one large-signal transient. It then runs the model at seven tones from 1.0
 to 1.25 GHz, with the pin levelled to 400 mVpp, and the whole doubler in
 transistors at 1.125 GHz. A fit that cannot take a parameter stops the bench.
-The figures below come from `make model` at commit 7018e6d's successor
-named in `doc/model.rst`, with the Gilbert core extracted in the bench.
+The agreement rows are met at the five locked corners (section 2), where the
+model's 2f output lies 0.08 to 0.40 dB above the transistors'. The model's
+nominal fundamental suppression does not agree as well (up to 11 dB apart),
+because its tanh product mixes the ports' second harmonic more strongly than
+the transistor stack does (`doc/failures.rst`, entry 26), so its suppression
+over mismatch is a guide to the spread only.
 
 `make model` runs the model bench at the five locked corners and at 20 seeds
 at typical, then the long records on the model alone: the pin amplitude from
@@ -338,9 +357,11 @@ each corner, with sigmas from the 20 seeds. `model/report.py` writes
 
 | File | Content |
 |---|---|
+| `doc/datasheet.rst` | datasheet, generated by `make datasheet` with its plots `doc/datasheet_*.png` |
+| `doc/model.rst` | model record, generated by `make model` with its plots `doc/model_*.png` |
+| `doc/corners.rst` | corner grid record, generated by `make corners` |
 | `doc/design_review.rst` | review findings, their fixes and the runs that cover them |
 | `doc/failures.rst` | design failures met on the way, with cause and fix |
-| `doc/corners.rst` | corner grid record, generated by `make corners` |
 | `doc/records/` | the recorded attempts at the fund_supp_mismatch row and at the grid's 32 dBc bar |
 | `signoff/pending` | every row that is not met yet and every part not built yet |
 | `doc/gilbert_layout.png` | picture of the drawn Gilbert core |
