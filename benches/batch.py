@@ -46,6 +46,13 @@ def supply_of(header_text, fail):
     return float(match[1])
 
 
+def code_alters(code, supply, prefix):
+    """Control lines that set the four trim sources to code; vectors are
+    destroyed first so that a failed op leaves nothing to print."""
+    return ["destroy all"] + [f"alter {prefix}{bit} dc={supply if code >> bit & 1 else 0}"
+                              for bit in range(4)]
+
+
 def run(path, log, fail):
     """Run the deck at path in its folder; return stdout and the lines that
     read as failures. A non-zero exit fails the bench at once."""

@@ -387,9 +387,7 @@ def characterise_buffer(folder, header, netlist):
     ]
     supply = batch.supply_of(Path(header).read_text(), fail)
     for code in (0, 8, 15):
-        for bit in range(4):
-            level = supply if code >> bit & 1 else 0
-            lines.append(f"alter vt{bit} dc = {level}")
+        lines += batch.code_alters(code, supply, "vt")
         lines += [
             "op",
             "let offset = v(outp) - v(outn)",

@@ -71,13 +71,8 @@ def deck(title, header, netlist, vdd):
         ".control",
     ]
 
-    # Vectors are destroyed before each point so that a failed op leaves
-    # nothing to print rather than the previous point's values.
     for code in CODES:
-        lines.append("destroy all")
-        for bit in range(4):
-            level = vdd if code >> bit & 1 else 0
-            lines.append(f"alter vtrim{bit} dc={level}")
+        lines += batch.code_alters(code, vdd, "vtrim")
         lines += [
             "op",
             "let offset = v(outp) - v(outn)",
