@@ -553,26 +553,31 @@ the form of a CR section because the lo gate's coupling from da carries
 more than the capacitor, and the fit stopped on a negative time constant.
 The fit now takes the series capacitor from the pin current, and R_cr and
 the shunt capacitance from the current that the capacitor feeds into nb,
-each held non-negative. The gates' second harmonic had been injected into
-na and nb themselves, where its negative incremental capacitance outweighed
-a small branch and stopped the transient. It is now formed on nodes of its
-own with the branch's impedance. The fault then reads 42 mVpp at tt.
+each held non-negative. The gates' second harmonic is injected into na and
+nb as a nonlinear charge, whose incremental capacitance is negative over
+half the cycle and outweighed the nearly empty branch, so the transient
+stopped. Each gate's swing in that charge is now limited where its
+incremental capacitance or conductance would reach a quarter of the
+branch's own. At the design's own sizes the limit lies over 0.5 V, four
+times the gates' swing, and moves the port harmonic by about 1 %. The fault
+then reads 42 mVpp at tt.
 
-26. The model's nominal leak is off in size and phase
------------------------------------------------------
+26. The model's nominal leak follows the port harmonic through the lag
+-----------------------------------------------------------------------
 
 The model's 2f output agrees with the transistors within 0.4 dB at every
-locked corner, but its nominal fundamental suppression does not: 26 dBc
-against 32 dBc at tt and 1.125 GHz, and up to 11 dB apart over the corners.
+locked corner, but its nominal fundamental suppression agrees less well.
 Taken apart at tt (model bench, Gilbert core extracted), the leak at gp,gn
 is 0.013 of the lo swing at +57 degrees with ideal gate drive, and 0.024
-at -20 degrees in the whole doubler, so the port harmonic adds 0.024 at
-about -51 degrees in the transistors. In the model the same term comes out
-at 0.050 at about 174 degrees, although the port harmonic itself is within
-about 20 % of the transistors' (rf 1.3 against 1.5 %, lo 2.2 against 2.8 %
-of the fundamental). The tanh product mixes it more strongly than the
-transistor stack does. Injecting the gate current into na and nb themselves
-put the model at 33 dBc, but that loop is unstable once a branch's own
-capacitance is small (entry 25), so the harmonic is formed on a copy of the
-branches by superposition. The discrepancy is recorded in ``doc/model.rst``
-and the model's suppression is used as a guide to the spread only.
+at -20 degrees in the whole doubler, so the ports' second harmonic sets
+most of it. A version of the model that formed the port harmonic on a copy
+of the branches and added it after the rf path's lag gave 0.046 at 159
+degrees (26 dBc against 32 dBc), although the harmonic itself was within
+about 20 % of the transistors'. The lag belongs to the lower pair, so it
+acts on the harmonic as well. With the gate current injected into na and
+nb, ahead of the lag, the model gives 0.015 at -17 degrees, 36 dBc at
+1.125 GHz. The port harmonic is then 1.2 % on rf and 2.2 % on lo against
+1.5 and 2.8 % in the transistors, which accounts for most of the 3.7 dB
+that the model reads optimistic there. The spread over the corners is in
+``doc/model.rst``, and the model's suppression is used as a guide to the
+spread over mismatch, not in place of the transistor runs.

@@ -13,7 +13,7 @@
 module nonda(in, outp, outn, vdd, vss);
     inout in, outp, outn, vdd, vss;
     electrical in, outp, outn, vdd, vss;
-    electrical na, nb, grf, glo, hin, hna, hnb, rfl, gd, gc, bd, bc, s1, s2, s3, s4, oc;
+    electrical na, nb, grf, glo, rfl, gd, gc, bd, bc, s1, s2, s3, s4, oc;
 
     // -------------------------------------------------------------------------
     // Splitter
@@ -25,7 +25,6 @@ module nonda(in, outp, outn, vdd, vss);
     parameter real c_crp_f              = 0.36e-12 from [0:inf);
     parameter real r_cr_ohm             = 85.0    from (0:inf);
     parameter real c_pin_f              = 10e-15  from [0:inf);
-    parameter real r_source_ohm         = 50.0    from (0:inf);
     parameter real coupling_rf          = 0.9     from [0:inf);
     parameter real coupling_lo          = 0.9     from [0:inf);
     parameter real feed_tau_s           = 7e-9    from (0:inf);
@@ -75,7 +74,7 @@ module nonda(in, outp, outn, vdd, vss);
     parameter real vcm_out_v            = 1.4;
     parameter real supply_a             = 4.4e-3  from [0:inf);
 
-    real v_rf, v_lo, v_lo_raw, shift, gain_port;
+    real v_rf, v_lo, v_lo_raw, shift, gain_port, clip_rf, clip_lo, sq_rf, sq_lo;
     real t_rf, t_a, t_b, i_full, i_mult, i_leak, v_dc, v_od, v_oc;
 
     analog begin
@@ -97,19 +96,19 @@ module nonda(in, outp, outn, vdd, vss);
                        - coupling_lo * feed_tau_s * ddt(V(nb, vss));
 
         // The gates' nonlinear charge draws a 2f current from each node, and
-        // the branches turn it into the port harmonic. By superposition it is
-        // formed on a copy of the branches with the pin on the source's
-        // resistance, so it never feeds back into na and nb, where its
-        // negative incremental capacitance can outweigh a small branch.
-        I(hin, vss) <+ V(hin, vss) / r_source_ohm + c_pin_f * ddt(V(hin, vss));
-        I(hin, hna) <+ V(hin, hna) / r_rc_ohm;
-        I(hna, vss) <+ c_rc_f * ddt(V(hna, vss))
-                       + h2_rf_s_per_v * V(grf, vss) * V(grf, vss)
-                       + h2_rf_f_per_v * ddt(V(grf, vss) * V(grf, vss));
-        I(hin, hnb) <+ c_cr_f * ddt(V(hin, hnb));
-        I(hnb, vss) <+ V(hnb, vss) / r_cr_ohm + c_crp_f * ddt(V(hnb, vss))
-                       + h2_lo_s_per_v * V(glo, vss) * V(glo, vss)
-                       + h2_lo_f_per_v * ddt(V(glo, vss) * V(glo, vss));
+        // the branch turns it into the port harmonic. Its incremental
+        // capacitance and conductance can be negative, so each gate's swing
+        // in it is limited where they would reach a quarter of the branch's
+        // own; that leaves a working branch untouched and keeps a nearly
+        // empty one stable.
+        clip_rf = 0.25 * min(c_rc_f / (abs(h2_rf_f_per_v) * coupling_rf + 1e-30),
+                             1.0 / (r_rc_ohm * (abs(h2_rf_s_per_v) * coupling_rf + 1e-30)));
+        clip_lo = 0.25 * min((c_cr_f + c_crp_f) / (abs(h2_lo_f_per_v) * coupling_lo + 1e-30),
+                             1.0 / (r_cr_ohm * (abs(h2_lo_s_per_v) * coupling_lo + 1e-30)));
+        sq_rf = V(grf, vss) * clip_rf * tanh(V(grf, vss) / clip_rf);
+        sq_lo = V(glo, vss) * clip_lo * tanh(V(glo, vss) / clip_lo);
+        I(na, vss) <+ h2_rf_s_per_v * sq_rf + h2_rf_f_per_v * ddt(sq_rf);
+        I(nb, vss) <+ h2_lo_s_per_v * sq_lo + h2_lo_f_per_v * ddt(sq_lo);
 
         // ---------------------------------------------------------------------
         // Multiplier
@@ -119,12 +118,12 @@ module nonda(in, outp, outn, vdd, vss);
         // quadrature where it is formed. An all-pass keeps the amplitude.
         I(rfl, vss) <+ V(rfl, vss) + lag_rf_s * ddt(V(rfl, vss))
                        - V(grf, vss) + lag_rf_s * ddt(V(grf, vss));
-        v_rf = V(rfl, vss) + coupling_rf * V(hna, vss);
+        v_rf = V(rfl, vss);
 
         // port gain and phase error, applied to lo near the band centre
         shift     = port_phase_error_deg * `M_PI / 180.0;
         gain_port = pow(10.0, port_gain_error_db / 20.0);
-        v_lo_raw  = V(glo, vss) + coupling_lo * V(hnb, vss);
+        v_lo_raw  = V(glo, vss);
         v_lo      = gain_port * (v_lo_raw * cos(shift)
                     - sin(shift) * ddt(v_lo_raw) / (2.0 * `M_PI * center_hz));
 
