@@ -342,10 +342,10 @@ to 1.25 GHz, with the pin levelled to 400 mVpp, and the whole doubler in
 transistors at 1.125 GHz. A fit that cannot take a parameter stops the bench.
 The agreement rows are met at the five locked corners (section 2), where the
 model's 2f output lies 0.08 to 0.40 dB above the transistors'. The model's
-nominal fundamental suppression does not agree as well (up to 11 dB apart),
-because its tanh product mixes the ports' second harmonic more strongly than
-the transistor stack does (`doc/failures.rst`, entry 26), so its suppression
-over mismatch is a guide to the spread only.
+nominal fundamental suppression agrees less well, because the ports' second
+harmonic that sets most of the nominal leak comes out about 20 % under the
+transistors' (`doc/failures.rst`, entry 26), so its suppression over
+mismatch is a guide to the spread only. `doc/model.rst` gives the figures.
 
 `make model` runs the model bench at the five locked corners and at 20 seeds
 at typical, then the long records on the model alone: the pin amplitude from
