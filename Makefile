@@ -116,5 +116,16 @@ model: venv layout
 	$(PYTHON) model/records.py $(MODEL_BUILD) --jobs $(MODEL_JOBS)
 	$(PYTHON) model/report.py $(MODEL_BUILD)
 
+# -----------------------------------------------------------------------------
+# Datasheet
+# -----------------------------------------------------------------------------
+
+# The runs are read from build/ unless options name other folders, for example
+#   make datasheet DATASHEET_ARGS="--corners other/build/corners --model other/build/model"
+DATASHEET_ARGS ?=
+
+datasheet: venv
+	$(PYTHON) doc/datasheet.py build $(DATASHEET_ARGS)
+
 clean:
 	rm -rf build
