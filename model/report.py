@@ -321,10 +321,11 @@ def write(build: Path, out: Path, seeds_csv: Path) -> list:
              f"{100 * share_under(seeds_arr, STRETCH):.1f}", "%"],
         ])
         shift = np.median(model) - np.median(seeds_arr)
+        tail = share_under(model, SPEC_SUPP) / max(share_under(seeds_arr, SPEC_SUPP), 1 / len(seeds_arr))
         lines += [f"The model's median lies {abs(shift):.1f} dB {'above' if shift > 0 else 'below'} the",
-                  "transistors'. Most of that is the nominal leak of section 2, which the",
-                  "model puts at a different level, so the spread is the better compared",
-                  "figure.", ""]
+                  f"transistors', and its share under {SPEC_SUPP:g} dBc is {tail:.1f} times theirs. The",
+                  "nominal leak of section 2 and the port offsets' sigmas, taken from only",
+                  f"{record['samples']} samples, set both figures, so the tail is the less certain one.", ""]
     else:
         lines += ["No per-seed transistor values were found (no corner grid run in",
                   f"``{seeds_csv}``), so the comparison was not made.", ""]

@@ -241,21 +241,20 @@ every failure. A grid point whose nominal suppression is under 32 dBc at
 either band edge, or whose 2f output is under 250 mVpp, is listed in the
 record as pending.
 
-The run recorded in `doc/corners.rst` (commit 4506705, `CORNERS_JOBS=6`,
+The run recorded in `doc/corners.rst` (commit 7018e6d, `CORNERS_JOBS=3`,
 Gilbert core extracted and the other blocks schematic, although the record
-labels every figure "schematic") took 55 min of wall time while two more
-cores ran other work. The 200 band runs at typical are about two thirds of
-its CPU time. It met every 2f row (worst 295 mVpp at ss, 1.7 V, 105 C, low R
-and C) and every saturation margin (worst 10 mV, lower pair, same corner),
-missed the grid's 32 dBc bar at 21 of 37 points (worst 28.8 dBc at sf, 1.9 V,
-105 C, high R and C, 1.25 GHz), and left 5 of 200 seeds at typical under
-25 dBc (worst 23.7 dBc). Each miss is listed in `signoff/pending`, and three
-recorded attempts at the bar are in `doc/records/` (`doc/failures.rst`,
-entry 18). Note that the kit's sf parameter file carries a faster nfet than
-its ff file, and every point under 30 dBc is an sf point.
-The previous record, made at commit 06d09d5 before the stack was shared
-anew, had a worst nominal figure of 28.1 dBc and the lower pair 14 mV out of
-saturation at ss, 1.7 V, 105 C, low R and C.
+labels every figure "schematic") took 2 h 29 min of wall time while the model
+work ran on the other cores. The circuits are those of commit 4506705, whose
+run gave the same figures. The 200 band runs at typical are about two thirds
+of its CPU time. It met every 2f row (worst 295 mVpp at ss, 1.7 V, 105 C,
+low R and C) and every saturation margin (worst 10 mV, lower pair, same
+corner), missed the grid's 32 dBc bar at 21 of 37 points (worst 28.8 dBc at
+sf, 1.9 V, 105 C, high R and C, 1.25 GHz), and left 5 of 200 seeds at
+typical under 25 dBc (worst 23.7 dBc). Each miss is listed in
+`signoff/pending`, and three recorded attempts at the bar are in
+`doc/records/` (`doc/failures.rst`, entry 18). Note that the kit's sf
+parameter file carries a faster nfet than its ff file, and every point under
+30 dBc is an sf point.
 `make corners` returns the status of `signoff sim` after the record is
 written, so a missed row fails the command and still leaves the record.
 
