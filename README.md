@@ -45,36 +45,38 @@ The CML divider input stage is part of every testbench and not part of the IP.
 ## 2. Results
 
 The table below is the specification table of the sign-off run made by
-`bash .ci/run` on a fresh clone of commit a9d76b7 with an empty HOME (8
-cores, 15 min 46 s of wall time, verdict SIGNOFF OPEN). In every
-whole-doubler bench the Gilbert core is the drawn layout, extracted with
-capacitance only, and the other four blocks are schematic with estimated
-wire loads. signoff's own table labels each row of this configuration
-"schematic", while its run notes list only the four other blocks as
-simulated from SPICE; the netlist column below follows the run notes. No
-figure comes from the model yet. Rows marked open are listed in
-`signoff/pending` with their reasons.
+`bash .ci/run` on a fresh clone of commit eaab8ae with an empty HOME (8 cores,
+33 min 6 s of wall time, verdict SIGNOFF OPEN). In every whole-doubler bench
+the Gilbert core is the drawn layout, extracted with capacitance only, and the
+other four blocks are schematic with estimated wire loads. signoff's own table
+labels each row of this configuration "schematic", while its run notes list
+only the four other blocks as simulated from SPICE; the netlist column below
+follows the run notes. The two model rows judge the Verilog-A model, fitted at
+each corner from the block simulations of the model bench. Rows marked open
+are listed in `signoff/pending` with their reasons. The datasheet,
+`doc/datasheet.rst`, gives the same run at typical and over corners, with the
+model, grid and jitter figures.
 
 | Row | Limit | Worst | Unit | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
 | Differential 2f output at 2.25 GHz, typical | at least 0.25 | 0.63874 | V | tt | gilbert extracted, rest schematic | met |
-| Differential 2f output at 2.25 GHz | at least 0.25 | 0.35131 | V | ff_hot | gilbert extracted, rest schematic | met |
-| Differential 2f output, 2.0 to 2.5 GHz | at least 0.25 | 0.3362 | V | ff_hot | gilbert extracted, rest schematic | met |
-| Fundamental suppression, 2.0 to 2.5 GHz | at least 25 | 31.632 | dBc | tt | gilbert extracted, rest schematic | met |
+| Differential 2f output at 2.25 GHz | at least 0.25 | 0.30893 | V | ss_hot_lowrc | gilbert extracted, rest schematic | met |
+| Differential 2f output, 2.0 to 2.5 GHz | at least 0.25 | 0.29458 | V | ss_hot_lowrc | gilbert extracted, rest schematic | met |
+| Fundamental suppression, 2.0 to 2.5 GHz | at least 25 | 30.905 | dBc | ss_hot_lowrc | gilbert extracted, rest schematic | met |
 | Fundamental suppression, every mismatch sample | at least 25 | 23.703 | dBc | ss_hot sample 2 | gilbert extracted, rest schematic | missed, open |
-| Amplitude imbalance at 2f | at most 1 | 0.0782 | dB | ss_hot | gilbert extracted, rest schematic | met |
-| Amplitude imbalance at 2f, every mismatch sample | at most 1 | 0.11403 | dB | ss_cold sample 18 | gilbert extracted, rest schematic | met |
-| Deviation from 180 degrees between the outputs | at most 5 | 0.54089 | deg | ss_hot | gilbert extracted, rest schematic | met |
-| Deviation from 180 degrees, every mismatch sample | at most 5 | 1.1561 | deg | ss_hot sample 19 | gilbert extracted, rest schematic | met |
+| Amplitude imbalance at 2f | at most 1 | 0.31908 | dB | ss_hot_lowrc | gilbert extracted, rest schematic | met |
+| Amplitude imbalance at 2f, every mismatch sample | at most 1 | 0.50778 | dB | ss_hot_lowrc sample 20 | gilbert extracted, rest schematic | met |
+| Deviation from 180 degrees between the outputs | at most 5 | 2.0656 | deg | ss_hot_lowrc | gilbert extracted, rest schematic | met |
+| Deviation from 180 degrees, every mismatch sample | at most 5 | 2.9521 | deg | ss_hot_lowrc sample 11 | gilbert extracted, rest schematic | met |
 | Power at 2.5 GHz output, typical | at most 12 | 8.029 | mW | tt | gilbert extracted, rest schematic | met |
 | Trimmed differential DC offset, input static, typical | at most 3 | 1.7283 | mV | tt sample 19 | gilbert extracted, rest schematic | met |
-| Trimmed differential DC offset, input static, trim held | at most 6 | 3.0143 | mV | ff_hot sample 5 | gilbert extracted, rest schematic | met |
+| Trimmed differential DC offset, input static, trim held | at most 6 | 10.353 | mV | ss_hot_lowrc sample 19 | gilbert extracted, rest schematic | missed, open |
 | Untrimmed differential DC offset, reported | no limit | 5.3712 | mV | tt sample 1 | gilbert extracted, rest schematic | measured (stretch) |
 | Bias start-up after the supply reaches 90 percent | at most 5 | 4.13 | us | ss_cold | gilbert extracted, rest schematic | met |
-| 2f amplitude, model against transistors | at most 1 |  | dB |  | model (not built) | open, no bench yet |
-| Differential 2f output over the full 2.0 to 2.5 GHz range, model | at least 0.25 |  | V |  | model (not built) | open, no bench yet |
+| 2f amplitude, model against transistors | at most 1 | 0.4009 | dB | ss_hot_lowrc | model, fitted on gilbert extracted, rest schematic | met |
+| Differential 2f output over the full 2.0 to 2.5 GHz range, model | at least 0.25 | 0.31027 | V | ss_hot_lowrc | model, fitted on gilbert extracted, rest schematic | met |
 | Fundamental suppression, stretch | at least 35 | 23.703 | dBc | ss_hot sample 2 | gilbert extracted, rest schematic | missed (stretch) |
-| Amplitude imbalance at 2f, stretch | at most 0.3 | 0.11403 | dB | ss_cold sample 18 | gilbert extracted, rest schematic | met (stretch) |
+| Amplitude imbalance at 2f, stretch | at most 0.3 | 0.50778 | dB | ss_hot_lowrc sample 20 | gilbert extracted, rest schematic | missed (stretch) |
 | Trim step at the output, so every code reaches the output | at least 1.5 | 3.5383 | mV | ff_hot | gilbert extracted, rest schematic | met |
 | Output DC with the clock running, less the static operating point | at most 3 | 0.8678 | mV | ss_cold | gilbert extracted, rest schematic | met |
 | Output DC with the clock running, every mismatch sample | at most 3 | 1.8179 | mV | ss_cold sample 16 | gilbert extracted, rest schematic | met |
@@ -82,18 +84,24 @@ figure comes from the model yet. Rows marked open are listed in
 | Lower-pair saturation margin at 1.7 V, ff_hot | at least 0 | 0.083612 | V | ff_hot vdd=1.7 | gilbert extracted, rest schematic | met |
 | Quad saturation margin at 1.7 V, ff_hot | at least 0 | 0.094933 | V | ff_hot vdd=1.7 | gilbert extracted, rest schematic | met |
 | Phase margin of the bias V/R loop | at least 60 | 85.467 | deg | ss_cold | bias schematic | met |
-| Constant-gm core loop gain at its operating point, 10 Hz | at most 1 | 0.6525 |  | ff_hot | bias schematic | met |
+| Differential output noise, 1 MHz to 5 GHz, static operating point, estimate | no limit | 2233.8 | uV | tt | gilbert extracted, rest schematic | measured (stretch) |
+| Constant-gm core loop gain at its operating point, 10 Hz | at most 1 | 0.671 |  | ss_hot_lowrc | bias schematic | met |
 
 The core alone is signed off in `signoff/gilbert.toml` (SIGNOFF PASS in the
 same run): zero DRC errors in KLayout and Magic, an LVS match, and its 2f
 rows on the extracted netlist (section 7). The planted faults were caught:
-quad_uncrossed fails function_typical (12 mVpp), startup_disabled fails
-startup (10 us at every corner), and dummy_tied fails LVS.
+quad_uncrossed fails function_typical, startup_disabled fails startup,
+cr_cap_in_ff fails model_band (42 mVpp from the model at tt in a run of the
+patched copy), and dummy_tied fails LVS.
 
-The fundamental suppression over mismatch misses in one sample of 80
-(23.7 dBc at ss_hot, 1.25 GHz). The lower pair's mismatch sets that leak,
-and six recorded attempts (`doc/records/`) did not bring the worst sample of
-the set to 25 dBc. The analysis is in `doc/failures.rst`, entries 15 to 19.
+Two rows are open. The fundamental suppression over mismatch misses in one
+sample of 100 (23.7 dBc at ss_hot, 1.25 GHz). The lower pair's mismatch sets
+that leak, and six recorded attempts (`doc/records/`) did not bring the worst
+sample of the set to 25 dBc (`doc/failures.rst`, entries 15 to 19). At
+ss_hot_lowrc, the fifth locked corner, 5 of 20 samples keep more than 6 mV of
+offset with the typical code held (worst 10.35 mV), because the buffer's DC
+gain from bp,bn rises to 1.27 to 1.87 there. The differential drive of the
+plan is the repair of both.
 
 ## 3. Ports
 
@@ -188,7 +196,10 @@ function benches exceed their budgets, because the extracted core has a
 device for every finger and each tone settles 30 ns, and the item is listed
 in `signoff/pending`. One tone of the band deck (tt, 1.125 GHz, ngspice
 alone) took 18.7 s of CPU with the extracted core and 8.4 s with the
-schematic core, on the netlists of commit f20179b. CI_TIME_SENTENCE
+schematic core, on the netlists of commit f20179b. The whole CI run took 33
+min 6 s of wall time on 8 cores at commit eaab8ae, over its 30-minute aim, and
+the item is listed in `signoff/pending`. It took 15 min 46 s at commit a9d76b7
+with four corners and no model bench.
 
 The stability bench simulates a copy of the bias cell in which each loop is
 broken by a zero-volt source in series and a zero-current source into the
