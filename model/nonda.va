@@ -99,7 +99,7 @@ module nonda(in, outp, outn, vdd, vss);
         // the branch turns it into the port harmonic. Its incremental
         // capacitance and conductance can be negative, so each gate's swing
         // in it is limited where they would reach a quarter of the branch's
-        // own; that leaves a working branch untouched and keeps a nearly
+        // own. That leaves a working branch untouched and keeps a nearly
         // empty one stable.
         clip_rf = 0.25 * min(c_rc_f / (abs(h2_rf_f_per_v) * coupling_rf + 1e-30),
                              1.0 / (r_rc_ohm * (abs(h2_rf_s_per_v) * coupling_rf + 1e-30)));

@@ -350,8 +350,9 @@ splitter, and the buffer by AC, three operating points over the trim code and
 one large-signal transient. It then runs the model at seven tones from 1.0
 to 1.25 GHz, with the pin levelled to 400 mVpp, and the whole doubler in
 transistors at 1.125 GHz. A fit that cannot take a parameter stops the bench.
-The agreement rows are met at the five locked corners (section 2), where the
-model's 2f output lies 0.08 to 0.40 dB above the transistors'. The model's
+The agreement rows are met at the five locked corners, where the model's 2f
+output lies 0.09 to 0.40 dB above that of the whole doubler with the core
+extracted (CI run of section 2). The model's
 nominal fundamental suppression agrees less well, because the ports' second
 harmonic that sets most of the nominal leak comes out about 20 % under the
 transistors' (`doc/failures.rst`, entry 26), so its suppression over
