@@ -197,8 +197,10 @@ device for every finger and each tone settles 30 ns, and the item is listed
 in `signoff/pending`. One tone of the band deck (tt, 1.125 GHz, ngspice
 alone) took 18.7 s of CPU with the extracted core and 8.4 s with the
 schematic core, on the netlists of commit f20179b. The whole CI run took 33
-min 6 s of wall time on 8 cores at commit eaab8ae, over its 30-minute aim, and
-the item is listed in `signoff/pending`. It took 15 min 46 s at commit a9d76b7
+min 6 s of wall time on 8 cores at commit eaab8ae, while other work used four
+cores for its first minutes, and 31 min 12 s at commit 6862a42 with nothing
+else running, over its 30-minute aim, and the item is listed in
+`signoff/pending`. It took 15 min 46 s at commit a9d76b7
 with four corners and no model bench.
 
 The stability bench simulates a copy of the bias cell in which each loop is
