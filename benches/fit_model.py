@@ -4,7 +4,6 @@
 
 import math
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,7 +14,9 @@ import batch
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+import model  # noqa: E402
 from measure.harmonics import MeasureError, phasors, pair_figures  # noqa: E402
+from measure.post import PIN_TOL, PIN_VPP  # noqa: E402
 from model.fit import (FitError, coefficient, fit_compression,  # noqa: E402
                        fit_buffer, fit_cm, fit_conversion, fit_load, fit_splitter,
                        lag_from_phase, load_impedance, offsets_from_points)
@@ -41,8 +42,6 @@ PERIODS_WHOLE  = 8
 STEP           = "4p"
 MODEL_STEP     = "1p"
 
-PIN_VPP        = 0.400
-PIN_TOL        = 0.01
 SUPPLY_FLOOR   = 0.2e-3
 
 fail = batch.failer("model")
@@ -479,19 +478,23 @@ def source_lines():
     ]
 
 
+# columns of a tone file, the two legs of gp,gn (or their difference) and
+# the two driven gates
 WHOLE_COLUMNS = ("v(in)", "v(outp)", "v(outn)", "v(xdut.gp)", "v(xdut.gn)",
                  "v(xdut.rf)", "v(xdut.lo)")
+WHOLE_PROBES  = (("v(xdut.gp)", "v(xdut.gn)"), ("v(xdut.rf)", "v(xdut.lo)"))
 MODEL_COLUMNS = ("v(in)", "v(outp)", "v(outn)", "nmodel#gd", "nmodel#grf",
                  "nmodel#glo")
+MODEL_PROBES  = (("nmodel#gd",), ("nmodel#grf", "nmodel#glo"))
 
 
-def tone_figures(path, freq, columns):
+def tone_figures(path, freq, columns, probes):
     """Output figures of one tone, and the 2f at gp,gn and the gate
     amplitudes that explain them."""
     time, cols = waveform(path, columns)
     what = path.name
-    take = lambda name, k: phasor(time, cols[name], freq, k, PERIODS_WHOLE, f"{what} {name}")
-    pin = 2 * abs(take("v(in)", 1))
+    take = lambda x, k, name: phasor(time, x, freq, k, PERIODS_WHOLE, f"{what} {name}")
+    pin = 2 * abs(take(cols["v(in)"], 1, "v(in)"))
     if abs(pin / PIN_VPP - 1) > PIN_TOL:
         fail(f"{what}: pin at {pin:.4g} Vpp, not 400 mVpp within 1 %")
     try:
@@ -500,15 +503,11 @@ def tone_figures(path, freq, columns):
         figures = pair_figures(*legs, source=what)
     except MeasureError as exc:
         fail(str(exc))
-    if len(columns) == 7:
-        cols["gd"] = cols["v(xdut.gp)"] - cols["v(xdut.gn)"]
-        gates = ("v(xdut.rf)", "v(xdut.lo)")
-    else:
-        cols["gd"] = cols["nmodel#gd"]
-        gates = ("nmodel#grf", "nmodel#glo")
-    figures["gp_2f_vpp"] = 2 * abs(take("gd", 2))
-    figures["rf_mv"] = 1e3 * abs(take(gates[0], 1))
-    figures["lo_mv"] = 1e3 * abs(take(gates[1], 1))
+    output, (rf, lo) = probes
+    diff = cols[output[0]] - (cols[output[1]] if len(output) == 2 else 0)
+    figures["gp_2f_vpp"] = 2 * abs(take(diff, 2, "gp - gn"))
+    figures["rf_mv"] = 1e3 * abs(take(cols[rf], 1, rf))
+    figures["lo_mv"] = 1e3 * abs(take(cols[lo], 1, lo))
     figures["pin_vpp"] = pin
     return figures
 
@@ -524,7 +523,7 @@ def run_whole(folder, header, netlist):
         "set tone = whole",
     ] + level_and_settle(" ".join(WHOLE_COLUMNS)) + [".endc"]
     simulate(folder, "whole", lines)
-    return tone_figures(folder / "tone_whole.txt", F_REFERENCE, WHOLE_COLUMNS)
+    return tone_figures(folder / "tone_whole.txt", F_REFERENCE, WHOLE_COLUMNS, WHOLE_PROBES)
 
 
 # -----------------------------------------------------------------------------
@@ -532,13 +531,10 @@ def run_whole(folder, header, netlist):
 # -----------------------------------------------------------------------------
 
 def compile_model(folder):
-    target = folder / "nonda.osdi"
-    done = subprocess.run(["openvaf", str(ROOT / "model" / "nonda.va"), "-o", str(target)],
-                          capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    (folder / "openvaf.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or not target.exists():
-        fail(f"openvaf failed on model/nonda.va, see {folder / 'openvaf.log'}")
-    return target
+    try:
+        return model.compile_model(folder / "nonda.osdi")
+    except model.BuildError as exc:
+        fail(str(exc))
 
 
 def model_card(params):
@@ -565,7 +561,8 @@ def run_model(folder, params, osdi):
         lines += level_and_settle(" ".join(MODEL_COLUMNS), MODEL_STEP)
     lines += [".endc"]
     simulate(folder, "model", lines)
-    return [(freq, tone_figures(folder / f"tone_model_{k + 1}.txt", freq, MODEL_COLUMNS))
+    return [(freq, tone_figures(folder / f"tone_model_{k + 1}.txt", freq, MODEL_COLUMNS,
+                                 MODEL_PROBES))
             for k, freq in enumerate(MODEL_TONES)]
 
 

@@ -7,9 +7,7 @@ from __future__ import annotations
 import argparse
 import json
 import math
-import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -18,8 +16,11 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
 from measure.harmonics import MeasureError, pair_figures, phasors  # noqa: E402
+import batch  # noqa: E402
+from model import BuildError, compile_model  # noqa: E402
 from model.fit import branch_transfers  # noqa: E402
 
 CORNERS        = ("tt", "ss_cold", "ss_hot", "ss_hot_lowrc", "ff_hot")
@@ -112,18 +113,14 @@ def card(name: str, params: dict) -> list:
 def run_deck(folder: Path, name: str, lines: list) -> str:
     path = folder / f"{name}.sp"
     path.write_text("\n".join(lines + [".end", ""]))
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset numdgt=10\n")
-    env = os.environ | {"OMP_NUM_THREADS": "1", "SPICE_USERINIT_DIR": str(folder)}
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env,
-                          stdin=subprocess.DEVNULL, capture_output=True, text=True)
-    text = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(text)
-    trouble = re.search(r"(?m)^.*(Error|error:|Timestep too small|aborted|"
-                        r"Transient op started).*$", text)
-    if done.returncode != 0 or trouble:
-        where = trouble[0].strip() if trouble else f"exit {done.returncode}"
-        raise RecordError(f"{path}: {where}")
-    return done.stdout
+
+    def fail(message):
+        raise RecordError(f"{path}: {message}")
+
+    stdout, trouble = batch.run(path, folder / f"{name}.log", fail)
+    if trouble:
+        fail(trouble[0][:160])
+    return stdout
 
 
 def copies_deck(title: str, osdi: Path, cards: list, freq: float, vpp: list,
@@ -262,15 +259,6 @@ def draws(runner: Runner, corner: str, params: dict, sigma: dict, rng) -> dict:
     return worst
 
 
-def compile_model(work: Path) -> Path:
-    target = work / "nonda.osdi"
-    done = subprocess.run(["openvaf", str(ROOT / "model" / "nonda.va"), "-o", str(target)],
-                          capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    if done.returncode != 0 or not target.exists():
-        raise RecordError(f"openvaf failed: {done.stdout}{done.stderr}")
-    return target
-
-
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description="Long records on the NONDA model")
     parser.add_argument("build", type=Path, help="folder of the make model run")
@@ -286,7 +274,7 @@ def main(argv=None) -> int:
         samples = sorted(seeds.glob(f"{TYPICAL}_sample_*/model_params.txt"))
         sample_params = [read_params(path) for path in samples]
         sigma = sigmas(sample_params)
-        runner = Runner(work, compile_model(work), args.jobs)
+        runner = Runner(work, compile_model(work / "nonda.osdi"), args.jobs)
         rng = np.random.default_rng(SEED)
         record = {"sigma": sigma, "samples": len(sample_params), "draws": DRAWS,
                   "seed": SEED, "corners": {}}
@@ -313,7 +301,7 @@ def main(argv=None) -> int:
             {"sample": name, "fund_supp_dbc": min(r[k]["fund_supp_dbc"] for r in results),
              "offset_rf_v": p["offset_rf_v"], "offset_quad_v": p["offset_quad_a_v"]}
             for k, (name, p) in enumerate(checks)]
-    except RecordError as exc:
+    except (RecordError, BuildError) as exc:
         print(f"records: {exc}", file=sys.stderr)
         return 1
     (args.build / "records.json").write_text(json.dumps(record, indent=1))
