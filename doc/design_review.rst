@@ -523,7 +523,8 @@ low R and C through the project's own benches with the 20 CI seeds.
      - high
      - At ss, 1.7 V, 105 C with low R and C the held typical code leaves up
        to 10.35 mV of offset (sample 19, 5 of 20 over 6 mV), because the
-       buffer's DC gain from bp,bn rises to 1.27 to 1.87 there.
+       buffer's DC gain from bp,bn rises to 1.27 to 1.87 there (CI at
+       commit eaab8ae, core extracted, rest schematic).
      - That point is the fifth locked corner, ss_hot_lowrc, and the miss is
        listed in ``signoff/pending`` with its figure. The buffer's tails are
        given their headroom together with the differential drive, which
@@ -532,9 +533,11 @@ low R and C through the project's own benches with the 20 CI seeds.
        bench prints ``buffer_dc_gain``.
    * - H2
      - high
-     - At the same point one of the 20 samples gives 213 mVpp of 2f output
-       at 1.0 GHz, because the lo gate keeps 78 mV and the lower pair 10 mV
-       of margin, so a sample's bias offset pushes the stack into triode.
+     - At the same point one of the 20 samples gave 213 mVpp of 2f output
+       at 1.0 GHz in the review's own run, because the lo gate keeps 78 mV
+       and the lower pair 10 mV of margin, so a sample's bias offset pushes
+       the stack into triode. The nominal output there is 295 mVpp (CI at
+       commit eaab8ae, core extracted, rest schematic).
      - The locked vout_2f row is nominal, so no row fails. The own row that
        holds every sample to 250 mVpp comes with the differential drive,
        whose larger swing it guards, and is listed in ``signoff/pending``.
@@ -542,8 +545,10 @@ low R and C through the project's own benches with the 20 CI seeds.
        ``gp_2f_vpp`` for every sample.
    * - H3
      - high
-     - fund_supp_mismatch misses 25 dBc in 1 of 100 CI samples and 5 of 200
-       typical seeds, and 21 of 37 grid points are under 32 dBc nominal.
+     - fund_supp_mismatch misses 25 dBc in 1 of 100 CI samples (23.70 dBc,
+       CI at commit eaab8ae) and 5 of 200 typical seeds, and 21 of 37 grid
+       points are under 32 dBc nominal (``make corners`` at commit 7018e6d),
+       all with the core extracted and the rest schematic.
      - Six recorded attempts on the single-ended drive are in
        ``doc/records/``. The differential drive of section 9 is the fix and
        is not built yet.

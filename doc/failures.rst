@@ -492,7 +492,9 @@ as it was.
 ----------------------------------------------------
 
 The first model bench at tt put the model's 2f output at 0.29 Vpp against
-0.64 Vpp in transistors. The product's DC at gp,gn with the gates driven
+0.64 Vpp in transistors. The figures of this entry and of entries 21 to 25
+come from the model bench's own decks, with the Gilbert core extracted and
+the other blocks schematic, and from the model fitted there. The product's DC at gp,gn with the gates driven
 in quadrature is 0.92 of its 2f, and that DC was read as a lag of the rf
 path of 67 degrees, modelled as a first-order lowpass. The lowpass kept
 only 0.37 of the rf drive. The lag is now taken from the phase of the 2f
