@@ -2,7 +2,7 @@
 * bias.spice  Constant-gm, replica and V/R bias for NONDA
 * =============================================================================
 
-.subckt bias vbn vb_rf vb_lo vbu vdd vss
+.subckt bias vbn vbt vb_in vb_rf vb_lo vbu vdd vss
 
 * -----------------------------------------------------------------------------
 * Constant-gm core
@@ -60,7 +60,7 @@ xmp4a   vb_rf      pgate      vdd        vdd     sky130_fd_pr__pfet_01v8 w=40 nf
 + ad=5.8 as=8.7 pd=41.16 ps=61.74
 xmp4b   vb_rf      pgate      vdd        vdd     sky130_fd_pr__pfet_01v8 w=40 nf=4 l=2
 + ad=5.8 as=8.7 pd=41.16 ps=61.74
-xmn4    vb_rf      vb_rf      rf_source  vss     sky130_fd_pr__nfet_01v8 w=7.5 l=0.5       ; pair copy at 3.3 uA/um and the pair's length
+xmn4    vb_rf      vb_rf      rf_source  vss     sky130_fd_pr__nfet_01v8 w=5 l=0.5         ; pair copy at 5 uA/um and the pair's length
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmp5    rf_source  vr_gate    vdd        vdd     sky130_fd_pr__pfet_01v8 w=6.72 l=1        ; V/R share of the tail copy voltage
 + ad=1.9488 as=1.9488 pd=14.02 ps=14.02
@@ -79,8 +79,8 @@ xmp12   lo_feed    lo_feed    vdd        vdd     sky130_fd_pr__pfet_01v8 w=160 n
 + ad=23.2 as=26.1 pd=164.64 ps=185.22
 xmp6    vb_lo      lo_feed    vdd        vdd     sky130_fd_pr__pfet_01v8 w=160 nf=16 l=2   ; copy of xmp12, saturated at 0.1 V
 + ad=23.2 as=26.1 pd=164.64 ps=185.22
-xmn5    vb_lo      vb_lo      lo_source  vss     sky130_fd_pr__nfet_01v8 w=2.5 l=0.35      ; quad copy at 5 uA/um, reads 15 mV high, absorbed in xrtp
-+ ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmn5    vb_lo      vb_lo      lo_source  vss     sky130_fd_pr__nfet_01v8 w=3.3 l=0.35      ; quad copy at 3.75 uA/um
++ ad=0.957 as=0.957 pd=7.24 ps=7.24
 xmp7    lo_source  vr_gate    vdd        vdd     sky130_fd_pr__pfet_01v8 w=5.48 l=1        ; V/R share of the quad source voltage
 + ad=1.5892 as=1.5892 pd=11.54 ps=11.54
 xrtp    lo_source  vss        vss                sky130_fd_pr__res_high_po w=0.69 l=75.25  ; 36.0 kohm, 0.76 V at typical
@@ -102,6 +102,28 @@ xru2    vr_mid1    vr_mid2    vss                sky130_fd_pr__res_high_po w=0.6
 xru3    vr_mid2    vr_mid3    vss                sky130_fd_pr__res_high_po w=0.69 l=72.5
 xru4    vr_mid3    vss        vss                sky130_fd_pr__res_high_po w=0.69 l=72.5
 xcc     vr_gate    vdd                           sky130_fd_pr__cap_mim_m3_1 w=20 l=20      ; 0.9 pF, dominant pole of the loop
+
+* -----------------------------------------------------------------------------
+* Balun tail bias vbt
+* -----------------------------------------------------------------------------
+
+* V/R current, so the balun's I R and its swing hold over resistor corners
+xmp13   vbt        vr_gate    vdd        vdd     sky130_fd_pr__pfet_01v8 w=14.7 l=1        ; 25 uA
++ ad=4.263 as=4.263 pd=30.58 ps=30.58
+xmn11   vbt        vbt        vss        vss     sky130_fd_pr__nfet_01v8 w=1 l=0.5         ; tail unit at 25 uA/um
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* -----------------------------------------------------------------------------
+* Balun gate bias vb_in
+* -----------------------------------------------------------------------------
+
+* A copy of the first stage's device on 0.4 V of V/R drop, so both balun
+* tails keep about 0.4 V at every corner
+xmp14   vb_in      vr_gate    vdd        vdd     sky130_fd_pr__pfet_01v8 w=10 l=1          ; 17 uA
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmn12   vb_in      vb_in      in_source  vss     sky130_fd_pr__nfet_01v8 w=4.5 l=0.25      ; stage-1 copy at 3.75 uA/um
++ ad=1.305 as=1.305 pd=9.58 ps=9.58
+xrin    in_source  vss        vss                sky130_fd_pr__res_high_po w=0.69 l=47.3   ; 23.5 kohm
 
 * -----------------------------------------------------------------------------
 * DAC unit bias vbu
@@ -137,6 +159,8 @@ xc1     vbn        vss                           sky130_fd_pr__cap_mim_m3_1 w=34
 xc2     vb_rf      vss                           sky130_fd_pr__cap_mim_m3_1 w=34 l=34
 xc3     vb_lo      vss                           sky130_fd_pr__cap_mim_m3_1 w=34 l=34
 xc4     vbu        vss                           sky130_fd_pr__cap_mim_m3_1 w=34 l=34
+xc5     vbt        vss                           sky130_fd_pr__cap_mim_m3_1 w=34 l=34
+xc6     vb_in      vss                           sky130_fd_pr__cap_mim_m3_1 w=34 l=34
 
 * estimated routing
 cw1     vbn        vss                           60f
@@ -147,4 +171,6 @@ cw5     pgate      vss                           10f
 cw6     ngate      vss                           5f
 cw7     vr_gate    vss                           5f
 cw8     lo_feed    vss                           5f
+cw9     vbt        vss                           30f
+cw10    vb_in      vss                           30f
 .ends bias

@@ -1,78 +1,49 @@
 * =============================================================================
-* splitter.spice  RC-CR quadrature splitter with gate coupling
+* splitter.spice  Differential RC-CR quadrature splitter
 * =============================================================================
 
-.subckt splitter in rf lo rf_ref lo_ref vb_rf vb_lo vss
+.subckt splitter inp inn rf_p rf_n lo_p lo_n vb_rf vb_lo vss
 
 * -----------------------------------------------------------------------------
-* RC branch, lags by 45 degrees at 1.12 GHz
+* RC branches, rf
 * -----------------------------------------------------------------------------
 
-* 85 ohm as four 340 ohm units; the pin then sees about 85 ohm
-xr1  in na vss sky130_fd_pr__res_high_po w=5.73 l=4.73
-xr2  in na vss sky130_fd_pr__res_high_po w=5.73 l=4.73
-xr3  in na vss sky130_fd_pr__res_high_po w=5.73 l=4.73
-xr4  in na vss sky130_fd_pr__res_high_po w=5.73 l=4.73
+* 650 ohm into the lower pair's gate (about 0.45 pF behind its MIM) gives the
+* CR branches' time constant of about 0.3 ns. The quadrature needs only the
+* two time constants equal, so the corner sits below the band and both
+* ports keep their swing at lower balun current.
+xra1  inp na_p vss sky130_fd_pr__res_high_po w=5.73 l=10.2
+xra2  inn na_n vss sky130_fd_pr__res_high_po w=5.73 l=10.2
 
-* 1.14 pF plus the coupled rf gate gives 1.66 pF, tau = 142 ps
-xc1  na vss sky130_fd_pr__cap_mim_m3_1 w=23.8 l=23.8
-
-* -----------------------------------------------------------------------------
-* CR branch, leads by 45 degrees at 1.12 GHz
-* -----------------------------------------------------------------------------
-
-* series C plus the coupled lo gates and neutralising MIMs to vss matches
-* the RC branch's tau
-xc2  in nb sky130_fd_pr__cap_mim_m3_1 w=25.7 l=25.7
-
-* shunt R returns to vss, never to a bias node
-xr5  nb vss vss sky130_fd_pr__res_high_po w=5.73 l=4.73
-xr6  nb vss vss sky130_fd_pr__res_high_po w=5.73 l=4.73
-xr7  nb vss vss sky130_fd_pr__res_high_po w=5.73 l=4.73
-xr8  nb vss vss sky130_fd_pr__res_high_po w=5.73 l=4.73
+* 3.2 pF, seven times the gate. The rf gate takes its DC through 1 kohm,
+* which settles the DC step of the clock's start in about 4 ns.
+xcm1  na_p rf_p sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xcm2  na_n rf_n sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xrf1  vb_rf rf_p vss sky130_fd_pr__res_high_po w=1.41 l=3
+xrf2  vb_rf rf_n vss sky130_fd_pr__res_high_po w=1.41 l=3
 
 * -----------------------------------------------------------------------------
-* Gate coupling and bias feeds
+* CR branches, lo
 * -----------------------------------------------------------------------------
 
-* about ten times each port's load (0.58 pF rf, 0.34 pF lo), so the gates
-* keep about 90 percent of their nodes
-xc3  na rf sky130_fd_pr__cap_mim_m3_1 w=52 l=52
-xc4  nb lo sky130_fd_pr__cap_mim_m3_1 w=45 l=45
-
-* The gate's DC steps when the clock starts, because its capacitance is
-* nonlinear, and relaxes through this feed. 1.2 kohm against about 6 pF
-* settles it in 7 ns and costs about 0.25 dB of gate swing.
-xr9  vb_rf rf vss sky130_fd_pr__res_high_po w=1.41 l=4.2
-xr10 vb_lo lo vss sky130_fd_pr__res_high_po w=1.41 l=4.2
-
-* -----------------------------------------------------------------------------
-* Reference gate filters
-* -----------------------------------------------------------------------------
-
-* The twin gates of the lower pair and the quad take their bias through the
-* same resistor and capacitance as the driven gates, so a drift of vb_rf or
-* vb_lo reaches both gates of a pair together instead of as an offset that
-* lags by the feed's time constant. The MIMs also hold the twin gates at AC
-* ground against the tail's swing, which vb_rf alone did not.
-xr11 vb_rf rf_ref vss sky130_fd_pr__res_high_po w=1.41 l=4.2
-xr12 vb_lo lo_ref vss sky130_fd_pr__res_high_po w=1.41 l=4.2
-xc5  rf_ref vss sky130_fd_pr__cap_mim_m3_1 w=52 l=52
-
-* Half the lo coupling MIM, because vb_lo's weak-inversion mirror charges
-* every farad on it at start-up. The lags then differ by about 3 ns, which
-* leaves well under 0.1 mV of quad offset from vb_lo's drift.
-xc6  lo_ref vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* The series MIM drives the quad's gates directly and the shunt resistor
+* is the gates' bias feed. vb_lo sees only the common mode, because the two
+* polarities' currents cancel on it.
+xcs1  inp lo_p sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcs2  inn lo_n sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xrb1  vb_lo lo_p vss sky130_fd_pr__res_high_po w=5.73 l=4.37
+xrb2  vb_lo lo_n vss sky130_fd_pr__res_high_po w=5.73 l=4.37
 
 * -----------------------------------------------------------------------------
 * Wire and bottom-plate loads
 * -----------------------------------------------------------------------------
 
-cw1  na vss 15f
-cw2  nb vss 15f
-cw3  rf vss 5f
-cw4  lo vss 5f
-cw5  in vss 10f
-cw6  rf_ref vss 5f
-cw7  lo_ref vss 5f
+cw1   na_p vss 30f
+cw2   na_n vss 30f
+cw3   lo_p vss 30f
+cw4   lo_n vss 30f
+cw5   rf_p vss 5f
+cw6   rf_n vss 5f
+cw7   inp  vss 10f
+cw8   inn  vss 10f
 .ends splitter
