@@ -18,71 +18,74 @@ xcc2 bn gn sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xrb1 vbcm bp vss sky130_fd_pr__res_high_po w=1.41 l=10.8
 xrb2 vbcm bn vss sky130_fd_pr__res_high_po w=1.41 l=10.8
 
-* vbcm sits 0.3 V under vdd, 0.15 V above the multiplier's output level,
-* because the split tails below stage 1 reach triode at ss, 1.7 V, 105 C
-* at the lower level. One tail unit sets it through 5 kohm, together with
-* the DAC's 10 uA that also returns through it.
-xmcm vbcm vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrcm vdd vbcm vss sky130_fd_pr__res_high_po w=1.41 l=20.4
+* vbcm sits at nine tenths of vdd less the DAC's 10 uA through 4.7 kohm, 1.49 V
+* at 1.7 V, so that stage 1's tails keep 0.14 V over their 0.40 V Vdsat at ss,
+* 1.7 V, 105 C with low resistors. A divider holds that share at every corner,
+* where a tail unit through a resistor dropped most at ss hot with low
+* resistors, just where the tails need the room. 33 uA at 1.8 V.
+xrct vdd vbcm vss sky130_fd_pr__res_high_po w=0.69 l=9.92
+xrcb vbcm vss vss sky130_fd_pr__res_high_po w=0.69 l=105.04
 xccm vbcm vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * -----------------------------------------------------------------------------
 * Stage 1, degenerated
 * -----------------------------------------------------------------------------
 
-* gm near 9 mS at 0.6 mA, L at minimum for speed
+* gm near 4.9 mS at 0.42 mA, L at minimum for speed; the width of the old
+* 0.64 mA pair keeps the load on gp,gn and a Vgs low enough for the tails
 xm1  d1n bp s1p vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4
 + ad=3.48 as=5.22 pd=25.2 ps=37.7
 xm2  d1p bn s1n vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4
 + ad=3.48 as=5.22 pd=25.2 ps=37.7
 
-* 1.06 kohm between the sources holds the DC gain near 1; it carries no
+* 615 ohm between the sources for a stage DC gain near 0.84; it carries no
 * bias current, so it costs no headroom
-xr1  s1p s1n vss sky130_fd_pr__res_high_po w=2.85 l=8.0
+xr1  s1p s1n vss sky130_fd_pr__res_high_po w=2.85 l=4.14
 
-* 0.4 pF bypass: zero near 0.37 GHz, so 2f sees about 1.5 dB more gain than
-* f at the 1.0 GHz band edge, and about the same at 1.25 GHz
+* 0.4 pF bypass: zero near 0.65 GHz, so 2f sees the gain that the DC gain
+* gives away
 xc1  s1p s1n sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
-* split tails, 12 bias units a side
-xm3a s1p vbn vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4
-+ ad=3.48 as=5.22 pd=25.2 ps=37.7
-xm3b s1n vbn vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4
-+ ad=3.48 as=5.22 pd=25.2 ps=37.7
+* split tails, 8 bias units a side
+xm3a s1p vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4
++ ad=2.32 as=3.48 pd=17.2 ps=25.7
+xm3b s1n vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4
++ ad=2.32 as=3.48 pd=17.2 ps=25.7
 
-* 680 ohm loads, 0.41 V drop, so stage 2's tails keep their Vdsat at
-* ss, 1.7 V, 105 C
-xr5  vdd d1p vss sky130_fd_pr__res_high_po w=5.73 l=22.7
-xr6  vdd d1p vss sky130_fd_pr__res_high_po w=5.73 l=22.7
-xr7  vdd d1n vss sky130_fd_pr__res_high_po w=5.73 l=22.7
-xr8  vdd d1n vss sky130_fd_pr__res_high_po w=5.73 l=22.7
+* 500 ohm loads, 0.21 V drop at typical and 0.30 V at ss, 1.7 V, 105 C with
+* low resistors, so stage 2's tails keep 0.12 V over their Vdsat there
+xr5  vdd d1p vss sky130_fd_pr__res_high_po w=2.85 l=7.51
+xr6  vdd d1p vss sky130_fd_pr__res_high_po w=2.85 l=7.51
+xr7  vdd d1n vss sky130_fd_pr__res_high_po w=2.85 l=7.51
+xr8  vdd d1n vss sky130_fd_pr__res_high_po w=2.85 l=7.51
 
 * -----------------------------------------------------------------------------
 * Stage 2, degenerated
 * -----------------------------------------------------------------------------
 
-* W=32 for a lower Vgs, which lifts s2p,s2n
-xm4  outn d1p s2p vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4
-+ ad=4.64 as=6.96 pd=33.2 ps=49.7
-xm5  outp d1n s2n vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4
-+ ad=4.64 as=6.96 pd=33.2 ps=49.7
+* W=40 for a lower Vgs, which lifts s2p,s2n
+xm4  outn d1p s2p vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4
++ ad=5.8 as=8.7 pd=41.2 ps=61.7
+xm5  outp d1n s2n vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4
++ ad=5.8 as=8.7 pd=41.2 ps=61.7
 
-* 700 ohm for a stage DC gain near 1.1
-xr9  s2p s2n vss sky130_fd_pr__res_high_po w=2.85 l=4.9
+* 1.07 kohm for a stage DC gain near 1.15, and the buffer's near 0.97
+xr9  s2p s2n vss sky130_fd_pr__res_high_po w=2.85 l=8.13
 
-xc2  s2p s2n sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* 0.5 pF bypass, a little more than stage 1's, for the 2f gain at ff_hot
+xc2  s2p s2n sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
-xm6a s2p vbn vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4
-+ ad=3.48 as=5.22 pd=25.2 ps=37.7
-xm6b s2n vbn vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4
-+ ad=3.48 as=5.22 pd=25.2 ps=37.7
+* split tails, 8 bias units a side
+xm6a s2p vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4
++ ad=2.32 as=3.48 pd=17.2 ps=25.7
+xm6b s2n vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4
++ ad=2.32 as=3.48 pd=17.2 ps=25.7
 
-* 667 ohm loads put the output common mode near 1.4 V
-xr13 vdd outp vss sky130_fd_pr__res_high_po w=5.73 l=22.3
-xr14 vdd outp vss sky130_fd_pr__res_high_po w=5.73 l=22.3
-xr15 vdd outn vss sky130_fd_pr__res_high_po w=5.73 l=22.3
-xr16 vdd outn vss sky130_fd_pr__res_high_po w=5.73 l=22.3
+* 1 kohm loads put the output common mode near 1.4 V
+xr13 vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=16.28
+xr14 vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=16.28
+xr15 vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=16.28
+xr16 vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=16.28
 
 * -----------------------------------------------------------------------------
 * Wire loads
