@@ -8,26 +8,23 @@
 
 # W is the total width, as in cells/gilbert.spice, and unit_nf the fingers of
 # one drawn unit
-set tail_w          64
+set tail_w          48
 set tail_l          0.5
-set tail_nf         8
-set tail_unit_nf    4
+set tail_nf         6
+set tail_unit_nf    2
 
-set lower_w         240
+set lower_w         120
 set lower_l         0.5
-set lower_nf        24
-set lower_unit_nf   4
+set lower_nf        12
+set lower_unit_nf   2
 
 set quad_w          80
 set quad_l          0.35
 set quad_nf         8
 set quad_unit_nf    4
 
-set load_l          38.4
+set load_l          51.6
 set load_count      4
-
-set cn_w            8.25
-set cn_l            8.25
 
 # -----------------------------------------------------------------------------
 # Drawing rules
@@ -53,13 +50,8 @@ set sd_end          0.145
 set pad_top         0.05
 set pad_bottom      0.28
 
-# The high-po generator draws a 2.16 um contact head at each end, and the MIM
-# bottom plate reaches 0.2 um past the capacitor on the side away from its via.
+# the high-po generator draws a 2.16 um contact head at each end
 set load_head       2.16
-set cn_margin       0.2
-
-# metal3 that is not a MIM's own plate keeps 1.34 um from the capacitor
-set cn_clear        1.5
 
 # -----------------------------------------------------------------------------
 # Primitives
@@ -193,10 +185,16 @@ proc row_positions {pattern roles unit_w shared_step} {
 # vss with no vss strap runs down to the tap, and a gate on the same net as
 # its outer strips is tied to them.
 #
+# With shield set, the gate buses lie between two vss buses of the same
+# width and spacing, and every gate riser climbs to the top of the upper
+# shield. The two buses of a differential pair then have the same neighbours
+# and the same metal1 below their edges, and the risers of each net cross
+# the other bus once, so both gates see almost the same wiring capacitance.
+#
 # In active units the metal1 of each strip covers only its own straps' side
 # of the finger, so that outer and inner strips do not run side by side.
 # This needs the outer nets' straps on one side of the inner nets' straps.
-proc mos_row {prefix fw l nf pattern roles straps buses y0 xedge} {
+proc mos_row {prefix fw l nf pattern roles straps buses shield y0 xedge} {
     global row_clear strap_h_max strap_space bus_h bus_space
     global pad_top pad_bottom
 
@@ -267,11 +265,21 @@ proc mos_row {prefix fw l nf pattern roles straps buses y0 xedge} {
     # gate buses
     set by [expr {$top + $bus_space}]
     set bus_y [dict create]
-    foreach net $buses {
-        dict set bus_y $net [list $by [expr {$by + $bus_h}]]
+    set shield_y {}
+    set stack $buses
+    if {$shield} {
+        set stack [concat vss $buses vss]
+    }
+    foreach net $stack {
+        if {$net eq "vss"} {
+            lappend shield_y [list $by [expr {$by + $bus_h}]]
+        } else {
+            dict set bus_y $net [list $by [expr {$by + $bus_h}]]
+        }
         rect m2 -$xedge $by $xedge [expr {$by + $bus_h}]
         set by [expr {$by + $bus_h + $bus_space}]
     }
+    set riser_top [expr {$by - $bus_space}]
 
     # units
     set bar0 [expr {$top - $pad_bottom}]
@@ -302,7 +310,7 @@ proc mos_row {prefix fw l nf pattern roles straps buses y0 xedge} {
             }
         } else {
             lassign [dict get $bus_y $gate] gy0 gy1
-            rect m1 [expr {$x - 0.16}] $bar0 [expr {$x + 0.16}] $gy1
+            rect m1 [expr {$x - 0.16}] $bar0 [expr {$x + 0.16}] $riser_top
             via1 [expr {$x - 0.13}] [expr {$gy0 + 0.08}] [expr {$x + 0.13}] [expr {$gy1 - 0.08}]
         }
 
@@ -322,11 +330,12 @@ proc mos_row {prefix fw l nf pattern roles straps buses y0 xedge} {
     }
 
     return [dict create yc $yc xl $xl xr $xr sx0 $sx0 sx1 $sx1 straps $strap_y buses $bus_y \
-                top [expr {$by - $bus_space}]]
+                shields $shield_y top [expr {$by - $bus_space}]]
 }
 
-# m3 column from strap to strap, with a via2 on every strap of its net
-proc column {net x rows} {
+# m3 column from strap to strap, with a via2 on every strap of its net,
+# stretched to cover span if one is given
+proc column {net x rows {span {}}} {
     global vert_w
     set ys {}
     foreach row $rows {
@@ -341,7 +350,7 @@ proc column {net x rows} {
         lappend ys $y0 $y1
         via2 [expr {$x - $vert_w / 2.0 + 0.05}] [expr {$y0 + 0.1}] [expr {$x + $vert_w / 2.0 - 0.05}] [expr {$y1 - 0.1}]
     }
-    set ys [lsort -real $ys]
+    set ys [lsort -real [concat $ys $span]]
     rect m3 [expr {$x - $vert_w / 2.0}] [lindex $ys 0] [expr {$x + $vert_w / 2.0}] [lindex $ys end]
 }
 
@@ -366,18 +375,22 @@ set port_index 0
 set tail_units  [units_of tail  $tail_nf  $tail_unit_nf]
 set lower_units [units_of lower $lower_nf $lower_unit_nf]
 set quad_units  [units_of quad  $quad_nf  $quad_unit_nf]
-if {$lower_units % 2 != 0 || $quad_units % 2 != 0} {
-    error "the lower pair and the quad need an even number of units per device"
+if {$quad_units % 2 != 0} {
+    error "the quad needs an even number of units per device"
 }
 
 # unit patterns, D for dummies
 set tail_pattern [concat D [lrepeat $tail_units T] D]
 
-set lower_pattern D
-for {set i 0} {$i < $lower_units / 2} {incr i} {
-    lappend lower_pattern A B B A
+# The lower row mirrors into itself with A and B exchanged, so that rf_p
+# and rf_n have the same neighbours, the end units included. Both devices
+# keep one centroid, on the axis.
+set lower_pattern {D B A B A A A B B B A B A D}
+foreach role {A B} {
+    if {[llength [lsearch -all $lower_pattern $role]] != $lower_units} {
+        error "the lower pattern needs $lower_units units of $role"
+    }
 }
-lappend lower_pattern D
 
 # Two rows, so that every quad device has its halves on a diagonal. Each
 # pair sits side by side and shares its source strip.
@@ -406,9 +419,9 @@ lappend load_pattern D
 
 # roles: gate, outer strips, inner strips
 set tail_roles  {T {vbn vss tail}   D {vss vss vss}}
-set lower_roles {A {rf tail da}     B {vb_rf tail db}   D {vss vss vss}}
-set quad_roles  {3 {lo da gp}       4 {vb_lo da gn}     5 {lo db gn}
-                 6 {vb_lo db gp}    D {vss vss vss}}
+set lower_roles {A {rf_p tail da}   B {rf_n tail db}    D {vss vss vss}}
+set quad_roles  {3 {lo_p da gp}     4 {lo_n da gn}      5 {lo_p db gn}
+                 6 {lo_n db gp}     D {vss vss vss}}
 
 # -----------------------------------------------------------------------------
 # Width of the cell
@@ -419,20 +432,7 @@ lassign $load_bbox lx0 ly0 lx1 ly1
 set load_step [expr {$lx1 - $lx0 + $load_gap}]
 set load_half [expr {([llength $load_pattern] - 1) / 2.0 * $load_step + ($lx1 - $lx0) / 2.0}]
 
-lassign [device sky130_fd_pr__cap_mim_m3_1 [list w $cn_w l $cn_l]] cn_def cn_bbox
-lassign $cn_bbox cx0 cy0 cx1 cy1
-
-lassign [unit_geometry [expr {double($quad_w) / $quad_nf}] $quad_l $quad_unit_nf] quad_unit_w - quad_pitch
-set quad_half [expr {[lindex [row_positions $quad_pattern_1 $quad_roles $quad_unit_w \
-                         [expr {$quad_unit_nf * $quad_pitch}]] end] + $quad_unit_w / 2.0}]
-
-# columns beside the quad: da or db, then lo, then the MIM
-set x_cn_net [expr {$quad_half + 1.0}]
-set x_cn_lo  [expr {$x_cn_net + 1.5}]
-set x_cn     [expr {$x_cn_lo + $cn_clear + ($cx1 - $cx0) / 2.0}]
-set cn_half  [expr {$x_cn + ($cx1 - $cx0) / 2.0}]
-
-set ring_x [expr {max($load_half, $cn_half) + $ring_margin}]
+set ring_x [expr {$load_half + $ring_margin}]
 set xedge  [expr {$ring_x + $tap_h + 2.0}]
 
 # -----------------------------------------------------------------------------
@@ -443,26 +443,26 @@ set taps_y [list 0]
 set y [expr {$tap_h}]
 
 set tail [mos_row xm0 [expr {double($tail_w) / $tail_nf}] $tail_l $tail_unit_nf \
-              $tail_pattern $tail_roles {vss tail} {vbn} $y $xedge]
+              $tail_pattern $tail_roles {vss tail} {vbn} 0 $y $xedge]
 set y [expr {[dict get $tail top] + $bus_space}]
 lappend taps_y $y
 set y [expr {$y + $tap_h}]
 
 set lower [mos_row xm12 [expr {double($lower_w) / $lower_nf}] $lower_l $lower_unit_nf \
-               $lower_pattern $lower_roles {tail db da} {rf vb_rf} $y $xedge]
+               $lower_pattern $lower_roles {tail db da} {rf_p rf_n} 1 $y $xedge]
 set y [expr {[dict get $lower top] + $bus_space}]
 lappend taps_y $y
 set y [expr {$y + $tap_h}]
 
 set quad_fw [expr {double($quad_w) / $quad_nf}]
 set quad_1 [mos_row xq1 $quad_fw $quad_l $quad_unit_nf \
-                $quad_pattern_1 $quad_roles {db da gn gp} {lo vb_lo} $y $xedge]
+                $quad_pattern_1 $quad_roles {db da gn gp} {lo_p lo_n} 1 $y $xedge]
 set y [expr {[dict get $quad_1 top] + $bus_space}]
 lappend taps_y $y
 set y [expr {$y + $tap_h}]
 
 set quad_2 [mos_row xq2 $quad_fw $quad_l $quad_unit_nf \
-                $quad_pattern_2 $quad_roles {db da gn gp} {lo vb_lo} $y $xedge]
+                $quad_pattern_2 $quad_roles {db da gn gp} {lo_n lo_p} 1 $y $xedge]
 set y [expr {[dict get $quad_2 top] + $bus_space}]
 lappend taps_y $y
 set y [expr {$y + $tap_h}]
@@ -540,47 +540,19 @@ foreach side {-1 1} {
     column db   [expr {$side * 3.5 * $vert_pitch}] [list $lower $quad_1 $quad_2]
     column gn   [expr {$side * 4.5 * $vert_pitch}] [list $quad_1 $quad_2 $load_row]
 
-    # both quad rows' gate buses join at the ends
-    set q1 [dict create straps [dict get $quad_1 buses]]
-    set q2 [dict create straps [dict get $quad_2 buses]]
-    column lo    [expr {$side * ($xedge - 0.5)}] [list $q1 $q2]
-    column vb_lo [expr {$side * ($xedge - 1.5)}] [list $q1 $q2]
 }
 
-# -----------------------------------------------------------------------------
-# Neutralising capacitors
-# -----------------------------------------------------------------------------
-
-# Each MIM faces the axis with its capacitor side, so its via strip to the
-# bottom plate lies outside. Top plate to lo on Q1's bus, bottom plate to the
-# da or db strap of Q2.
-set cn_y [lindex [dict get $quad_1 buses lo] 0]
-set cn_y [expr {$cn_y + $bus_h / 2.0}]
-foreach {name net side orient} {xcn_a da -1 h xcn_b db 1 0} {
-    set x [expr {$side * $x_cn}]
-    place $cn_def $name $x $cn_y $orient
-
-    # capacitor edge nearest the axis, and its plate
-    set plate [expr {$x - $side * ($cx1 - $cx0) / 2.0}]
-    set near  [expr {$plate + $side * $cn_margin}]
-
-    # top plate to lo
-    set xl [expr {$side * $x_cn_lo}]
-    lassign [dict get $quad_1 buses lo] ly0 ly1
-    rect m4 [expr {min($near + $side * 1.5, $xl)}] [expr {$cn_y - 0.4}] [expr {max($near + $side * 1.5, $xl)}] [expr {$cn_y + 0.4}]
-    via3 [expr {$xl - 0.2}] [expr {$cn_y - 0.2}] [expr {$xl + 0.2}] [expr {$cn_y + 0.2}]
-    via2 [expr {$xl - 0.2}] [expr {$ly0 + 0.1}] [expr {$xl + 0.2}] [expr {$ly1 - 0.1}]
-
-    # bottom plate to da or db
-    set xn [expr {$side * $x_cn_net}]
-    lassign [dict get $quad_2 straps $net] sy0 sy1
-    set row_edge [expr {$side * [dict get $quad_2 sx1]}]
-    rect m2 [expr {min($row_edge, $xn) - 0.3}] $sy0 [expr {max($row_edge, $xn) + 0.3}] $sy1
-    via2 [expr {$xn - 0.2}] [expr {$sy0 + 0.1}] [expr {$xn + 0.2}] [expr {$sy1 - 0.1}]
-    set jy [expr {$cn_y + $cn_l / 2.0 - 0.6}]
-    rect m3 [expr {$xn - 0.3}] [expr {$jy - 0.3}] [expr {$xn + 0.3}] $sy1
-    rect m3 [expr {min($plate + $side * 0.6, $xn - $side * 0.3)}] [expr {$jy - 0.3}] \
-            [expr {max($plate + $side * 0.6, $xn - $side * 0.3)}] [expr {$jy + 0.3}]
+# Both quad rows' gate buses join at the ends. The second row stacks lo_n
+# under lo_p, the first the other way round, because the lower bus of a
+# pair comes out slightly lighter. Every column spans both rows' bus stacks
+# whatever its net, and lo_p takes the outer column on the left and lo_n on
+# the right, so that each net has one outer and one inner column.
+set q1 [dict create straps [dict get $quad_1 buses]]
+set q2 [dict create straps [dict get $quad_2 buses]]
+set lo_span [list [lindex [dict get $quad_1 buses lo_p] 0] [lindex [dict get $quad_2 buses lo_p] 1]]
+foreach {side outer inner} {-1 lo_p lo_n 1 lo_n lo_p} {
+    column $outer [expr {$side * ($xedge - 0.5)}] [list $q1 $q2] $lo_span
+    column $inner [expr {$side * ($xedge - 1.5)}] [list $q1 $q2] $lo_span
 }
 
 # -----------------------------------------------------------------------------
@@ -602,14 +574,25 @@ foreach side {-1 1} {
     via1 [expr {$xs - 0.13}] [expr {$sy0 + 0.08}] [expr {$xs + 0.13}] [expr {$sy1 - 0.08}]
 }
 
+# gate bus shields land on the ring at both ends
+foreach row [list $lower $quad_1 $quad_2] {
+    foreach span [dict get $row shields] {
+        lassign $span sy0 sy1
+        foreach side {-1 1} {
+            set xs [expr {$side * ($ring_x + $tap_h / 2.0)}]
+            via1 [expr {$xs - 0.13}] [expr {$sy0 + 0.08}] [expr {$xs + 0.13}] [expr {$sy1 - 0.08}]
+        }
+    }
+}
+
 # -----------------------------------------------------------------------------
 # Ports
 # -----------------------------------------------------------------------------
 
-bus_port rf    $lower  $xedge
-bus_port lo    $quad_1 $xedge
-bus_port vb_rf $lower  $xedge
-bus_port vb_lo $quad_1 $xedge
+bus_port rf_p  $lower  $xedge
+bus_port rf_n  $lower  $xedge
+bus_port lo_p  $quad_1 $xedge
+bus_port lo_n  $quad_1 $xedge
 foreach net {gp gn} {
     lassign [dict get $load_bus $net] y0 y1
     set x1 [lindex [dict get $load_span $net] 1]

@@ -292,40 +292,46 @@ covers a subset and is not committed.
 The Gilbert core is drawn by `layout/gilbert.tcl` in Magic with the kit's
 device generators, and `signoff/gilbert.toml` checks it alone: DRC in KLayout
 and Magic, LVS in netgen, extraction of capacitance, and the core_2f row on
-the extracted netlist. The cell measures 73.1 by 102.1 um, with a substrate
+the extracted netlist. The cell measures 73.1 by 121.3 um, with a substrate
 ring around its devices.
 Its rows are listed below from the bottom up.
 
 | Row | Content |
 |---|---|
-| tail | xm0 as two units of four fingers side by side on the axis |
-| lower pair | xm1 and xm2 interdigitated ABBA in units of four fingers, with shared tail strips |
+| tail | xm0 as three units of two fingers side by side, centred on the axis |
+| lower pair | xm1 and xm2 interdigitated B A B A A A B B B A B A in units of two fingers, with shared tail strips |
 | quad | two rows of xm3 to xm6 in units of four fingers, each pair side by side on its shared source, the second row mirrored so that each device has its halves on a diagonal |
 | loads | xr1 to xr8 interleaved gp gn gn gp |
 
 Each row has a dummy at both ends with gate, source and drain on vss, so that
-LVS drops it. The neutralising MIMs xcn_a and xcn_b sit on either side of the
-quad, mirrored. Every size is set in the table at the top of the script, and
-placement follows from the generated cells, so a size change is a one-line
-edit there and in `cells/gilbert.spice`.
+LVS drops it. The lower row maps into itself when mirrored with xm1 and xm2
+exchanged, so rf_p and rf_n have the same neighbours. The gate buses of each
+pair run the full width of the cell between two vss buses, and every gate
+riser climbs past both buses of its pair. The quad rows stack lo_p and lo_n
+in opposite order and join at both ends through columns of equal length.
+Every size is set in the table at the top of the script, and placement
+follows from the generated cells, so a size change is a one-line edit there
+and in `cells/gilbert.spice`.
 
-The core bench drives rf and lo in quadrature from 141 mV sources through
-85 ohm and the splitter's coupling MIMs (5.4 pF on rf, 4.1 pF on lo), with
-the gates fed from fixed bias voltages through 5 kohm, and loads gp and gn
-with 100 fF MIMs. The gates then see about 120 mV, close to the whole
-doubler's. The bias voltages are those of the bias block's schematic at each
-corner. Its rows hold the core's budget for the 2f at gp,gn: at least 150
-mVpp at typical and 90 mVpp at every corner. The results below are for the
-extracted core, from `signoff run signoff/gilbert.toml` at commit 03d5638.
+The core bench drives rf_p, rf_n, lo_p and lo_n from four 112 mV sources,
+the two polarities of a port in antiphase and rf 90 degrees behind lo. Each
+gate sees 85 ohm and a coupling MIM (5.4 pF on rf, 4.1 pF on lo) and takes
+its bias through 5 kohm, and gp and gn are loaded with 100 fF MIMs. Each
+port then sees about 200 mV of differential amplitude. The bias voltages
+are those of the bias block in an operating point of the whole doubler at
+each corner. The rows hold the core's budget for the 2f at gp,gn: at least
+150 mVpp at typical and 90 mVpp at every corner. The results below are for
+the extracted core, from `signoff run signoff/gilbert.toml`.
 
 | Corner | 2f at gp,gn (mVpp) | Source |
 |---|---|---|
-| tt | 168 | extracted |
-| ss_cold | 164 | extracted |
-| ff_hot | 144 | extracted |
+| tt | 280 | extracted |
+| ss_cold | 235 | extracted |
+| ff_hot | 280 | extracted |
 
-The extracted wiring capacitance, coupling included, is about 75 fF on da
-and on db, 39 fF on gp and 42 fF on gn.
+The extracted wiring capacitance, coupling included, is 30.8 fF on rf_p,
+30.9 fF on rf_n, 49.6 fF on lo_p and on lo_n, about 50 fF on da and on db,
+41 fF on gp and 43 fF on gn.
 
 ## 8. Model
 
