@@ -117,13 +117,13 @@ xmn11   vbt        vbt        vss        vss     sky130_fd_pr__nfet_01v8 w=1 l=0
 * Balun gate bias vb_in
 * -----------------------------------------------------------------------------
 
-* A copy of the first stage's device on 0.4 V of V/R drop, so both balun
-* tails keep about 0.4 V at every corner
+* A copy of the first stage's device on 0.33 V of V/R drop, so both balun
+* tails keep about 0.35 V at every corner
 xmp14   vb_in      vr_gate    vdd        vdd     sky130_fd_pr__pfet_01v8 w=10 l=1          ; 17 uA
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmn12   vb_in      vb_in      in_source  vss     sky130_fd_pr__nfet_01v8 w=4.5 l=0.25      ; stage-1 copy at 3.75 uA/um
 + ad=1.305 as=1.305 pd=9.58 ps=9.58
-xrin    in_source  vss        vss                sky130_fd_pr__res_high_po w=0.69 l=47.3   ; 23.5 kohm
+xrin    in_source  vss        vss                sky130_fd_pr__res_high_po w=0.69 l=39     ; 19.4 kohm
 
 * -----------------------------------------------------------------------------
 * DAC unit bias vbu

@@ -8,12 +8,14 @@
 * RC branches, rf
 * -----------------------------------------------------------------------------
 
-* 650 ohm into the lower pair's gate (about 0.45 pF behind its MIM) gives the
-* CR branches' time constant of about 0.3 ns. The quadrature needs only the
-* two time constants equal, so the corner sits below the band and both
-* ports keep their swing at lower balun current.
-xra1  inp na_p vss sky130_fd_pr__res_high_po w=5.73 l=10.2
-xra2  inn na_n vss sky130_fd_pr__res_high_po w=5.73 l=10.2
+* 520 ohm into the lower pair's gate (about 0.45 pF behind its MIM) gives
+* the CR branches' time constant of about 0.25 ns. The quadrature needs only
+* the two time constants equal, so the corner sits below the band and both
+* ports keep their swing at lower balun current. The corner is set so the
+* rf side, which falls at high R and C and 1.25 GHz, and the lo side, which
+* falls at low R and C and 1.0 GHz, keep about the same margin.
+xra1  inp na_p vss sky130_fd_pr__res_high_po w=5.73 l=7.9
+xra2  inn na_n vss sky130_fd_pr__res_high_po w=5.73 l=7.9
 
 * 3.2 pF, seven times the gate. The rf gate takes its DC through 1 kohm,
 * which settles the DC step of the clock's start in about 4 ns.
@@ -31,8 +33,8 @@ xrf2  vb_rf rf_n vss sky130_fd_pr__res_high_po w=1.41 l=3
 * polarities' currents cancel on it.
 xcs1  inp lo_p sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xcs2  inn lo_n sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xrb1  vb_lo lo_p vss sky130_fd_pr__res_high_po w=5.73 l=4.37
-xrb2  vb_lo lo_n vss sky130_fd_pr__res_high_po w=5.73 l=4.37
+xrb1  vb_lo lo_p vss sky130_fd_pr__res_high_po w=5.73 l=3.25
+xrb2  vb_lo lo_n vss sky130_fd_pr__res_high_po w=5.73 l=3.25
 
 * -----------------------------------------------------------------------------
 * Wire and bottom-plate loads
