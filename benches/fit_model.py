@@ -17,21 +17,27 @@ sys.path.insert(0, str(ROOT))
 import model  # noqa: E402
 from measure.harmonics import MeasureError, phasors, pair_figures  # noqa: E402
 from measure.post import PIN_TOL, PIN_VPP  # noqa: E402
-from model.fit import (FitError, coefficient, fit_compression,  # noqa: E402
-                       fit_buffer, fit_cm, fit_conversion, fit_load, fit_splitter,
-                       lag_from_phase, load_impedance, offsets_from_points)
+from model.fit import (FitError, balun_transconductance,  # noqa: E402
+                       coefficient, common_mode_fraction, fit_balun, fit_buffer,
+                       fit_cm, fit_compression, fit_conversion, fit_load,
+                       fit_splitter, lag_from_phase, load_impedance,
+                       offsets_from_points)
 
 F_REFERENCE    = 1.125e9
 MODEL_TONES    = (1.0e9, 1.05e9, 1.1e9, 1.125e9, 1.15e9, 1.2e9, 1.25e9)
 SPLIT_BAND     = np.linspace(0.9e9, 1.4e9, 11)
-FEED_FREQ      = 10e6
 LOAD_BAND      = np.linspace(1.0e9, 3.0e9, 9)
 BUFFER_TOP     = 20e9
-BUFFER_DRIVE   = 0.08      # V peak, differential, at gp,gn
 BUFFER_SETTLE  = 10e-9
 
-# drive points of the multiplier, rf and lo gate amplitudes in volts
-DRIVE_POINTS   = ((0.125, 0.100), (0.0625, 0.100), (0.125, 0.050))
+# balun under its splitter and core load, at the pin level of the benches
+SETTLE_BALUN   = 16e-9
+PERIODS_BALUN  = 4
+INP_LEVEL      = 0.72      # V under vdd, the balun's output level
+
+# drive points of the multiplier, as shares of the differential gate
+# amplitudes that the balun run gives
+DRIVE_SHARES   = ((1.0, 1.0), (0.5, 1.0), (1.0, 0.5))
 OFFSET_STEP    = 0.02
 SETTLE_CORE    = 3e-9
 PERIODS_CORE   = 4
@@ -77,16 +83,13 @@ def whole_doubler():
     ]
 
 
-def around_core():
-    """Every block, with the pin static through its source and the core's
-    driven gates free. The splitter still holds the twin gates, whose MIMs
-    are an imperfect AC ground that costs about 1 dB of conversion."""
+def core_blocks():
+    """The core with its own loads, bias and the buffer behind it; the four
+    driven gates are left to the deck."""
     return [
-        "rsrc  in 0 50",
-        "xsplit in rf lo rf_ref lo_ref vb_rf vb_lo 0 splitter",
-        "xcore rf lo rf_ref lo_ref gp gn vbn vdd 0 gilbert",
+        "xcore rf_p rf_n lo_p lo_n gp gn vbn vdd 0 gilbert",
         "xbuf  gp gn bp bn outp outn vbn vdd 0 buffer",
-        "xbias vbn vb_rf vb_lo vbu vdd 0 bias",
+        "xbias vbn vbt vb_in vb_rf vb_lo vbu vdd 0 bias",
         "xtrim bp bn trim3 trim2 trim1 trim0 vbu vdd 0 trim_dac",
         "xload outp outn vdiv 0 divider_load",
         "",
@@ -159,14 +162,119 @@ def dc_of(time, x, freq, periods):
 
 
 # -----------------------------------------------------------------------------
-# Splitter with its port loads, by AC on the whole doubler
+# Balun: Norton equivalent by AC, compression under its load by a transient
+# -----------------------------------------------------------------------------
+
+def characterise_balun(folder, header, netlist):
+    lines = head("NONDA model bench, balun", header, netlist) + [
+        "xbal  in inp inn vb_in vbt vdd 0 balun",
+        "xbias vbn vbt vb_in vb_rf vb_lo vbu vdd 0 bias",
+        "vsrc  src 0 dc 0 ac 1",
+        "rsrc  src in 50",
+        "iop   inp 0 dc 0 ac 0",
+        "ion   inn 0 dc 0 ac 0",
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+    ]
+    for index, freq in enumerate(SPLIT_BAND):
+        lines += [
+            f"ac lin 1 {freq:.6g} {freq:.6g}",
+            f"wrdata balun_gain_{index}.txt v(in) v(inp) v(inn) i(vsrc)",
+        ]
+    lines += ["alter vsrc ac = 0", "alter iop ac = 1", "alter ion ac = -1"]
+    for index, freq in enumerate(SPLIT_BAND):
+        lines += [
+            f"ac lin 1 {freq:.6g} {freq:.6g}",
+            f"wrdata balun_out_{index}.txt v(inp) v(inn)",
+        ]
+    lines += [".endc"]
+    simulate(folder, "balun", lines)
+
+    freq, gain, z_out, y_pin = [], [], [], []
+    for index in range(len(SPLIT_BAND)):
+        f, (v_in, v_p, v_n, i_src) = complex_columns(folder / f"balun_gain_{index}.txt", 4)
+        freq.append(f[0])
+        gain.append((v_p[0] - v_n[0]) / v_in[0])
+        # i(vsrc) flows into the source from rsrc, so the pin takes its negative
+        y_pin.append(-i_src[0] / v_in[0])
+        _, (v_p, v_n) = complex_columns(folder / f"balun_out_{index}.txt", 2)
+        # iop and ion draw +1 and -1 A out of inp and inn
+        z_out.append(-(v_p[0] - v_n[0]))
+    freq, gain, z_out, y_pin = (np.array(x) for x in (freq, gain, z_out, y_pin))
+    params = fit_balun(freq, gain, z_out)
+    w = 2 * np.pi * freq
+    params["g_pin_s"] = max(float(np.mean(y_pin.real)), 0.0)
+    params["c_pin_f"] = max(float(np.sum(w * y_pin.imag) / np.sum(w * w)), 0.0)
+    return params
+
+
+def balun_under_load(folder, header, netlist, params):
+    """The balun driving the splitter and the core at the reference tone:
+    its output current sets the compression, and the gates' amplitudes
+    set the multiplier's drive points."""
+    probes = ("v(in)", "v(inp)", "v(inn)", "i(vmp)", "i(vmn)",
+              "v(rf_p)", "v(rf_n)", "v(lo_p)", "v(lo_n)")
+    lines = head("NONDA model bench, balun under load", header, netlist) + [
+        "xbal  in binp binn vb_in vbt vdd 0 balun",
+        "vmp   binp inp dc 0",
+        "vmn   binn inn dc 0",
+        "xsplit inp inn rf_p rf_n lo_p lo_n vb_rf vb_lo 0 splitter",
+        "xcore rf_p rf_n lo_p lo_n gp gn vbn vdd 0 gilbert",
+        "xbias vbn vbt vb_in vb_rf vb_lo vbu vdd 0 bias",
+        "",
+    ] + source_lines() + [
+        ".save " + " ".join(probes),
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"set fin = {F_REFERENCE:.6g}",
+        "alterparam fin = $fin",
+        "reset",
+        "ac lin 1 $fin $fin",
+        f"let emf_level = {PIN_VPP / 2}/mag(v(in))",
+        "alterparam emf = $&emf_level",
+        "reset",
+        f"tran {STEP} {SETTLE_BALUN + PERIODS_BALUN / F_REFERENCE + 20e-12:.6g} "
+        f"{SETTLE_BALUN:.6g}",
+        "linearize " + " ".join(probes),
+        "wrdata balun_load.txt " + " ".join(probes),
+        ".endc",
+    ]
+    simulate(folder, "balun_load", lines)
+    time, cols = waveform(folder / "balun_load.txt", probes)
+    take = lambda name: phasor(time, cols[name] - np.mean(cols[name]), F_REFERENCE, 1,
+                               PERIODS_BALUN, f"balun_load.txt {name}")
+    pin = take("v(in)")
+    out_p, out_n = take("v(inp)"), take("v(inn)")
+    # i(vmp) flows from the balun into the splitter
+    current = take("i(vmp)") - take("i(vmn)")
+    z_out = 1 / (1 / params["r_bal_ohm"] + 2j * math.pi * F_REFERENCE * params["c_bal_f"])
+    norton = (out_p - out_n) / z_out + current / 2
+    small = abs(complex(balun_transconductance(params, F_REFERENCE)))
+    limit = fit_compression(small, abs(norton) / abs(pin), abs(pin), ceiling=1.0)
+    gates = {"rf": abs(take("v(rf_p)") - take("v(rf_n)")),
+             "lo": abs(take("v(lo_p)") - take("v(lo_n)"))}
+    fitted = {"i_bal_a": limit,
+              "cm_fraction_bal": common_mode_fraction(out_p, out_n)}
+    figures = {"balun_pin_vpp": 2 * abs(pin),
+               "balun_out_vpp": 2 * abs(out_p - out_n),
+               "balun_gain_db": 20 * math.log10(abs(out_p - out_n) / abs(pin)),
+               "balun_compression_db": 20 * math.log10(small * abs(pin) / abs(norton))}
+    return fitted, gates, figures
+
+
+# -----------------------------------------------------------------------------
+# Splitter with the core's gates, by AC from an ideal differential drive
 # -----------------------------------------------------------------------------
 
 def characterise_splitter(folder, header, netlist):
     lines = head("NONDA model bench, splitter transfer by AC", header, netlist)
-    lines += whole_doubler() + [
-        "vsrc  src 0 dc 0 ac 1",
-        "rsrc  src in 50",
+    lines += core_blocks() + [
+        f"vsp   inp 0 dc {{vdd - {INP_LEVEL}}} ac 0.5",
+        f"vsn   inn 0 dc {{vdd - {INP_LEVEL}}} ac -0.5",
+        "xsplit inp inn rf_p rf_n lo_p lo_n vb_rf vb_lo 0 splitter",
         "",
         ".control",
         "set wr_singlescale",
@@ -174,61 +282,54 @@ def characterise_splitter(folder, header, netlist):
         "op",
         "let supply = -i(vdd)",
         "echo \"supply_a = $&supply\"",
-        "let gate = v(xdut.rf)",
-        "echo \"gate_rf_v = $&gate\"",
-        "let gate = v(xdut.lo)",
-        "echo \"gate_lo_v = $&gate\"",
-        f"ac lin 1 {FEED_FREQ} {FEED_FREQ}",
-        "let feed = mag(v(xdut.rf)/v(xdut.xsplit.na))",
-        "echo \"feed_rf = $&feed\"",
     ]
     for index, freq in enumerate(SPLIT_BAND):
         lines += [
             f"ac lin 1 {freq:.6g} {freq:.6g}",
-            f"wrdata split_{index}.txt v(in) v(xdut.xsplit.na) v(xdut.xsplit.nb) "
-            "v(xdut.rf) v(xdut.lo) i(vsrc)",
+            f"wrdata split_{index}.txt v(inp) v(inn) v(xsplit.na_p) v(xsplit.na_n) "
+            "v(rf_p) v(rf_n) v(lo_p) v(lo_n) i(vsp)",
         ]
     lines += [".endc"]
     stdout, log = simulate(folder, "splitter", lines)
     supply = echoed(stdout, "supply_a", log)
     if supply < SUPPLY_FLOOR:
         fail(f"bias dead: supply current {supply * 1e3:.4g} mA")
-    feed = echoed(stdout, "feed_rf", log)
-    gates = {port: echoed(stdout, f"gate_{port}_v", log) for port in ("rf", "lo")}
 
     rows = []
     for index in range(len(SPLIT_BAND)):
-        freq, cols = complex_columns(folder / f"split_{index}.txt", 6)
+        freq, cols = complex_columns(folder / f"split_{index}.txt", 9)
         rows.append([freq[0]] + [c[0] for c in cols])
     data = np.array(rows)
     freq = data[:, 0].real
-    v_in, v_na, v_nb, v_rf, v_lo, i_src = (data[:, k] for k in range(1, 7))
-    # i(vsrc) flows into the source from rsrc, so the pin takes its negative
-    params = fit_splitter(freq, v_in, v_na, v_nb, v_rf, v_lo, -i_src,
-                          feed_freq=FEED_FREQ, feed_rf=feed)
-    params["supply_a"] = supply
-    return params, gates
+    pair = lambda k: data[:, k] - data[:, k + 1]
+    v_in, v_na, v_rf, v_lo = pair(1), pair(3), pair(5), pair(7)
+    # i(vsp) flows into the source from inp, so inp takes its negative
+    i_in = -data[:, 9]
+    return fit_splitter(freq, v_in, v_na, v_rf, v_lo, i_in)
 
 
 # -----------------------------------------------------------------------------
 # Multiplier: load by AC, offsets by operating points, conversion by transients
 # -----------------------------------------------------------------------------
 
-def core_deck(title, header, netlist, gates):
-    return head(title, header, netlist) + around_core() + [
-        ".param arf = 0.125",
-        ".param alo = 0.1",
+def core_deck(title, header, netlist, gates, cm_lo):
+    """The core's four gates driven about their bias, each pair as
+    plus and minus half its differential amplitude; urf and ulo shift the
+    pairs apart by their DC. The lo pair also carries the balun's common
+    mode in phase with its drive."""
+    return head(title, header, netlist) + core_blocks() + [
+        f".param arf = {gates['rf']:.6g}",
+        f".param alo = {gates['lo']:.6g}",
         f".param fin = {F_REFERENCE:.6g}",
-        "",
-        "* Driven gates forced about the bias that the whole doubler gives them.",
-        "* A source that followed vb_rf or vb_lo would close a loop through the",
-        "* feeds and latch the replica.",
-        f"brf   drf 0 v = {gates['rf']:.6g} + arf*cos(2*pi*fin*time - pi/4)*(1 - exp(-time/0.5n))",
-        f"blo   dlo 0 v = {gates['lo']:.6g} + alo*cos(2*pi*fin*time + pi/4)*(1 - exp(-time/0.5n))",
-        "vurf  drf urf dc 0",
-        "vulo  dlo ulo dc 0",
-        "vmrf  urf rf dc 0",
-        "vmlo  ulo lo dc 0",
+        f".param cmlo = {cm_lo:.6g}",
+        "vurf  urf 0 dc 0",
+        "vulo  ulo 0 dc 0",
+        "bdrf  drf 0 v = 0.5*arf*cos(2*pi*fin*time - pi/4)*(1 - exp(-time/0.5n))",
+        "bdlo  dlo 0 v = 0.5*alo*cos(2*pi*fin*time + pi/4)*(1 - exp(-time/0.5n))",
+        "brfp  rf_p 0 v = v(vb_rf) + 0.5*v(urf) + v(drf)",
+        "brfn  rf_n 0 v = v(vb_rf) - 0.5*v(urf) - v(drf)",
+        "blop  lo_p 0 v = v(vb_lo) + 0.5*v(ulo) + v(dlo)*(1 + 2*cmlo)",
+        "blon  lo_n 0 v = v(vb_lo) - 0.5*v(ulo) - v(dlo)*(1 - 2*cmlo)",
         "iop   gp 0 dc 0 ac 0",
         "ion   gn 0 dc 0 ac 0",
         "",
@@ -240,11 +341,9 @@ def core_deck(title, header, netlist, gates):
 
 def port_offsets(folder, header, netlist, gates):
     """Input offsets of the rf pair and the quad, from operating points at
-    the four corners of a DC shift of both driven gates."""
-    lines = core_deck("NONDA model bench, multiplier port offsets", header, netlist, gates)
-    # The feeds return a gate's shift into vb_rf or vb_lo, and the twin gate
-    # follows that node, so the shift between the gates of a pair is read
-    # back rather than taken as applied.
+    the four corners of a DC shift between the gates of each pair."""
+    lines = core_deck("NONDA model bench, multiplier port offsets", header, netlist,
+                      gates, 0.0)
     lines += ["op", "let static = v(gp) - v(gn)", "echo \"static_v = $&static\""]
     for tag, u, w in (("pp", 1, 1), ("pm", 1, -1), ("mp", -1, 1), ("mm", -1, -1)):
         lines += [
@@ -252,26 +351,21 @@ def port_offsets(folder, header, netlist, gates):
             f"alter vulo dc = {w * OFFSET_STEP}",
             "op",
             "let out = v(gp) - v(gn)",
-            "let rf_shift = v(rf) - v(rf_ref)",
-            "let lo_shift = v(lo) - v(lo_ref)",
             f"echo \"out_{tag} = $&out\"",
-            f"echo \"rf_{tag} = $&rf_shift\"",
-            f"echo \"lo_{tag} = $&lo_shift\"",
         ]
     lines += [".endc"]
     stdout, log = simulate(folder, "offsets", lines)
     static = echoed(stdout, "static_v", log)
-    points = [(echoed(stdout, f"rf_{tag}", log), echoed(stdout, f"lo_{tag}", log),
-               echoed(stdout, f"out_{tag}", log) - static)
-              for tag in ("pp", "pm", "mp", "mm")]
+    points = [(u * OFFSET_STEP, w * OFFSET_STEP, echoed(stdout, f"out_{tag}", log) - static)
+              for tag, u, w in (("pp", 1, 1), ("pm", 1, -1), ("mp", -1, 1), ("mm", -1, -1))]
     return offsets_from_points(points), static
 
 
-def characterise_multiplier(folder, header, netlist, gates):
+def characterise_multiplier(folder, header, netlist, gates, cm_lo):
     offsets, static = port_offsets(folder, header, netlist, gates)
     period = 1 / F_REFERENCE
     t_stop = SETTLE_CORE + PERIODS_CORE * period + 20e-12
-    lines = core_deck("NONDA model bench, multiplier", header, netlist, gates)
+    lines = core_deck("NONDA model bench, multiplier", header, netlist, gates, cm_lo)
     lines += ["alter iop ac = 1", "alter ion ac = -1"]
     for index, freq in enumerate(LOAD_BAND):
         lines += [
@@ -280,14 +374,18 @@ def characterise_multiplier(folder, header, netlist, gates):
         ]
     lines += ["alter iop ac = 0", "alter ion ac = 0"]
 
-    for index, (a_rf, a_lo) in enumerate(DRIVE_POINTS):
+    drive_points = [(gates["rf"] * u, gates["lo"] * w) for u, w in DRIVE_SHARES]
+    probes = ("v(gp)", "v(gn)", "v(rf_p)", "v(rf_n)", "v(lo_p)", "v(lo_n)")
+    for index, (a_rf, a_lo) in enumerate(drive_points):
         lines += [
-            f"alterparam arf = {a_rf}",
-            f"alterparam alo = {a_lo}",
+            f"alterparam arf = {a_rf:.6g}",
+            f"alterparam alo = {a_lo:.6g}",
+            # the common mode rides on the main point alone
+            f"alterparam cmlo = {cm_lo if index == 0 else 0.0:.6g}",
             "reset",
             f"tran {STEP} {t_stop:.6g} {SETTLE_CORE - period:.6g}",
-            "linearize v(gp) v(gn) v(rf) v(lo) i(vmrf) i(vmlo)",
-            f"wrdata drive_{index}.txt v(gp) v(gn) v(rf) v(lo) i(vmrf) i(vmlo)",
+            "linearize " + " ".join(probes),
+            f"wrdata drive_{index}.txt " + " ".join(probes),
         ]
     lines += [".endc"]
     simulate(folder, "multiplier", lines)
@@ -303,17 +401,17 @@ def characterise_multiplier(folder, header, netlist, gates):
     z1 = load_impedance(params, F_REFERENCE)
     z2 = load_impedance(params, 2 * F_REFERENCE)
 
-    names = ("v(gp)", "v(gn)", "v(rf)", "v(lo)", "i(vmrf)", "i(vmlo)")
     points = []
     drives = []
-    for index, (a_rf, a_lo) in enumerate(DRIVE_POINTS):
-        time, cols = waveform(folder / f"drive_{index}.txt", names)
+    for index, (a_rf, a_lo) in enumerate(drive_points):
+        time, cols = waveform(folder / f"drive_{index}.txt", probes)
         diff = cols["v(gp)"] - cols["v(gn)"]
         common = (cols["v(gp)"] + cols["v(gn)"]) / 2
-        rf = cols["v(rf)"] - np.mean(cols["v(rf)"])
-        lo = cols["v(lo)"] - np.mean(cols["v(lo)"])
-        take = lambda x, k, what: phasor(time, x, F_REFERENCE, k, PERIODS_CORE,
-                                         f"drive_{index}.txt {what}")
+        rf = cols["v(rf_p)"] - cols["v(rf_n)"]
+        lo = cols["v(lo_p)"] - cols["v(lo_n)"]
+        lo_cm = (cols["v(lo_p)"] + cols["v(lo_n)"]) / 2
+        take = lambda x, k, what: phasor(time, x - np.mean(x), F_REFERENCE, k,
+                                         PERIODS_CORE, f"drive_{index}.txt {what}")
         d2 = take(diff, 2, "gp - gn")
         points.append((a_rf, a_lo, abs(d2 / z2)))
         drives.append({
@@ -321,10 +419,8 @@ def characterise_multiplier(folder, header, netlist, gates):
             "c2": take(common, 2, "common mode"),
             "dc": dc_of(time, diff, F_REFERENCE, PERIODS_CORE) - static,
             "rf1": take(rf, 1, "rf"), "lo1": take(lo, 1, "lo"),
+            "lo_cm1": take(lo_cm, 1, "lo common mode"),
             "lo_sq2": take(lo * lo, 2, "lo squared"),
-            "rf_sq2": take(rf * rf, 2, "rf squared"),
-            "irf2": take(cols["i(vmrf)"], 2, "rf gate current"),
-            "ilo2": take(cols["i(vmlo)"], 2, "lo gate current"),
         })
 
     main = drives[0]
@@ -337,15 +433,16 @@ def characterise_multiplier(folder, header, netlist, gates):
     params["offset_quad_a_v"] = offsets["offset_quad_v"]
     params["offset_quad_b_v"] = offsets["offset_quad_v"]
 
-    leak_s, leak_f = coefficient(main["d1"] / z1, main["lo1"], F_REFERENCE)
+    # The model scales the lo drive by the balun's common-mode fraction, so
+    # the leak is taken against that scaled drive. With no common mode there
+    # is nothing to take it from.
+    if cm_lo > 0:
+        leak_s, leak_f = coefficient(main["d1"] / z1, main["lo_cm1"], F_REFERENCE)
+    else:
+        leak_s, leak_f = 0.0, 0.0
     params["leak_lo_s"], params["leak_lo_f"] = leak_s, leak_f
     cm_v, cm_tau = coefficient(main["c2"], main["lo_sq2"], 2 * F_REFERENCE)
     params["cm_2f_per_v"], params["cm_2f_tau_s"] = cm_v, cm_tau
-    # current into the gate at 2f against the square of its own drive
-    for port, current, square in (("rf", "irf2", "rf_sq2"), ("lo", "ilo2", "lo_sq2")):
-        conductance, charge = coefficient(main[current], main[square], 2 * F_REFERENCE)
-        params[f"h2_{port}_s_per_v"] = conductance
-        params[f"h2_{port}_f_per_v"] = charge
 
     figures = {
         "gp_2f_vpp_char": 2 * abs(main["d2"]),
@@ -369,16 +466,17 @@ def sweep(folder, name):
     return freq[order], legs
 
 
-def characterise_buffer(folder, header, netlist):
+def characterise_buffer(folder, header, netlist, drive):
+    """drive: peak differential 2f at gp,gn for the compression run."""
     lines = head("NONDA model bench, buffer", header, netlist) + [
         "xbuf  gp gn bp bn outp outn vbn vdd 0 buffer",
-        "xbias vbn vb_rf vb_lo vbu vdd 0 bias",
+        "xbias vbn vbt vb_in vb_rf vb_lo vbu vdd 0 bias",
         "xtrim bp bn trim3 trim2 trim1 trim0 vbu vdd 0 trim_dac",
         "xload outp outn vdiv 0 divider_load",
         "",
         "* gp,gn at the core's output level; the coupling takes no DC",
-        f"vgp   gp 0 dc {{vdd - 0.45}} ac 0 sin({{vdd - 0.45}} {BUFFER_DRIVE / 2} {2 * F_REFERENCE:.6g} 0 0 0)",
-        f"vgn   gn 0 dc {{vdd - 0.45}} ac 0 sin({{vdd - 0.45}} {BUFFER_DRIVE / 2} {2 * F_REFERENCE:.6g} 0 0 180)",
+        f"vgp   gp 0 dc {{vdd - 0.45}} ac 0 sin({{vdd - 0.45}} {drive / 2:.6g} {2 * F_REFERENCE:.6g} 0 0 0)",
+        f"vgn   gn 0 dc {{vdd - 0.45}} ac 0 sin({{vdd - 0.45}} {drive / 2:.6g} {2 * F_REFERENCE:.6g} 0 0 180)",
         "",
         ".control",
         "set wr_singlescale",
@@ -438,8 +536,8 @@ def characterise_buffer(folder, header, netlist):
              + 1j * np.interp(2 * F_REFERENCE, freq_cm, h_cm.imag))
     time, cols = waveform(folder / "buffer_large.txt", ("v(outp)", "v(outn)"))
     large = abs(phasor(time, cols["v(outp)"] - cols["v(outn)"], 2 * F_REFERENCE, 1,
-                       PERIODS_WHOLE, "buffer_large.txt outp - outn")) / BUFFER_DRIVE
-    params["vsat_buffer_v"] = fit_compression(g2, large, BUFFER_DRIVE)
+                       PERIODS_WHOLE, "buffer_large.txt outp - outn")) / drive
+    params["vsat_buffer_v"] = fit_compression(g2, large, drive)
 
     figures = {"buffer_gain_2f": g2, "buffer_gain_2f_large": large,
                "cmrr_2f_db": 20 * math.log10(g2 / c2)}
@@ -478,14 +576,15 @@ def source_lines():
     ]
 
 
-# columns of a tone file, the two legs of gp,gn (or their difference) and
-# the two driven gates
+# columns of a tone file, and the pairs whose differences are the core's
+# output and its two driven ports
 WHOLE_COLUMNS = ("v(in)", "v(outp)", "v(outn)", "v(xdut.gp)", "v(xdut.gn)",
-                 "v(xdut.rf)", "v(xdut.lo)")
-WHOLE_PROBES  = (("v(xdut.gp)", "v(xdut.gn)"), ("v(xdut.rf)", "v(xdut.lo)"))
+                 "v(xdut.rf_p)", "v(xdut.rf_n)", "v(xdut.lo_p)", "v(xdut.lo_n)")
+WHOLE_PROBES  = (("v(xdut.gp)", "v(xdut.gn)"), ("v(xdut.rf_p)", "v(xdut.rf_n)"),
+                 ("v(xdut.lo_p)", "v(xdut.lo_n)"))
 MODEL_COLUMNS = ("v(in)", "v(outp)", "v(outn)", "nmodel#gd", "nmodel#grf",
-                 "nmodel#glo")
-MODEL_PROBES  = (("nmodel#gd",), ("nmodel#grf", "nmodel#glo"))
+                 "nmodel#nb")
+MODEL_PROBES  = (("nmodel#gd",), ("nmodel#grf",), ("nmodel#nb",))
 
 
 def tone_figures(path, freq, columns, probes):
@@ -503,11 +602,11 @@ def tone_figures(path, freq, columns, probes):
         figures = pair_figures(*legs, source=what)
     except MeasureError as exc:
         fail(str(exc))
-    output, (rf, lo) = probes
-    diff = cols[output[0]] - (cols[output[1]] if len(output) == 2 else 0)
-    figures["gp_2f_vpp"] = 2 * abs(take(diff, 2, "gp - gn"))
-    figures["rf_mv"] = 1e3 * abs(take(cols[rf], 1, rf))
-    figures["lo_mv"] = 1e3 * abs(take(cols[lo], 1, lo))
+    signal = lambda pair: cols[pair[0]] - (cols[pair[1]] if len(pair) == 2 else 0)
+    output, rf, lo = probes
+    figures["gp_2f_vpp"] = 2 * abs(take(signal(output), 2, "gp - gn"))
+    figures["rf_mv"] = 1e3 * abs(take(signal(rf), 1, "rf"))
+    figures["lo_mv"] = 1e3 * abs(take(signal(lo), 1, "lo"))
     figures["pin_vpp"] = pin
     return figures
 
@@ -515,15 +614,23 @@ def tone_figures(path, freq, columns, probes):
 def run_whole(folder, header, netlist):
     lines = head("NONDA model bench, whole doubler at 1.125 GHz", header, netlist)
     lines += whole_doubler() + source_lines() + [
-        ".save " + " ".join(WHOLE_COLUMNS),
+        ".save " + " ".join(WHOLE_COLUMNS) + " i(vdd)",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
+        "op",
+        "let supply = -i(vdd)",
+        "echo \"supply_a = $&supply\"",
         f"set fin = {F_REFERENCE:.6g}",
         "set tone = whole",
     ] + level_and_settle(" ".join(WHOLE_COLUMNS)) + [".endc"]
-    simulate(folder, "whole", lines)
-    return tone_figures(folder / "tone_whole.txt", F_REFERENCE, WHOLE_COLUMNS, WHOLE_PROBES)
+    stdout, log = simulate(folder, "whole", lines)
+    supply = echoed(stdout, "supply_a", log)
+    if supply < SUPPLY_FLOOR:
+        fail(f"bias dead: supply current {supply * 1e3:.4g} mA")
+    figures = tone_figures(folder / "tone_whole.txt", F_REFERENCE, WHOLE_COLUMNS,
+                           WHOLE_PROBES)
+    return figures, supply
 
 
 # -----------------------------------------------------------------------------
@@ -576,19 +683,24 @@ def main():
     header = batch.environment("SIGNOFF_HEADER", fail)
 
     try:
-        splitter, gates = characterise_splitter(folder, header, netlist)
-        multiplier, core = characterise_multiplier(folder, header, netlist, gates)
-        buffer, stage = characterise_buffer(folder, header, netlist)
+        balun = characterise_balun(folder, header, netlist)
+        compression, gates, balun_figures = balun_under_load(folder, header, netlist, balun)
+        balun |= compression
+        splitter = characterise_splitter(folder, header, netlist)
+        multiplier, core = characterise_multiplier(folder, header, netlist, gates,
+                                                   balun["cm_fraction_bal"])
+        buffer, stage = characterise_buffer(folder, header, netlist,
+                                            core["gp_2f_vpp_char"] / 2)
     except FitError as exc:
         fail(f"fit: {exc}")
-    params = splitter | multiplier | buffer
+    whole, supply = run_whole(folder, header, netlist)
+    params = balun | splitter | multiplier | buffer | {"supply_a": supply}
     with open(folder / "model_params.txt", "w") as out:
         for name, value in sorted(params.items()):
             out.write(f"{name} = {value:.10g}\n")
 
     osdi = compile_model(folder)
     tones = run_model(folder, params, osdi)
-    whole = run_whole(folder, header, netlist)
 
     reference = dict(tones)[F_REFERENCE]
     error_db = 20 * math.log10(reference["vout_2f_vpp"] / whole["vout_2f_vpp"])
@@ -596,7 +708,7 @@ def main():
         mhz = round(freq / 1e6)
         print(f"model_2f_vpp_{mhz}mhz = {figures['vout_2f_vpp']:.6g}")
         print(f"model_fund_supp_dbc_{mhz}mhz = {figures['fund_supp_dbc']:.6g}")
-    for name, value in core.items() | stage.items():
+    for name, value in balun_figures.items() | core.items() | stage.items():
         print(f"{name} = {value:.6g}")
     for name in ("gp_2f_vpp", "rf_mv", "lo_mv"):
         print(f"model_{name} = {reference[name]:.6g}")

@@ -43,71 +43,117 @@ def _columns(freq, *arrays):
 
 
 # -----------------------------------------------------------------------------
+# Balun
+# -----------------------------------------------------------------------------
+
+def fit_balun(freq, gain_open, z_out, band_error_db=0.5) -> dict:
+    """Norton equivalent of the balun at inp,inn from its open-circuit
+    differential gain against the pin and its differential output
+    impedance: a transconductance gm / (1 + s tau) into R parallel C."""
+    freq, (gain_open, z_out) = _columns(freq, gain_open, z_out)
+    if np.any(z_out == 0):
+        raise FitError("balun output impedance is zero at some frequency")
+    load = fit_load(freq, z_out)
+    s = 2j * np.pi * freq
+
+    # 1/g = 1/gm + s tau/gm, linear in both unknowns
+    inverse = z_out / gain_open
+    basis = np.column_stack([np.ones_like(s), s])
+    rows = np.concatenate([basis.real, basis.imag])
+    (a, b), *_ = np.linalg.lstsq(rows, np.concatenate([inverse.real, inverse.imag]),
+                                 rcond=None)
+    gm = _positive("balun transconductance", 1 / a)
+    tau = _finite("balun pole", b / a)
+    if tau < 0:
+        raise FitError(f"the balun leads its pin by a time constant of {tau:.3g} s")
+
+    error = 20 * np.log10(np.abs(gm / (1 + s * tau) * inverse))
+    if np.max(np.abs(error)) > band_error_db:
+        raise FitError(f"balun fit misses by {np.max(np.abs(error)):.2f} dB")
+    return {"gm_bal_s": gm, "tau_bal_s": tau,
+            "r_bal_ohm": load["r_load_ohm"], "c_bal_f": load["c_load_f"]}
+
+
+def balun_transconductance(params: dict, freq):
+    s = 2j * np.pi * np.asarray(freq, dtype=float)
+    return params["gm_bal_s"] / (1 + s * params["tau_bal_s"])
+
+
+def common_mode_fraction(plus: complex, minus: complex) -> float:
+    """Common mode against the differential signal of a pair of phasors."""
+    differential = complex(plus) - complex(minus)
+    if not (cmath.isfinite(differential) and cmath.isfinite(plus + minus)):
+        raise FitError("a common-mode phasor is not finite")
+    if differential == 0:
+        raise FitError("the pair carries no differential signal")
+    return abs((complex(plus) + complex(minus)) / 2) / abs(differential)
+
+
+# -----------------------------------------------------------------------------
 # Splitter
 # -----------------------------------------------------------------------------
 
-def fit_splitter(freq, v_in, v_na, v_nb, v_rf, v_lo, i_in, feed_freq=None,
-                 feed_rf=None):
-    """RC and CR branches from AC phasors at the pin, the branch nodes na and
-    nb, the gates and the current into the pin.
+def fit_splitter(freq, v_in, v_na, v_rf, v_lo, i_in) -> dict:
+    """Both branches of one polarity pair as a nodal network, from
+    differential AC phasors at inp,inn, the RC branch's node na, the gates,
+    and the current into inp for a differential drive.
 
-    RC branch  na/in = 1 / (1 + s R_rc C_rc)
-    pin        i_in  = (in - na)/R_rc + s C_cr (in - nb) + s C_pin in
-    CR branch  s C_cr (in - nb) = nb/R_cr + s C_crp nb
-    gates      rf = k_rf na, lo = k_lo nb in the band; at feed_freq the rf
-               gate's high-pass gives the feed's time constant.
+    na      (in - na)/R_rc = s C_na na + s C_rc (na - rf)
+    rf      s C_rc (na - rf) = rf/R_feed + s C_g rf
+    lo      s C_cr (in - lo) = lo/R_cr + s C_crp lo
+    input   i_in = (in - na)/R_rc + s C_cr (in - lo) + s C_split in
+
+    Every element is linear in the equations and none may be negative.
     """
-    freq, (v_in, v_na, v_nb, v_rf, v_lo, i_in) = _columns(
-        freq, v_in, v_na, v_nb, v_rf, v_lo, i_in)
+    freq, (v_in, v_na, v_rf, v_lo, i_in) = _columns(freq, v_in, v_na, v_rf, v_lo, i_in)
     s = 2j * np.pi * freq
+    zero = np.zeros_like(s)
 
-    # tau of the RC branch from 1/H - 1 = s tau
-    ratio = v_in / v_na - 1
-    tau_rc = _positive("RC branch time constant",
-                       np.real(np.vdot(s, ratio) / np.vdot(s, s)))
+    # columns: g_rc, c_na, c_rc, g_feed, c_g, c_cr, g_cr, c_crp, c_split
+    node_na = [v_in - v_na, -s * v_na, -s * (v_na - v_rf), zero, zero, zero, zero, zero, zero]
+    node_rf = [zero, zero, s * (v_na - v_rf), -v_rf, -s * v_rf, zero, zero, zero, zero]
+    node_lo = [zero, zero, zero, zero, zero, s * (v_in - v_lo), -v_lo, -s * v_lo, zero]
+    node_in = [v_in - v_na, zero, zero, zero, zero, s * (v_in - v_lo), zero, zero, s * v_in]
+    matrix = np.concatenate([np.column_stack(node)
+                             for node in (node_na, node_rf, node_lo, node_in)])
+    target = np.concatenate([zero, zero, zero, i_in])
 
-    # RC branch conductance, CR series capacitance and pin capacitance from
-    # the pin current, all non-negative
-    basis = np.column_stack([v_in - v_na, s * (v_in - v_nb), s * v_in])
-    rows = np.concatenate([basis.real, basis.imag])
-    (g_rc, c_cr, c_pin), _ = nnls(rows, np.concatenate([i_in.real, i_in.imag]))
-    r_rc = 1 / _positive("RC branch conductance", g_rc)
-    c_cr = _positive("CR branch series capacitance", c_cr)
-
-    # what the series capacitor feeds into nb leaves through R_cr and C_crp
-    y_nb = s * c_cr * (v_in - v_nb) / v_nb
-    basis = np.column_stack([np.ones_like(s), s])
-    rows = np.concatenate([basis.real, basis.imag])
-    (g_cr, c_crp), _ = nnls(rows, np.concatenate([y_nb.real, y_nb.imag]))
-    r_cr = 1 / _positive("CR branch conductance", g_cr)
+    # columns scaled to a common size, so that nnls weighs them alike
+    scale = 1 / np.maximum(np.abs(matrix).max(axis=0), 1e-30)
+    rows = np.concatenate([(matrix * scale).real, (matrix * scale).imag])
+    solution, _ = nnls(rows, np.concatenate([target.real, target.imag]))
+    g_rc, c_na, c_rc, g_feed, c_g, c_cr, g_cr, c_crp, c_split = solution * scale
 
     params = {
-        "r_rc_ohm": r_rc,
-        "c_rc_f": tau_rc / r_rc,
-        "c_cr_f": c_cr,
-        "c_crp_f": c_crp,
-        "r_cr_ohm": r_cr,
-        "c_pin_f": c_pin,
-        "coupling_rf": _positive("rf coupling", np.mean(np.abs(v_rf / v_na))),
-        "coupling_lo": _positive("lo coupling", np.mean(np.abs(v_lo / v_nb))),
+        "r_rc_ohm": 1 / _positive("RC branch conductance", g_rc),
+        "c_rc_node_f": float(c_na),
+        "c_rc_f": _positive("RC branch coupling capacitance", c_rc),
+        "r_feed_ohm": 1 / _positive("rf gate feed conductance", g_feed),
+        "c_rf_gate_f": _positive("rf gate capacitance", c_g),
+        "c_cr_f": _positive("CR branch series capacitance", c_cr),
+        "r_cr_ohm": 1 / _positive("CR branch conductance", g_cr),
+        "c_crp_f": float(c_crp),
+        "c_split_f": float(c_split),
     }
-    if feed_freq is not None:
-        # |H| = k w tau / sqrt(1 + (w tau)^2) at a low frequency
-        w = 2 * np.pi * float(feed_freq)
-        x = _positive("feed response", abs(complex(feed_rf))) / params["coupling_rf"]
-        if x >= 1:
-            raise FitError("the rf gate's feed response is not below the band's")
-        params["feed_tau_s"] = x / math.sqrt(1 - x * x) / w
+    rf, lo = branch_transfers(params, freq)
+    for name, fitted, measured in (("rf", rf, v_rf / v_in), ("lo", lo, v_lo / v_in)):
+        error = np.max(np.abs(20 * np.log10(np.abs(fitted / measured))))
+        if not error <= 0.3:
+            raise FitError(f"splitter fit misses the {name} gate by {error:.2f} dB")
     return params
 
 
 def branch_transfers(params: dict, freq):
-    """rf and lo gate phasors per volt at the pin, from fitted parameters."""
+    """rf and lo gate phasors per volt at inp,inn, from fitted parameters."""
     s = 2j * np.pi * np.asarray(freq, dtype=float)
-    na = 1 / (1 + s * params["r_rc_ohm"] * params["c_rc_f"])
-    nb = (s * params["r_cr_ohm"] * params["c_cr_f"]
-          / (1 + s * params["r_cr_ohm"] * (params["c_cr_f"] + params["c_crp_f"])))
-    return params["coupling_rf"] * na, params["coupling_lo"] * nb
+    y_gate = 1 / params["r_feed_ohm"] + s * params["c_rf_gate_f"]
+    y_series = s * params["c_rc_f"]
+    gate_per_na = y_series / (y_series + y_gate)
+    y_na = s * params["c_rc_node_f"] + y_series * y_gate / (y_series + y_gate)
+    na = 1 / (1 + params["r_rc_ohm"] * y_na)
+    y_cr = s * params["c_cr_f"]
+    lo = y_cr / (y_cr + 1 / params["r_cr_ohm"] + s * params["c_crp_f"])
+    return na * gate_per_na, lo
 
 
 # -----------------------------------------------------------------------------
@@ -178,8 +224,9 @@ def fit_conversion(points, lag: float) -> dict:
 
     a0, b0, i0 = points[0]
     g0 = 2 * i0 / (a0 * b0)
-    start = np.log([g0, 4 * a0, 4 * b0])
     bounds = (np.log([g0 / 10, 0.03, 0.03]), np.log([g0 * 10, 10.0, 10.0]))
+    # a port driven far below its limit starts the search at the bound
+    start = np.clip(np.log([g0, 4 * a0, 4 * b0]), bounds[0], bounds[1])
     result = least_squares(residual, start, bounds=bounds, xtol=1e-12, ftol=1e-12)
     if not result.success:
         raise FitError(f"conversion fit failed: {result.message}")

@@ -13,25 +13,37 @@
 module nonda(in, outp, outn, vdd, vss);
     inout in, outp, outn, vdd, vss;
     electrical in, outp, outn, vdd, vss;
-    electrical na, nb, grf, glo, rfl, gd, gc, bd, bc, s1, s2, s3, s4, oc;
+    electrical bh, bal, na, nb, grf, rfl, gd, gc, bd, bc, s1, s2, s3, s4, oc;
+
+    // Nodes bal, na, nb, grf and gd carry differential voltages, and the
+    // impedances on them are differential, twice those of one side.
+
+    // -------------------------------------------------------------------------
+    // Balun
+    // -------------------------------------------------------------------------
+
+    parameter real g_pin_s              = 0.0     from [0:inf);
+    parameter real c_pin_f              = 0.1e-12 from [0:inf);
+    parameter real gm_bal_s             = 0.02    from (0:inf);
+    parameter real tau_bal_s            = 20e-12  from [0:inf);
+    parameter real i_bal_a              = 2.4e-3  from (0:inf);
+    parameter real r_bal_ohm            = 1200.0  from (0:inf);
+    parameter real c_bal_f              = 0.1e-12 from [0:inf);
+    parameter real cm_fraction_bal      = 0.0     from [0:inf);
 
     // -------------------------------------------------------------------------
     // Splitter
     // -------------------------------------------------------------------------
 
-    parameter real r_rc_ohm             = 85.0    from (0:inf);
-    parameter real c_rc_f               = 1.66e-12 from (0:inf);
-    parameter real c_cr_f               = 1.30e-12 from (0:inf);
-    parameter real c_crp_f              = 0.36e-12 from [0:inf);
-    parameter real r_cr_ohm             = 85.0    from (0:inf);
-    parameter real c_pin_f              = 10e-15  from [0:inf);
-    parameter real coupling_rf          = 0.9     from [0:inf);
-    parameter real coupling_lo          = 0.9     from [0:inf);
-    parameter real feed_tau_s           = 7e-9    from (0:inf);
-    parameter real h2_rf_s_per_v        = 0.0;
-    parameter real h2_rf_f_per_v        = 0.0;
-    parameter real h2_lo_s_per_v        = 0.0;
-    parameter real h2_lo_f_per_v        = 0.0;
+    parameter real r_rc_ohm             = 1300.0  from (0:inf);
+    parameter real c_rc_node_f          = 20e-15  from [0:inf);
+    parameter real c_rc_f               = 1.6e-12 from (0:inf);
+    parameter real r_feed_ohm           = 2000.0  from (0:inf);
+    parameter real c_rf_gate_f          = 0.2e-12 from (0:inf);
+    parameter real c_cr_f               = 0.2e-12 from (0:inf);
+    parameter real r_cr_ohm             = 630.0   from (0:inf);
+    parameter real c_crp_f              = 0.2e-12 from [0:inf);
+    parameter real c_split_f            = 5e-15   from [0:inf);
     parameter real port_gain_error_db   = 0.0;
     parameter real port_phase_error_deg = 0.0;
     parameter real center_hz            = 1.125e9 from (0:inf);
@@ -74,41 +86,34 @@ module nonda(in, outp, outn, vdd, vss);
     parameter real vcm_out_v            = 1.4;
     parameter real supply_a             = 4.4e-3  from [0:inf);
 
-    real v_rf, v_lo, v_lo_raw, shift, gain_port, clip_rf, clip_lo, sq_rf, sq_lo;
+    real v_rf, v_lo, v_lo_raw, shift, gain_port;
     real t_rf, t_a, t_b, i_full, i_mult, i_leak, v_dc, v_od, v_oc;
 
     analog begin
 
         // ---------------------------------------------------------------------
-        // RC and CR branches, port loads
+        // Balun
         // ---------------------------------------------------------------------
 
-        I(in, na)  <+ V(in, na) / r_rc_ohm;
-        I(na, vss) <+ c_rc_f * ddt(V(na, vss));
-        I(in, nb)  <+ c_cr_f * ddt(V(in, nb));
-        I(nb, vss) <+ V(nb, vss) / r_cr_ohm + c_crp_f * ddt(V(nb, vss));
-        I(in, vss) <+ c_pin_f * ddt(V(in, vss));
+        I(in, vss) <+ g_pin_s * V(in, vss) + c_pin_f * ddt(V(in, vss));
 
-        // gate coupling MIM against its bias feed
-        I(grf, vss) <+ V(grf, vss) + feed_tau_s * ddt(V(grf, vss))
-                       - coupling_rf * feed_tau_s * ddt(V(na, vss));
-        I(glo, vss) <+ V(glo, vss) + feed_tau_s * ddt(V(glo, vss))
-                       - coupling_lo * feed_tau_s * ddt(V(nb, vss));
+        // Both stages limit, so one tanh on the output current stands for
+        // them; the pole ahead of it keeps the small-signal phase.
+        I(bh, vss) <+ V(bh, vss) + tau_bal_s * ddt(V(bh, vss)) - V(in, vss);
+        I(bal, vss) <+ V(bal, vss) / r_bal_ohm + c_bal_f * ddt(V(bal, vss))
+                       - i_bal_a * tanh(gm_bal_s * V(bh, vss) / i_bal_a);
 
-        // The gates' nonlinear charge draws a 2f current from each node, and
-        // the branch turns it into the port harmonic. Its incremental
-        // capacitance and conductance can be negative, so each gate's swing
-        // in it is limited where they would reach a quarter of the branch's
-        // own. That leaves a working branch untouched and keeps a nearly
-        // empty one stable.
-        clip_rf = 0.25 * min(c_rc_f / (abs(h2_rf_f_per_v) * coupling_rf + 1e-30),
-                             1.0 / (r_rc_ohm * (abs(h2_rf_s_per_v) * coupling_rf + 1e-30)));
-        clip_lo = 0.25 * min((c_cr_f + c_crp_f) / (abs(h2_lo_f_per_v) * coupling_lo + 1e-30),
-                             1.0 / (r_cr_ohm * (abs(h2_lo_s_per_v) * coupling_lo + 1e-30)));
-        sq_rf = V(grf, vss) * clip_rf * tanh(V(grf, vss) / clip_rf);
-        sq_lo = V(glo, vss) * clip_lo * tanh(V(glo, vss) / clip_lo);
-        I(na, vss) <+ h2_rf_s_per_v * sq_rf + h2_rf_f_per_v * ddt(sq_rf);
-        I(nb, vss) <+ h2_lo_s_per_v * sq_lo + h2_lo_f_per_v * ddt(sq_lo);
+        // ---------------------------------------------------------------------
+        // RC and CR branches, loads of the balun
+        // ---------------------------------------------------------------------
+
+        I(bal, na)  <+ V(bal, na) / r_rc_ohm;
+        I(na, vss)  <+ c_rc_node_f * ddt(V(na, vss));
+        I(na, grf)  <+ c_rc_f * ddt(V(na, grf));
+        I(grf, vss) <+ V(grf, vss) / r_feed_ohm + c_rf_gate_f * ddt(V(grf, vss));
+        I(bal, nb)  <+ c_cr_f * ddt(V(bal, nb));
+        I(nb, vss)  <+ V(nb, vss) / r_cr_ohm + c_crp_f * ddt(V(nb, vss));
+        I(bal, vss) <+ c_split_f * ddt(V(bal, vss));
 
         // ---------------------------------------------------------------------
         // Multiplier
@@ -123,7 +128,7 @@ module nonda(in, outp, outn, vdd, vss);
         // port gain and phase error, applied to lo near the band centre
         shift     = port_phase_error_deg * `M_PI / 180.0;
         gain_port = pow(10.0, port_gain_error_db / 20.0);
-        v_lo_raw  = V(glo, vss);
+        v_lo_raw  = V(nb, vss);
         v_lo      = gain_port * (v_lo_raw * cos(shift)
                     - sin(shift) * ddt(v_lo_raw) / (2.0 * `M_PI * center_hz));
 
@@ -134,8 +139,9 @@ module nonda(in, outp, outn, vdd, vss);
         i_full = gain_conversion * vsat_rf_v * vsat_lo_v;
         i_mult = 0.5 * i_full * ((1.0 + t_rf) * t_a - (1.0 - t_rf) * t_b);
 
-        // single-ended lo drive: charge at the quad's source nodes
-        i_leak = leak_lo_s * v_lo + leak_lo_f * ddt(v_lo);
+        // The balun's common mode reaches the quad's gates in phase and
+        // leaks to gp,gn at f through the quad's source nodes.
+        i_leak = cm_fraction_bal * (leak_lo_s * v_lo + leak_lo_f * ddt(v_lo));
 
         // differential load at gp,gn
         I(gd, vss) <+ V(gd, vss) / r_load_ohm + c_load_f * ddt(V(gd, vss))

@@ -23,12 +23,12 @@ SPEC_SUPP  = 25.0
 STRETCH    = 35.0
 SEED_ROW   = "fund_supp_mismatch"
 PARAMETERS = (
+    ("gm_bal_s", "balun transconductance", "mS", 1e3),
+    ("i_bal_a", "balun output current limit", "mA", 1e3),
     ("r_rc_ohm", "RC branch resistance", "ohm", 1),
-    ("c_rc_f", "RC branch capacitance", "pF", 1e12),
+    ("c_rc_f", "RC branch coupling capacitance", "pF", 1e12),
     ("c_cr_f", "CR branch series capacitance", "pF", 1e12),
     ("r_cr_ohm", "CR branch resistance", "ohm", 1),
-    ("coupling_rf", "rf gate coupling", "", 1),
-    ("coupling_lo", "lo gate coupling", "", 1),
     ("gain_conversion", "conversion gain (signed)", "mA/V2", 1e3),
     ("vsat_rf_v", "rf port limit", "mV", 1e3),
     ("vsat_lo_v", "lo port limit", "mV", 1e3),

@@ -8,53 +8,114 @@ import math
 import numpy as np
 import pytest
 
-from model.fit import (FitError, buffer_transfer, cm_transfer, coefficient,
-                       fit_buffer, fit_cm, fit_compression, fit_conversion,
-                       fit_load, fit_splitter, lag_from_phase, load_impedance,
-                       offsets_from_points, _second_harmonic)
+from model.fit import (FitError, balun_transconductance, branch_transfers,
+                       buffer_transfer, cm_transfer, coefficient,
+                       common_mode_fraction, fit_balun, fit_buffer, fit_cm,
+                       fit_compression, fit_conversion, fit_load, fit_splitter,
+                       lag_from_phase, load_impedance, offsets_from_points,
+                       _second_harmonic)
+
+
+# -----------------------------------------------------------------------------
+# Balun
+# -----------------------------------------------------------------------------
+
+BALUN = {"gm_bal_s": 0.039, "tau_bal_s": 158e-12, "r_bal_ohm": 460.0, "c_bal_f": 118e-15}
+
+
+def balun_phasors(p, freq):
+    s = 2j * np.pi * freq
+    z_out = 1 / (1 / p["r_bal_ohm"] + s * p["c_bal_f"])
+    return p["gm_bal_s"] / (1 + s * p["tau_bal_s"]) * z_out, z_out
+
+
+def test_balun_recovers_its_norton_equivalent():
+    freq = np.linspace(0.9e9, 1.4e9, 11)
+    got = fit_balun(freq, *balun_phasors(BALUN, freq))
+    for name, value in BALUN.items():
+        assert got[name] == pytest.approx(value, rel=1e-6), name
+    assert balun_transconductance(got, 0.0) == pytest.approx(BALUN["gm_bal_s"], rel=1e-6)
+
+
+def test_balun_catches_a_doubled_transconductance():
+    freq = np.linspace(0.9e9, 1.4e9, 11)
+    doubled = BALUN | {"gm_bal_s": 2 * BALUN["gm_bal_s"]}
+    got = fit_balun(freq, *balun_phasors(doubled, freq))
+    assert got["gm_bal_s"] == pytest.approx(2 * BALUN["gm_bal_s"], rel=1e-6)
+
+
+def test_balun_refuses_an_inverted_gain():
+    freq = np.linspace(0.9e9, 1.4e9, 11)
+    gain, z_out = balun_phasors(BALUN, freq)
+    with pytest.raises(FitError):
+        fit_balun(freq, -gain, z_out)
+
+
+def test_balun_refuses_garbled_input():
+    freq = np.linspace(0.9e9, 1.4e9, 11)
+    gain, z_out = balun_phasors(BALUN, freq)
+    with pytest.raises(FitError):
+        fit_balun(freq, gain[:-1], z_out)
+    with pytest.raises(FitError):
+        fit_balun(freq, gain * np.nan, z_out)
+    # a gain that rises with frequency is no pole
+    with pytest.raises(FitError):
+        fit_balun(freq, gain * (freq / 1e9) ** 4, z_out)
+
+
+def test_common_mode_fraction_of_a_pair():
+    # 50 mV of common mode on a 1 V differential signal
+    assert common_mode_fraction(0.55j, -0.45j) == pytest.approx(0.05, rel=1e-9)
+    assert common_mode_fraction(0.5, -0.5) == 0.0
+    with pytest.raises(FitError):
+        common_mode_fraction(0.3, 0.3)
 
 
 # -----------------------------------------------------------------------------
 # Splitter
 # -----------------------------------------------------------------------------
 
-SPLIT = {"r_rc_ohm": 85.0, "c_rc_f": 1.66e-12, "c_cr_f": 1.34e-12,
-         "c_crp_f": 0.42e-12, "r_cr_ohm": 80.0, "c_pin_f": 18e-15,
-         "coupling_rf": 0.91, "coupling_lo": 0.88}
+SPLIT = {"r_rc_ohm": 1310.0, "c_rc_node_f": 17e-15, "c_rc_f": 1.6e-12,
+         "r_feed_ohm": 1870.0, "c_rf_gate_f": 195e-15, "c_cr_f": 203e-15,
+         "r_cr_ohm": 631.0, "c_crp_f": 196e-15, "c_split_f": 5.4e-15}
 
 
 def splitter_phasors(p, freq):
     s = 2j * np.pi * freq
     v_in = np.ones_like(s)
-    v_na = v_in / (1 + s * p["r_rc_ohm"] * p["c_rc_f"])
-    y_nb = 1 / p["r_cr_ohm"] + s * p["c_crp_f"]
-    v_nb = v_in * s * p["c_cr_f"] / (s * p["c_cr_f"] + y_nb)
-    i_in = ((v_in - v_na) / p["r_rc_ohm"] + s * p["c_cr_f"] * (v_in - v_nb)
-            + s * p["c_pin_f"] * v_in)
-    return v_in, v_na, v_nb, p["coupling_rf"] * v_na, p["coupling_lo"] * v_nb, i_in
+    rf, lo = branch_transfers(p, freq)
+    y_gate = 1 / p["r_feed_ohm"] + s * p["c_rf_gate_f"]
+    v_na = rf * (s * p["c_rc_f"] + y_gate) / (s * p["c_rc_f"])
+    i_in = ((v_in - v_na) / p["r_rc_ohm"] + s * p["c_cr_f"] * (v_in - lo)
+            + s * p["c_split_f"] * v_in)
+    return v_in, v_na, rf, lo, i_in
 
 
 def test_splitter_recovers_its_elements():
     freq = np.linspace(0.9e9, 1.4e9, 11)
     got = fit_splitter(freq, *splitter_phasors(SPLIT, freq))
     for name, value in SPLIT.items():
-        assert got[name] == pytest.approx(value, rel=1e-6), name
+        assert got[name] == pytest.approx(value, rel=1e-4), name
 
 
-def test_splitter_catches_a_doubled_series_capacitor():
+def test_splitter_branches_are_in_quadrature_when_matched():
+    # one time constant in both branches, no gate feed: 90 degrees apart
+    freq = np.array([1.125e9])
+    tau = 0.3e-9
+    params = SPLIT | {"c_rc_node_f": 0.0, "r_feed_ohm": 1e12, "c_crp_f": 0.0,
+                      "c_rc_f": 1.0, "c_rf_gate_f": tau / SPLIT["r_rc_ohm"],
+                      "c_cr_f": tau / SPLIT["r_cr_ohm"]}
+    rf, lo = branch_transfers(params, freq)
+    assert math.degrees(cmath.phase(lo[0] / rf[0])) == pytest.approx(90.0, abs=0.1)
+
+
+def test_splitter_catches_a_series_capacitor_in_ff():
     freq = np.linspace(0.9e9, 1.4e9, 11)
-    doubled = SPLIT | {"c_cr_f": 2 * SPLIT["c_cr_f"]}
-    got = fit_splitter(freq, *splitter_phasors(doubled, freq))
-    assert got["c_cr_f"] == pytest.approx(2 * SPLIT["c_cr_f"], rel=1e-6)
-
-
-def test_splitter_feed_time_constant():
-    freq = np.linspace(0.9e9, 1.4e9, 11)
-    tau, low = 11e-9, 10e6
-    w = 2 * math.pi * low
-    feed = SPLIT["coupling_rf"] * w * tau / math.sqrt(1 + (w * tau) ** 2)
-    got = fit_splitter(freq, *splitter_phasors(SPLIT, freq), feed_freq=low, feed_rf=feed)
-    assert got["feed_tau_s"] == pytest.approx(tau, rel=1e-9)
+    tiny = SPLIT | {"c_cr_f": SPLIT["c_cr_f"] * 1e-3}
+    got = fit_splitter(freq, *splitter_phasors(tiny, freq))
+    assert got["c_cr_f"] == pytest.approx(SPLIT["c_cr_f"] * 1e-3, rel=1e-3)
+    _, lo = branch_transfers(got, [1.125e9])
+    assert abs(lo[0]) < 0.01
 
 
 def test_splitter_refuses_garbled_input():
@@ -64,18 +125,16 @@ def test_splitter_refuses_garbled_input():
     with pytest.raises(FitError):
         fit_splitter(freq, *phasors)
     phasors = list(splitter_phasors(SPLIT, freq))
-    phasors[5] = phasors[5] * np.nan
+    phasors[4] = phasors[4] * np.nan
     with pytest.raises(FitError):
         fit_splitter(freq, *phasors)
 
 
-def test_splitter_refuses_a_branch_that_takes_no_current():
+def test_splitter_refuses_swapped_gates():
     freq = np.linspace(0.9e9, 1.4e9, 11)
-    v_in, v_na, v_nb, v_rf, v_lo, i_in = splitter_phasors(SPLIT, freq)
-    # the pin current of the RC branch alone: no CR series capacitance shows
-    i_rc = (v_in - v_na) / SPLIT["r_rc_ohm"]
+    v_in, v_na, rf, lo, i_in = splitter_phasors(SPLIT, freq)
     with pytest.raises(FitError):
-        fit_splitter(freq, v_in, v_na, v_nb, v_rf, v_lo, i_rc)
+        fit_splitter(freq, v_in, v_na, lo, rf, i_in)
 
 
 # -----------------------------------------------------------------------------

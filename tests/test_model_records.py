@@ -33,18 +33,21 @@ def test_params_refuse_a_missing_file(tmp_path):
         read_params(tmp_path / "absent.txt")
 
 
-SPLIT = {"r_rc_ohm": 85.0, "c_rc_f": 1.66e-12, "c_cr_f": 1.34e-12, "c_crp_f": 0.42e-12,
-         "r_cr_ohm": 80.0, "coupling_rf": 0.91, "coupling_lo": 0.88}
+SPLIT = {"r_rc_ohm": 1310.0, "c_rc_node_f": 17e-15, "c_rc_f": 1.6e-12,
+         "r_feed_ohm": 1870.0, "c_rf_gate_f": 195e-15, "c_cr_f": 203e-15,
+         "r_cr_ohm": 631.0, "c_crp_f": 196e-15, "c_split_f": 5.4e-15}
 
 
 def test_port_errors_of_a_matched_pair():
-    # equal time constants and couplings: equal amplitudes, 90 degrees apart
+    # equal time constants with the corner at the tone: equal amplitudes,
+    # 90 degrees apart
     tau = 1 / (2 * math.pi * 1.125e9)
-    params = {"r_rc_ohm": 100.0, "c_rc_f": tau / 100, "c_cr_f": tau / 100,
-              "c_crp_f": 0.0, "r_cr_ohm": 100.0, "coupling_rf": 0.9, "coupling_lo": 0.9}
+    params = {"r_rc_ohm": 100.0, "c_rc_node_f": 0.0, "c_rc_f": 1.0, "r_feed_ohm": 1e12,
+              "c_rf_gate_f": tau / 100, "c_cr_f": tau / 100, "c_crp_f": 0.0,
+              "r_cr_ohm": 100.0}
     gain, phase = port_errors(params)
-    assert gain == pytest.approx(0.0, abs=1e-9)
-    assert phase == pytest.approx(90.0, abs=1e-9)
+    assert gain == pytest.approx(0.0, abs=1e-6)
+    assert phase == pytest.approx(90.0, abs=1e-6)
 
 
 def test_sigmas_of_synthetic_samples():
