@@ -20,8 +20,8 @@ from measure.post import PIN_TOL, PIN_VPP  # noqa: E402
 from model.fit import (FitError, balun_transconductance,  # noqa: E402
                        coefficient, common_mode_fraction, fit_balun, fit_buffer,
                        fit_cm, fit_compression, fit_conversion, fit_load,
-                       fit_splitter, lag_from_phase, load_impedance,
-                       offsets_from_points)
+                       fit_splitter, lag_from_phase, large_signal_buffer,
+                       load_impedance, offsets_from_points)
 
 F_REFERENCE    = 1.125e9
 MODEL_TONES    = (1.0e9, 1.05e9, 1.1e9, 1.125e9, 1.15e9, 1.2e9, 1.25e9)
@@ -537,7 +537,8 @@ def characterise_buffer(folder, header, netlist, drive):
     time, cols = waveform(folder / "buffer_large.txt", ("v(outp)", "v(outn)"))
     large = abs(phasor(time, cols["v(outp)"] - cols["v(outn)"], 2 * F_REFERENCE, 1,
                        PERIODS_WHOLE, "buffer_large.txt outp - outn")) / drive
-    params["vsat_buffer_v"] = fit_compression(g2, large, drive)
+    scale, params["vsat_buffer_v"] = large_signal_buffer(g2, large, drive)
+    params["gain_buffer"] *= scale
 
     figures = {"buffer_gain_2f": g2, "buffer_gain_2f_large": large,
                "cmrr_2f_db": 20 * math.log10(g2 / c2)}

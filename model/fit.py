@@ -335,6 +335,22 @@ def fit_compression(small: float, large: float, drive: float,
     return brentq(shortfall, 0.01 * peak, ceiling, xtol=1e-9)
 
 
+def large_signal_buffer(small: float, large: float, drive: float,
+                        expansion_db: float = 2.0, ceiling: float = 10.0) -> tuple:
+    """(gain scale, output limit) that give the buffer its large-signal
+    gain. A buffer whose stages leave saturation at rest gains at a large
+    drive, which no tanh limit gives, so a rise of up to expansion_db
+    scales the mid-band gain instead and leaves the limit at the ceiling."""
+    small, large = (_positive(name, value) for name, value in
+                    (("small-signal gain", small), ("large-signal gain", large)))
+    ratio = large / small
+    if ratio <= 1.0:
+        return 1.0, fit_compression(small, large, drive, ceiling)
+    if 20 * math.log10(ratio) > expansion_db:
+        raise FitError(f"the buffer gains {20 * math.log10(ratio):.2f} dB at a large drive")
+    return ratio, ceiling
+
+
 def cm_transfer(p, freq):
     """Common mode: coupling high-pass, then (g + s d)/(1 + s p), the split
     tails' capacitance making it rise with frequency."""

@@ -4,8 +4,9 @@
 
 // Continuous time only: OpenVAF compiles cross, timer, transition, idtmod and
 // absdelay, but ngspice then gives wrong results, so every delay and filter
-// below is an RC section written with ddt. Internal nodes that carry a signal
-// voltage have a unit conductance to vss.
+// below is an RC section written with ddt. The filter and stage nodes (bh,
+// rfl, gc, bd, bc, s1 to s4, oc) carry a signal voltage on a unit
+// conductance to vss.
 
 `include "constants.vams"
 `include "disciplines.vams"
