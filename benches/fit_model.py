@@ -19,8 +19,8 @@ from measure.harmonics import MeasureError, phasors, pair_figures  # noqa: E402
 from measure.post import PIN_TOL, PIN_VPP  # noqa: E402
 from model.fit import (FitError, balun_transconductance,  # noqa: E402
                        coefficient, common_mode_fraction, fit_balun, fit_buffer,
-                       fit_cm, fit_compression, fit_conversion, fit_load,
-                       fit_splitter, lag_from_phase, large_signal_buffer,
+                       fit_cm, fit_conversion, fit_load,
+                       fit_splitter, lag_from_phase, large_signal_gain,
                        load_impedance, offsets_from_points)
 
 F_REFERENCE    = 1.125e9
@@ -253,10 +253,11 @@ def balun_under_load(folder, header, netlist, params):
     z_out = 1 / (1 / params["r_bal_ohm"] + 2j * math.pi * F_REFERENCE * params["c_bal_f"])
     norton = (out_p - out_n) / z_out + current / 2
     small = abs(complex(balun_transconductance(params, F_REFERENCE)))
-    limit = fit_compression(small, abs(norton) / abs(pin), abs(pin), ceiling=1.0)
+    scale, limit = large_signal_gain(small, abs(norton) / abs(pin), abs(pin), ceiling=1.0)
+    params["gm_bal_s"] *= scale
     gates = {"rf": abs(take("v(rf_p)") - take("v(rf_n)")),
              "lo": abs(take("v(lo_p)") - take("v(lo_n)"))}
-    fitted = {"i_bal_a": limit,
+    fitted = {"i_bal_a": limit, "gm_bal_s": params["gm_bal_s"],
               "cm_fraction_bal": common_mode_fraction(out_p, out_n)}
     figures = {"balun_pin_vpp": 2 * abs(pin),
                "balun_out_vpp": 2 * abs(out_p - out_n),
@@ -537,7 +538,7 @@ def characterise_buffer(folder, header, netlist, drive):
     time, cols = waveform(folder / "buffer_large.txt", ("v(outp)", "v(outn)"))
     large = abs(phasor(time, cols["v(outp)"] - cols["v(outn)"], 2 * F_REFERENCE, 1,
                        PERIODS_WHOLE, "buffer_large.txt outp - outn")) / drive
-    scale, params["vsat_buffer_v"] = large_signal_buffer(g2, large, drive)
+    scale, params["vsat_buffer_v"] = large_signal_gain(g2, large, drive)
     params["gain_buffer"] *= scale
 
     figures = {"buffer_gain_2f": g2, "buffer_gain_2f_large": large,

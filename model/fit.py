@@ -310,15 +310,15 @@ def fit_buffer(freq, h_diff, band=(2.0e9, 2.5e9)) -> dict:
 
 def fit_compression(small: float, large: float, drive: float,
                     ceiling: float = 10.0) -> float:
-    """Output swing limit V of y = V tanh(x / V) from the small-signal gain
-    and the fundamental gain at a drive of the given peak. A gain drop under
+    """Output limit V of y = V tanh(x / V) from the small-signal gain and
+    the fundamental gain at a drive of the given peak. A gain drop under
     0.005 dB gives the ceiling, where the limit no longer shows."""
     small, large, drive = (_positive(name, value) for name, value in
                            (("small-signal gain", small), ("large-signal gain", large),
                             ("drive", drive)))
     ratio = large / small
     if ratio > 1.01:
-        raise FitError(f"the buffer gains {20 * math.log10(ratio):.2f} dB at a large drive")
+        raise FitError(f"the stage gains {20 * math.log10(ratio):.2f} dB at a large drive")
     if ratio >= 10 ** (-0.005 / 20):
         return ceiling
     theta = np.linspace(0, 2 * np.pi, 512, endpoint=False)
@@ -331,23 +331,23 @@ def fit_compression(small: float, large: float, drive: float,
     if shortfall(ceiling) < 0:
         return ceiling
     if shortfall(0.01 * peak) > 0:
-        raise FitError(f"the buffer's gain drop {ratio:.4f} is beyond a tanh limit")
+        raise FitError(f"the gain drop {ratio:.4f} is beyond a tanh limit")
     return brentq(shortfall, 0.01 * peak, ceiling, xtol=1e-9)
 
 
-def large_signal_buffer(small: float, large: float, drive: float,
-                        expansion_db: float = 2.0, ceiling: float = 10.0) -> tuple:
-    """(gain scale, output limit) that give the buffer its large-signal
-    gain. A buffer whose stages leave saturation at rest gains at a large
-    drive, which no tanh limit gives, so a rise of up to expansion_db
-    scales the mid-band gain instead and leaves the limit at the ceiling."""
+def large_signal_gain(small: float, large: float, drive: float,
+                      expansion_db: float = 2.0, ceiling: float = 10.0) -> tuple:
+    """(gain scale, output limit) that give a stage its large-signal gain.
+    A stage whose devices leave saturation at rest gains at a large drive,
+    which no tanh limit gives, so a rise of up to expansion_db scales the
+    small-signal gain instead and leaves the limit at the ceiling."""
     small, large = (_positive(name, value) for name, value in
                     (("small-signal gain", small), ("large-signal gain", large)))
     ratio = large / small
     if ratio <= 1.0:
         return 1.0, fit_compression(small, large, drive, ceiling)
     if 20 * math.log10(ratio) > expansion_db:
-        raise FitError(f"the buffer gains {20 * math.log10(ratio):.2f} dB at a large drive")
+        raise FitError(f"the stage gains {20 * math.log10(ratio):.2f} dB at a large drive")
     return ratio, ceiling
 
 

@@ -12,7 +12,7 @@ from model.fit import (FitError, balun_transconductance, branch_transfers,
                        buffer_transfer, cm_transfer, coefficient,
                        common_mode_fraction, fit_balun, fit_buffer, fit_cm,
                        fit_compression, fit_conversion, fit_load, fit_splitter,
-                       lag_from_phase, large_signal_buffer, load_impedance,
+                       lag_from_phase, large_signal_gain, load_impedance,
                        offsets_from_points, _second_harmonic)
 
 
@@ -269,20 +269,20 @@ def test_compression_refuses_a_gain_rise():
         fit_compression(4.7, 5.0, 0.08)
 
 
-def test_large_signal_buffer_compresses_or_scales():
+def test_large_signal_gain_compresses_or_scales():
     small, drive, limit = 4.7, 0.3, 0.9
     theta = np.linspace(0, 2 * np.pi, 512, endpoint=False)
     y = limit * np.tanh(small * drive * np.sin(theta) / limit)
     large = 2 * np.mean(y * np.sin(theta)) / drive
-    assert large_signal_buffer(small, large, drive) == (1.0, pytest.approx(limit, rel=1e-6))
+    assert large_signal_gain(small, large, drive) == (1.0, pytest.approx(limit, rel=1e-6))
     # 0.8 dB of expansion moves the gain, not the limit
-    scale, ceiling = large_signal_buffer(small, small * 10 ** (0.8 / 20), drive)
+    scale, ceiling = large_signal_gain(small, small * 10 ** (0.8 / 20), drive)
     assert scale == pytest.approx(10 ** (0.8 / 20))
     assert ceiling == 10.0
 
 
-def test_large_signal_buffer_refuses_a_doubled_gain():
+def test_large_signal_gain_refuses_a_doubled_gain():
     with pytest.raises(FitError):
-        large_signal_buffer(4.7, 9.4, 0.3)
+        large_signal_gain(4.7, 9.4, 0.3)
     with pytest.raises(FitError):
-        large_signal_buffer(4.7, -4.7, 0.3)
+        large_signal_gain(4.7, -4.7, 0.3)
