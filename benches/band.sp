@@ -34,18 +34,28 @@ rsrc  src in 50
 xdut  in outp outn trim3 trim2 trim1 trim0 vdd 0 nonda
 xload outp outn vdiv 0 divider_load
 
-.save v(in) v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(xdut.rf) v(xdut.lo)
-+ v(vdd) i(vdd)
+.save v(in) v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(xdut.inp) v(xdut.inn) v(xdut.rf_p) v(xdut.rf_n) v(xdut.lo_p) v(xdut.lo_n)
++ v(xdut.xcore.tail) v(xdut.xcore.da) v(xdut.xcore.db) v(vdd) i(vdd)
 
 .control
 set wr_singlescale
 set wr_vecnames
 set frequencies = ( 1e9 1.125e9 1.25e9 )
 set tones = ( 0 1 2 )
+set megahertz = ( 1000 1125 1250 )
 
 op
 let idd = -i(vdd)*1e3
 echo "idd_static_ma = $&idd"
+
+* Vdsat of the core's tail, lower pair and quad from their bias replicas,
+* which the extracted core does not renumber
+let vdsat = @m.xdut.xbias.xmn3.msky130_fd_pr__nfet_01v8[vdsat]
+set vdsat_tail = $&vdsat
+let vdsat = @m.xdut.xbias.xmn4.msky130_fd_pr__nfet_01v8[vdsat]
+set vdsat_lower = $&vdsat
+let vdsat = @m.xdut.xbias.xmn5.msky130_fd_pr__nfet_01v8[vdsat]
+set vdsat_quad = $&vdsat
 let dc_static = v(outp) - v(outn)
 echo "dc_static_v $&dc_static" > static.dc
 
@@ -67,9 +77,20 @@ foreach position 1 2 3
   * suppression and 0.1 % for the 2f amplitude, at two thirds of the CPU of 2 ps.
   let t_stop = 30n + 8/$fin + 20p
   tran 4p $&t_stop 30n
-  linearize v(in) v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(xdut.rf) v(xdut.lo) v(vdd) i(vdd)
-  wrdata tone_{$tone}.txt v(in) v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(xdut.rf) v(xdut.lo)
+  linearize v(in) v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(xdut.inp) v(xdut.inn) v(xdut.rf_p) v(xdut.rf_n) v(xdut.lo_p) v(xdut.lo_n) v(vdd) i(vdd)
+  wrdata tone_{$tone}.txt v(in) v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(xdut.inp) v(xdut.inn) v(xdut.rf_p) v(xdut.rf_n) v(xdut.lo_p) v(xdut.lo_n)
   echo "fin_hz $fin" > tone_{$tone}.freq
+
+  * saturation margins of the core over the tone
+  set mhz = $megahertz[$position]
+  let margin = vecmin(v(xdut.xcore.tail)) - $vdsat_tail
+  echo "margin_tail_v_{$mhz}mhz = $&margin"
+  let margin = min(vecmin(v(xdut.xcore.da) - v(xdut.xcore.tail)), vecmin(v(xdut.xcore.db) - v(xdut.xcore.tail))) - $vdsat_lower
+  echo "margin_lower_v_{$mhz}mhz = $&margin"
+  let vds_a = min(vecmin(v(xdut.gp) - v(xdut.xcore.da)), vecmin(v(xdut.gn) - v(xdut.xcore.da)))
+  let vds_b = min(vecmin(v(xdut.gp) - v(xdut.xcore.db)), vecmin(v(xdut.gn) - v(xdut.xcore.db)))
+  let margin = min(vds_a, vds_b) - $vdsat_quad
+  echo "margin_quad_v_{$mhz}mhz = $&margin"
 end
 
 * supply power over the last tone's whole periods

@@ -38,7 +38,7 @@ rsrc  src   in 50
 xdut  in outp outn trim3 trim2 trim1 trim0 vdd 0 nonda
 xload outp outn vdiv 0 divider_load
 
-.save v(in) v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(xdut.rf) v(xdut.lo)
+.save v(in) v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(xdut.inp) v(xdut.inn) v(xdut.rf_p) v(xdut.rf_n) v(xdut.lo_p) v(xdut.lo_n)
 + v(vdd) i(vdd)
 
 .control
@@ -78,8 +78,8 @@ foreach position 1 2 3
   * linearised record can otherwise end a rounding step short of the eighth
   let t_stop = 30n + 8/$fin + 20p
   tran 4p $&t_stop 30n
-  linearize v(in) v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(xdut.rf) v(xdut.lo) v(vdd) i(vdd)
-  wrdata tone_{$tone}.txt v(in) v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(xdut.rf) v(xdut.lo)
+  linearize v(in) v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(xdut.inp) v(xdut.inn) v(xdut.rf_p) v(xdut.rf_n) v(xdut.lo_p) v(xdut.lo_n) v(vdd) i(vdd)
+  wrdata tone_{$tone}.txt v(in) v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(xdut.inp) v(xdut.inn) v(xdut.rf_p) v(xdut.rf_n) v(xdut.lo_p) v(xdut.lo_n)
   echo "fin_hz $fin" > tone_{$tone}.freq
 end
 

@@ -34,8 +34,8 @@ rsrc  src in 50
 xdut  in outp outn trim3 trim2 trim1 trim0 vdd 0 nonda
 xload outp outn vdiv 0 divider_load
 
-.save v(in) v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(xdut.rf) v(xdut.lo)
-+ v(xdut.xcore.tail) v(xdut.xcore.da) v(xdut.xcore.db) i(vdd)
+.save v(in) v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(xdut.inp) v(xdut.inn) v(xdut.rf_p) v(xdut.rf_n) v(xdut.lo_p) v(xdut.lo_n)
++ v(xdut.xcore.tail) v(xdut.xcore.da) v(xdut.xcore.db) v(xdut.xbal.s2) i(vdd)
 
 .control
 set wr_singlescale
@@ -45,7 +45,8 @@ set fin = 1.125e9
 * operating point and saturation voltages
 * The core may be extracted, which renumbers its devices, so each Vdsat is
 * read from the bias replica that runs at the same length and current
-* density: xmn3 for the tail, xmn4 for the lower pair, xmn5 for the quad.
+* density: xmn3 for the tail, xmn4 for the lower pair, xmn5 for the quad,
+* and the vbt unit xmn11 for the balun's second tail.
 op
 let vdsat = @m.xdut.xbias.xmn3.msky130_fd_pr__nfet_01v8[vdsat]
 set vdsat_tail = $&vdsat
@@ -53,6 +54,8 @@ let vdsat = @m.xdut.xbias.xmn4.msky130_fd_pr__nfet_01v8[vdsat]
 set vdsat_lower = $&vdsat
 let vdsat = @m.xdut.xbias.xmn5.msky130_fd_pr__nfet_01v8[vdsat]
 set vdsat_quad = $&vdsat
+let vdsat = @m.xdut.xbias.xmn11.msky130_fd_pr__nfet_01v8[vdsat]
+set vdsat_balun = $&vdsat
 let idd = -i(vdd)*1e3
 echo "idd_static_ma = $&idd"
 
@@ -70,8 +73,8 @@ reset
 * suppression and 0.1 % for the 2f amplitude, at two thirds of the CPU of 2 ps.
 let t_stop = 30n + 8/$fin + 20p
 tran 4p $&t_stop 30n
-linearize v(in) v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(xdut.rf) v(xdut.lo)
-wrdata tone_0.txt v(in) v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(xdut.rf) v(xdut.lo)
+linearize v(in) v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(xdut.inp) v(xdut.inn) v(xdut.rf_p) v(xdut.rf_n) v(xdut.lo_p) v(xdut.lo_n)
+wrdata tone_0.txt v(in) v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(xdut.inp) v(xdut.inn) v(xdut.rf_p) v(xdut.rf_n) v(xdut.lo_p) v(xdut.lo_n)
 echo "fin_hz $fin" > tone_0.freq
 
 * saturation margins over the run
@@ -86,5 +89,7 @@ let vds_quad = min(vecmin(v(xdut.gp) - v(xdut.xcore.da)), vecmin(v(xdut.gn) - v(
 let vds_other = min(vecmin(v(xdut.gp) - v(xdut.xcore.db)), vecmin(v(xdut.gn) - v(xdut.xcore.db)))
 let margin = min(vds_quad, vds_other) - $vdsat_quad
 echo "margin_quad_v = $&margin"
+let margin = vecmin(v(xdut.xbal.s2)) - $vdsat_balun
+echo "margin_balun_tail_v = $&margin"
 .endc
 .end

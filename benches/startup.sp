@@ -49,8 +49,9 @@ set num_threads=1
 * then reads as the 10 us window observed after the 90 % point, which fails the 5 us
 * limit.
 
-* The gates count as biased after the last sample at which any of rf, rf_ref, lo
-* and lo_ref lies more than 5 mV from its value at the end of the run. vb_lo sits a
+* The gates count as biased after the last sample at which any gate behind a feed
+* (the core's rf_p, rf_n, lo_p and lo_n, the balun's g1, g2, h_p and h_n) lies more
+* than 5 mV from its value at the end of the run. vb_lo sits a
 * fixed drop below vdd, so on the slow ramp it follows the last 10 % of the supply
 * until 100 us, and the gates of that ramp are timed from the end of the ramp.
 * A run of 40 us after the fast ramp moved no gate by more than 0.1 mV beyond the
@@ -78,8 +79,15 @@ set start_unit_fast = "$&start_unit_fast_us"
 print start_unit_fast_us
 
 let last_fast    = length(time) - 1
-let outside_fast = (abs(v(xdut.rf) - v(xdut.rf)[last_fast]) gt 5m) + (abs(v(xdut.rf_ref) - v(xdut.rf_ref)[last_fast]) gt 5m)
-let outside_fast = outside_fast + (abs(v(xdut.lo) - v(xdut.lo)[last_fast]) gt 5m) + (abs(v(xdut.lo_ref) - v(xdut.lo_ref)[last_fast]) gt 5m)
+let outside_fast = 0*time
+let outside_fast = outside_fast + (abs(v(xdut.rf_p) - v(xdut.rf_p)[last_fast]) gt 5m)
+let outside_fast = outside_fast + (abs(v(xdut.rf_n) - v(xdut.rf_n)[last_fast]) gt 5m)
+let outside_fast = outside_fast + (abs(v(xdut.lo_p) - v(xdut.lo_p)[last_fast]) gt 5m)
+let outside_fast = outside_fast + (abs(v(xdut.lo_n) - v(xdut.lo_n)[last_fast]) gt 5m)
+let outside_fast = outside_fast + (abs(v(xdut.xbal.g1) - v(xdut.xbal.g1)[last_fast]) gt 5m)
+let outside_fast = outside_fast + (abs(v(xdut.xbal.g2) - v(xdut.xbal.g2)[last_fast]) gt 5m)
+let outside_fast = outside_fast + (abs(v(xdut.xbal.h_p) - v(xdut.xbal.h_p)[last_fast]) gt 5m)
+let outside_fast = outside_fast + (abs(v(xdut.xbal.h_n) - v(xdut.xbal.h_n)[last_fast]) gt 5m)
 let gates_fast   = vecmax(time * (outside_fast gt 0) * late_fast) - t90_fast
 if gates_fast < 0
   let gates_fast = 0
@@ -112,8 +120,15 @@ let start_unit_slow_us = unit_slow * 1e6
 print start_unit_slow_us
 
 let last_slow    = length(time) - 1
-let outside_slow = (abs(v(xdut.rf) - v(xdut.rf)[last_slow]) gt 5m) + (abs(v(xdut.rf_ref) - v(xdut.rf_ref)[last_slow]) gt 5m)
-let outside_slow = outside_slow + (abs(v(xdut.lo) - v(xdut.lo)[last_slow]) gt 5m) + (abs(v(xdut.lo_ref) - v(xdut.lo_ref)[last_slow]) gt 5m)
+let outside_slow = 0*time
+let outside_slow = outside_slow + (abs(v(xdut.rf_p) - v(xdut.rf_p)[last_slow]) gt 5m)
+let outside_slow = outside_slow + (abs(v(xdut.rf_n) - v(xdut.rf_n)[last_slow]) gt 5m)
+let outside_slow = outside_slow + (abs(v(xdut.lo_p) - v(xdut.lo_p)[last_slow]) gt 5m)
+let outside_slow = outside_slow + (abs(v(xdut.lo_n) - v(xdut.lo_n)[last_slow]) gt 5m)
+let outside_slow = outside_slow + (abs(v(xdut.xbal.g1) - v(xdut.xbal.g1)[last_slow]) gt 5m)
+let outside_slow = outside_slow + (abs(v(xdut.xbal.g2) - v(xdut.xbal.g2)[last_slow]) gt 5m)
+let outside_slow = outside_slow + (abs(v(xdut.xbal.h_p) - v(xdut.xbal.h_p)[last_slow]) gt 5m)
+let outside_slow = outside_slow + (abs(v(xdut.xbal.h_n) - v(xdut.xbal.h_n)[last_slow]) gt 5m)
 let gates_slow   = vecmax(time * (outside_slow gt 0) * (time ge t100_slow)) - t100_slow
 if gates_slow < 0
   let gates_slow = 0

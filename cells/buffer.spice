@@ -31,33 +31,33 @@ xccm vbcm vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 * Stage 1, degenerated
 * -----------------------------------------------------------------------------
 
-* gm near 4.9 mS at 0.42 mA, L at minimum for speed; the width of the old
+* gm near 4.2 mS at 0.3 mA, L at minimum for speed; the width of the old
 * 0.64 mA pair keeps the load on gp,gn and a Vgs low enough for the tails
 xm1  d1n bp s1p vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4
 + ad=3.48 as=5.22 pd=25.2 ps=37.7
 xm2  d1p bn s1n vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4
 + ad=3.48 as=5.22 pd=25.2 ps=37.7
 
-* 615 ohm between the sources for a stage DC gain near 0.84; it carries no
+* 820 ohm between the sources for a stage DC gain near 0.84; it carries no
 * bias current, so it costs no headroom
-xr1  s1p s1n vss sky130_fd_pr__res_high_po w=2.85 l=4.14
+xr1  s1p s1n vss sky130_fd_pr__res_high_po w=2.85 l=5.92
 
-* 0.4 pF bypass: zero near 0.65 GHz, so 2f sees the gain that the DC gain
+* 0.3 pF bypass: zero near 0.65 GHz, so 2f sees the gain that the DC gain
 * gives away
-xc1  s1p s1n sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xc1  s1p s1n sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 
-* split tails, 8 bias units a side
-xm3a s1p vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4
-+ ad=2.32 as=3.48 pd=17.2 ps=25.7
-xm3b s1n vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4
-+ ad=2.32 as=3.48 pd=17.2 ps=25.7
+* split tails, 6 bias units a side
+xm3a s1p vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=4
++ ad=1.74 as=2.61 pd=13.2 ps=19.7
+xm3b s1n vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=4
++ ad=1.74 as=2.61 pd=13.2 ps=19.7
 
-* 500 ohm loads, 0.21 V drop at typical and 0.30 V at ss, 1.7 V, 105 C with
+* 667 ohm loads, 0.21 V drop at typical and 0.30 V at ss, 1.7 V, 105 C with
 * low resistors, so stage 2's tails keep 0.12 V over their Vdsat there
-xr5  vdd d1p vss sky130_fd_pr__res_high_po w=2.85 l=7.51
-xr6  vdd d1p vss sky130_fd_pr__res_high_po w=2.85 l=7.51
-xr7  vdd d1n vss sky130_fd_pr__res_high_po w=2.85 l=7.51
-xr8  vdd d1n vss sky130_fd_pr__res_high_po w=2.85 l=7.51
+xr5  vdd d1p vss sky130_fd_pr__res_high_po w=2.85 l=10.42
+xr6  vdd d1p vss sky130_fd_pr__res_high_po w=2.85 l=10.42
+xr7  vdd d1n vss sky130_fd_pr__res_high_po w=2.85 l=10.42
+xr8  vdd d1n vss sky130_fd_pr__res_high_po w=2.85 l=10.42
 
 * -----------------------------------------------------------------------------
 * Stage 2, degenerated
@@ -69,23 +69,23 @@ xm4  outn d1p s2p vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4
 xm5  outp d1n s2n vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4
 + ad=5.8 as=8.7 pd=41.2 ps=61.7
 
-* 1.07 kohm for a stage DC gain near 1.15, and the buffer's near 0.97
-xr9  s2p s2n vss sky130_fd_pr__res_high_po w=2.85 l=8.13
+* 1.43 kohm for a stage DC gain near 1.15, and the buffer's near 0.97
+xr9  s2p s2n vss sky130_fd_pr__res_high_po w=2.85 l=11.25
 
-* 0.5 pF bypass, a little more than stage 1's, for the 2f gain at ff_hot
-xc2  s2p s2n sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* 0.38 pF bypass, a little more than stage 1's, for the 2f gain at ff_hot
+xc2  s2p s2n sky130_fd_pr__cap_mim_m3_1 w=13.9 l=13.9
 
-* split tails, 8 bias units a side
-xm6a s2p vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4
-+ ad=2.32 as=3.48 pd=17.2 ps=25.7
-xm6b s2n vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4
-+ ad=2.32 as=3.48 pd=17.2 ps=25.7
+* split tails, 6 bias units a side
+xm6a s2p vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=4
++ ad=1.74 as=2.61 pd=13.2 ps=19.7
+xm6b s2n vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=4
++ ad=1.74 as=2.61 pd=13.2 ps=19.7
 
-* 1 kohm loads put the output common mode near 1.4 V
-xr13 vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=16.28
-xr14 vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=16.28
-xr15 vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=16.28
-xr16 vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=16.28
+* 1.33 kohm loads put the output common mode near 1.4 V
+xr13 vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=22.12
+xr14 vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=22.12
+xr15 vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=22.12
+xr16 vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=22.12
 
 * -----------------------------------------------------------------------------
 * Wire loads

@@ -8,10 +8,10 @@
 * Tail
 * -----------------------------------------------------------------------------
 
-* 20 bias units, 1.0 mA, because the differential drive gives more 2f at
+* 18 bias units, 0.9 mA, because the differential drive gives more 2f at
 * gp,gn than the buffer needs and the balun takes the current
-xm0  tail vbn vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4
-+ ad=5.8 as=8.7 pd=41.2 ps=61.7
+xm0  tail vbn vss vss sky130_fd_pr__nfet_01v8 w=36 l=0.5 nf=4
++ ad=5.22 as=7.83 pd=37.2 ps=55.7
 
 * -----------------------------------------------------------------------------
 * Lower pair
@@ -45,14 +45,14 @@ xm6  gp lo_n db vss sky130_fd_pr__nfet_01v8 w=80 l=0.35 nf=8
 * Loads
 * -----------------------------------------------------------------------------
 
-* 900 ohm a side as four parallel 3.6 kohm units, so the contact heads'
-* mismatch averages down; 0.5 mA gives the 0.45 V drop
-xr1  vdd gp vss sky130_fd_pr__res_high_po w=5.73 l=62.2
-xr2  vdd gp vss sky130_fd_pr__res_high_po w=5.73 l=62.2
-xr3  vdd gp vss sky130_fd_pr__res_high_po w=5.73 l=62.2
-xr4  vdd gp vss sky130_fd_pr__res_high_po w=5.73 l=62.2
-xr5  vdd gn vss sky130_fd_pr__res_high_po w=5.73 l=62.2
-xr6  vdd gn vss sky130_fd_pr__res_high_po w=5.73 l=62.2
-xr7  vdd gn vss sky130_fd_pr__res_high_po w=5.73 l=62.2
-xr8  vdd gn vss sky130_fd_pr__res_high_po w=5.73 l=62.2
+* 1 kohm a side as four parallel 4 kohm units, so the contact heads'
+* mismatch averages down; 0.45 mA gives the 0.45 V drop
+xr1  vdd gp vss sky130_fd_pr__res_high_po w=5.73 l=69.3
+xr2  vdd gp vss sky130_fd_pr__res_high_po w=5.73 l=69.3
+xr3  vdd gp vss sky130_fd_pr__res_high_po w=5.73 l=69.3
+xr4  vdd gp vss sky130_fd_pr__res_high_po w=5.73 l=69.3
+xr5  vdd gn vss sky130_fd_pr__res_high_po w=5.73 l=69.3
+xr6  vdd gn vss sky130_fd_pr__res_high_po w=5.73 l=69.3
+xr7  vdd gn vss sky130_fd_pr__res_high_po w=5.73 l=69.3
+xr8  vdd gn vss sky130_fd_pr__res_high_po w=5.73 l=69.3
 .ends gilbert

@@ -8,7 +8,7 @@
 
 # W is the total width, as in cells/gilbert.spice, and unit_nf the fingers of
 # one drawn unit
-set tail_w          40
+set tail_w          36
 set tail_l          0.5
 set tail_nf         4
 set tail_unit_nf    2
@@ -23,7 +23,7 @@ set quad_l          0.35
 set quad_nf         8
 set quad_unit_nf    4
 
-set load_l          62.2
+set load_l          69.3
 set load_count      4
 
 # -----------------------------------------------------------------------------

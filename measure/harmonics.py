@@ -52,8 +52,12 @@ COLUMNS = {
     "outn": "v(outn)",
     "gp": "v(xdut.gp)",
     "gn": "v(xdut.gn)",
-    "rf": "v(xdut.rf)",
-    "lo": "v(xdut.lo)",
+    "inp": "v(xdut.inp)",
+    "inn": "v(xdut.inn)",
+    "rf_p": "v(xdut.rf_p)",
+    "rf_n": "v(xdut.rf_n)",
+    "lo_p": "v(xdut.lo_p)",
+    "lo_n": "v(xdut.lo_n)",
 }
 
 # figures of one tone, in the order the function bench prints them
@@ -70,6 +74,9 @@ FUNCTION_FIGURES = (
     "cm_ratio_gp",
     "rf_mv",
     "lo_mv",
+    "balun_mv",
+    "gate_cm_pct",
+    "rf_peak_mv",
     "quad_error_deg",
     "buffer_gain",
 )
@@ -454,7 +461,14 @@ def tone_figures(tone_or_phasors, source: str | None = None) -> dict:
     gate = pair_figures(ph["gp"], ph["gn"], f"{source} gp/gn")
     d_out = abs(ph["outp"][2] - ph["outn"][2])
     d_gp = abs(ph["gp"][2] - ph["gn"][2])
-    quad = quadrature_error_deg(ph["rf"][1], ph["lo"][1], source)
+    rf = ph["rf_p"][1] - ph["rf_n"][1]
+    lo = ph["lo_p"][1] - ph["lo_n"][1]
+    balun = ph["inp"][1] - ph["inn"][1]
+    quad = quadrature_error_deg(rf, lo, source)
+    cm_rf = _ratio(abs(ph["rf_p"][1] + ph["rf_n"][1]) / 2, abs(rf),
+                   f"{source}: common mode of the rf gates")
+    cm_lo = _ratio(abs(ph["lo_p"][1] + ph["lo_n"][1]) / 2, abs(lo),
+                   f"{source}: common mode of the lo gates")
     fig = {
         "pin_vpp": 2 * abs(ph["in"][1]),
         "vout_2f_vpp": out["vout_2f_vpp"],
@@ -466,8 +480,11 @@ def tone_figures(tone_or_phasors, source: str | None = None) -> dict:
         "cm_ratio_out": out["cm_ratio"],
         "gp_2f_vpp": gate["vout_2f_vpp"],
         "cm_ratio_gp": gate["cm_ratio"],
-        "rf_mv": 1e3 * abs(ph["rf"][1]),
-        "lo_mv": 1e3 * abs(ph["lo"][1]),
+        "rf_mv": 1e3 * abs(rf),
+        "lo_mv": 1e3 * abs(lo),
+        "balun_mv": 1e3 * abs(balun),
+        "gate_cm_pct": 100 * max(cm_rf, cm_lo),
+        "rf_peak_mv": 1e3 * max(abs(ph["rf_p"][1]), abs(ph["rf_n"][1])),
         "quad_error_deg": abs(quad),
         "buffer_gain": _ratio(d_out, d_gp, f"{source}: buffer gain"),
     }
@@ -481,15 +498,17 @@ def tone_figures(tone_or_phasors, source: str | None = None) -> dict:
 # Worst over several tones
 # ---------------------------------------------------------------------------
 
-_WORST_MIN = ("vout_2f_vpp", "fund_supp_dbc")
-_WORST_MAX = ("dc_running_mv",)
+_WORST_MIN = ("vout_2f_vpp", "fund_supp_dbc", "rf_mv", "lo_mv", "balun_mv",
+              "gate_swing_mv")
+_WORST_MAX = ("dc_running_mv", "gate_cm_pct", "rf_peak_mv")
 _WORST_SIGNED = ("imbalance_signed_db", "phase_signed_deg", "duty_error_signed_pct",
                  "imbalance_db", "phase_error_deg")
 
 
 def worst(name: str, values) -> float:
-    """Worst of one figure over several tones: the minimum for vout_2f_vpp
-    and fund_supp_dbc, the maximum for dc_running_mv, the value of largest
+    """Worst of one figure over several tones: the minimum for vout_2f_vpp,
+    fund_supp_dbc and the gate and balun swings, the maximum for
+    dc_running_mv, gate_cm_pct and rf_peak_mv, the value of largest
     magnitude (sign kept; on a tie the positive one) for imbalance, phase
     and duty figures."""
     values = [float(v) for v in values]

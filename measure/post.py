@@ -23,6 +23,7 @@ PIN_TOL = 0.01                   # the pin must see 400 mVpp within 1 %
 BAND_ROW = ("vout_2f_vpp", "fund_supp_dbc", "imbalance_db",
             "imbalance_signed_db", "phase_error_deg", "phase_signed_deg")
 RUNNING_FIGURES = ("dc_running_mv", "duty_error_signed_pct")
+DRIVE_FIGURES = ("rf_mv", "lo_mv", "balun_mv", "gate_cm_pct", "rf_peak_mv")
 GAIN_TONE_HZ = 1.25e9            # buffer_gain_2g5: 1.25 GHz in, 2.5 GHz out
 GAIN_TONE_TOL = 0.005
 STATIC_FILE = "static.dc"        # outp - outn at the operating point, input static
@@ -93,6 +94,10 @@ def _figures_band(tones: list, folder: str) -> list:
                  [fig["duty_error_signed_pct"] for _, fig in per_tone])
     lines += [("dc_running_mv", dc), ("duty_error_pct", abs(duty)),
               ("duty_error_signed_pct", duty)]
+    for name in DRIVE_FIGURES:
+        lines.append((name, worst(name, [fig[name] for _, fig in per_tone])))
+    lines.append(("gate_swing_mv", worst("gate_swing_mv", [
+        min(fig["rf_mv"], fig["lo_mv"]) for _, fig in per_tone])))
     pins = [fig["pin_vpp"] for _, fig in per_tone]
     lines.append(("pin_vpp", max(pins, key=lambda v: (abs(v - PIN_VPP), v))))
     gain = [fig["buffer_gain"] for tone, fig in per_tone

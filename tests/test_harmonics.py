@@ -200,8 +200,12 @@ def test_quadrature_error_sign_and_magnitude():
 def make_tone(t, path="synthetic"):
     s = {
         "in": 0.9 + 0.2 * np.sin(W * t),                       # 0.4 Vpp
-        "rf": 0.75 + cos(t, 0.150, 50),
-        "lo": 0.75 + cos(t, 0.140, 50 - 93),                   # 3 deg late
+        "inp": 1.2 + cos(t, 0.280, 20) + cos(t, 0.004, 110),
+        "inn": 1.2 + cos(t, 0.280, 200) + cos(t, 0.004, 110),  # 560 mV apart
+        "rf_p": 1.15 + cos(t, 0.075, 50) + cos(t, 0.003, 0),
+        "rf_n": 1.15 + cos(t, 0.075, 230) + cos(t, 0.003, 0),  # 2 % common
+        "lo_p": 1.6 + cos(t, 0.070, 50 - 93),                  # 3 deg late
+        "lo_n": 1.6 + cos(t, 0.070, 230 - 93),
         "gp": 1.4 + cos(t, 0.10, 0, 2) + cos(t, 0.01, 0, 1) + cos(t, 0.06, 9, 4),
         "gn": 1.4 + cos(t, 0.10, 180, 2) + cos(t, 0.01, 0, 1) + cos(t, 0.06, 99, 4),
         "outp": 1.2 + cos(t, 0.15, 40, 2) + cos(t, 0.0015, 0, 1)
@@ -228,6 +232,11 @@ def test_tone_figures_full():
     assert fig["cm_ratio_gp"] == pytest.approx(0.0, abs=1e-6)
     assert fig["rf_mv"] == pytest.approx(150.0, rel=1e-6)
     assert fig["lo_mv"] == pytest.approx(140.0, rel=1e-6)
+    assert fig["balun_mv"] == pytest.approx(560.0, rel=1e-6)
+    assert fig["gate_cm_pct"] == pytest.approx(2.0, rel=1e-5)
+    rf_p = abs(0.075 * cmath.exp(1j * math.radians(50)) + 0.003)
+    rf_n = abs(0.075 * cmath.exp(1j * math.radians(230)) + 0.003)
+    assert fig["rf_peak_mv"] == pytest.approx(1e3 * max(rf_p, rf_n), rel=1e-6)
     assert fig["quad_error_deg"] == pytest.approx(3.0, abs=1e-5)
     assert fig["buffer_gain"] == pytest.approx(d2 / 0.2, rel=1e-6)
     assert all(math.isfinite(v) for v in fig.values())
@@ -383,9 +392,9 @@ def test_empty_file(tmp_path):
 
 
 def test_header_without_needed_column(tmp_path):
-    wave = write_files(tmp_path, header=HEADER.replace("v(xdut.lo)", "v(xdut.lq)"))
+    wave = write_files(tmp_path, header=HEADER.replace("v(xdut.lo_n)", "v(xdut.lq_n)"))
     msg = file_error(wave)
-    assert "lacks" in msg and "v(xdut.lo)" in msg
+    assert "lacks" in msg and "v(xdut.lo_n)" in msg
 
 
 def test_no_header(tmp_path):
