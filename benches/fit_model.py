@@ -2,6 +2,7 @@
 # fit_model.py  Model parameters from the blocks, band and agreement
 # =============================================================================
 
+import cmath
 import math
 import re
 import sys
@@ -17,11 +18,13 @@ sys.path.insert(0, str(ROOT))
 import model  # noqa: E402
 from measure.harmonics import MeasureError, phasors, pair_figures  # noqa: E402
 from measure.post import PIN_TOL, PIN_VPP  # noqa: E402
-from model.fit import (FitError, balun_transconductance,  # noqa: E402
+from model.fit import (FitError, balun_load_admittance,  # noqa: E402
+                       balun_second_harmonic, balun_transconductance,
                        coefficient, common_mode_fraction, fit_balun, fit_buffer,
                        fit_cm, fit_conversion, fit_load,
                        fit_splitter, lag_from_phase, large_signal_gain,
-                       load_impedance, offsets_from_points)
+                       load_impedance, offsets_from_points,
+                       relative_second_harmonic)
 
 F_REFERENCE    = 1.125e9
 MODEL_TONES    = (1.0e9, 1.05e9, 1.1e9, 1.125e9, 1.15e9, 1.2e9, 1.25e9)
@@ -212,8 +215,9 @@ def characterise_balun(folder, header, netlist):
 
 def balun_under_load(folder, header, netlist, params):
     """The balun driving the splitter and the core at the reference tone:
-    its output current sets the compression, and the gates' amplitudes
-    set the multiplier's drive points."""
+    its output current sets the compression, the gates' amplitudes set the
+    multiplier's drive points, and the output's f and 2f phasors are
+    returned for the 2f term."""
     probes = ("v(in)", "v(inp)", "v(inn)", "i(vmp)", "i(vmn)",
               "v(rf_p)", "v(rf_n)", "v(lo_p)", "v(lo_n)")
     lines = head("NONDA model bench, balun under load", header, netlist) + [
@@ -244,8 +248,8 @@ def balun_under_load(folder, header, netlist, params):
     ]
     simulate(folder, "balun_load", lines)
     time, cols = waveform(folder / "balun_load.txt", probes)
-    take = lambda name: phasor(time, cols[name] - np.mean(cols[name]), F_REFERENCE, 1,
-                               PERIODS_BALUN, f"balun_load.txt {name}")
+    take = lambda name, k=1: phasor(time, cols[name] - np.mean(cols[name]), F_REFERENCE, k,
+                                    PERIODS_BALUN, f"balun_load.txt {name}")
     pin = take("v(in)")
     out_p, out_n = take("v(inp)"), take("v(inn)")
     # i(vmp) flows from the balun into the splitter
@@ -257,13 +261,17 @@ def balun_under_load(folder, header, netlist, params):
     params["gm_bal_s"] *= scale
     gates = {"rf": abs(take("v(rf_p)") - take("v(rf_n)")),
              "lo": abs(take("v(lo_p)") - take("v(lo_n)"))}
+    output = (out_p - out_n, take("v(inp)", 2) - take("v(inn)", 2))
+    second = relative_second_harmonic(*output)
     fitted = {"i_bal_a": limit, "gm_bal_s": params["gm_bal_s"],
               "cm_fraction_bal": common_mode_fraction(out_p, out_n)}
     figures = {"balun_pin_vpp": 2 * abs(pin),
                "balun_out_vpp": 2 * abs(out_p - out_n),
                "balun_gain_db": 20 * math.log10(abs(out_p - out_n) / abs(pin)),
-               "balun_compression_db": 20 * math.log10(small * abs(pin) / abs(norton))}
-    return fitted, gates, figures
+               "balun_compression_db": 20 * math.log10(small * abs(pin) / abs(norton)),
+               "balun_2f_pct": 100 * abs(second),
+               "balun_2f_deg": math.degrees(cmath.phase(second))}
+    return fitted, gates, figures, output
 
 
 # -----------------------------------------------------------------------------
@@ -579,14 +587,15 @@ def source_lines():
 
 
 # columns of a tone file, and the pairs whose differences are the core's
-# output and its two driven ports
+# output, its two driven ports and the balun's output
 WHOLE_COLUMNS = ("v(in)", "v(outp)", "v(outn)", "v(xdut.gp)", "v(xdut.gn)",
-                 "v(xdut.rf_p)", "v(xdut.rf_n)", "v(xdut.lo_p)", "v(xdut.lo_n)")
+                 "v(xdut.rf_p)", "v(xdut.rf_n)", "v(xdut.lo_p)", "v(xdut.lo_n)",
+                 "v(xdut.inp)", "v(xdut.inn)")
 WHOLE_PROBES  = (("v(xdut.gp)", "v(xdut.gn)"), ("v(xdut.rf_p)", "v(xdut.rf_n)"),
-                 ("v(xdut.lo_p)", "v(xdut.lo_n)"))
+                 ("v(xdut.lo_p)", "v(xdut.lo_n)"), ("v(xdut.inp)", "v(xdut.inn)"))
 MODEL_COLUMNS = ("v(in)", "v(outp)", "v(outn)", "nmodel#gd", "nmodel#grf",
-                 "nmodel#nb")
-MODEL_PROBES  = (("nmodel#gd",), ("nmodel#grf",), ("nmodel#nb",))
+                 "nmodel#nb", "nmodel#bal")
+MODEL_PROBES  = (("nmodel#gd",), ("nmodel#grf",), ("nmodel#nb",), ("nmodel#bal",))
 
 
 def tone_figures(path, freq, columns, probes):
@@ -605,10 +614,15 @@ def tone_figures(path, freq, columns, probes):
     except MeasureError as exc:
         fail(str(exc))
     signal = lambda pair: cols[pair[0]] - (cols[pair[1]] if len(pair) == 2 else 0)
-    output, rf, lo = probes
+    output, rf, lo, balun = probes
     figures["gp_2f_vpp"] = 2 * abs(take(signal(output), 2, "gp - gn"))
     figures["rf_mv"] = 1e3 * abs(take(signal(rf), 1, "rf"))
     figures["lo_mv"] = 1e3 * abs(take(signal(lo), 1, "lo"))
+
+    # 2f against f at the balun's output and at both gates
+    for name, pair in (("balun", balun), ("rf", rf), ("lo", lo)):
+        first, second = (take(signal(pair), k, name) for k in (1, 2))
+        figures[f"{name}_2f_pct"] = 100 * abs(second) / abs(first)
     figures["pin_vpp"] = pin
     return figures
 
@@ -686,9 +700,13 @@ def main():
 
     try:
         balun = characterise_balun(folder, header, netlist)
-        compression, gates, balun_figures = balun_under_load(folder, header, netlist, balun)
+        compression, gates, balun_figures, output = balun_under_load(folder, header,
+                                                                     netlist, balun)
         balun |= compression
         splitter = characterise_splitter(folder, header, netlist)
+        admittance = [complex(balun_load_admittance(balun, splitter, k * F_REFERENCE))
+                      for k in (1, 2)]
+        balun |= balun_second_harmonic(*output, *admittance)
         multiplier, core = characterise_multiplier(folder, header, netlist, gates,
                                                    balun["cm_fraction_bal"])
         buffer, stage = characterise_buffer(folder, header, netlist,
@@ -712,11 +730,17 @@ def main():
         print(f"model_fund_supp_dbc_{mhz}mhz = {figures['fund_supp_dbc']:.6g}")
     for name, value in balun_figures.items() | core.items() | stage.items():
         print(f"{name} = {value:.6g}")
-    for name in ("gp_2f_vpp", "rf_mv", "lo_mv"):
+    print(f"h2_bal_pct = {100 * balun['h2_bal']:.6g}")
+    print(f"h2_bal_deg = {balun['h2_bal_deg']:.6g}")
+    for name in ("gp_2f_vpp", "rf_mv", "lo_mv", "balun_2f_pct", "rf_2f_pct", "lo_2f_pct"):
         print(f"model_{name} = {reference[name]:.6g}")
         print(f"transistor_{name} = {whole[name]:.6g}")
     print(f"transistor_2f_vpp = {whole['vout_2f_vpp']:.6g}")
     print(f"transistor_fund_supp_dbc = {whole['fund_supp_dbc']:.6g}")
+
+    # nominal suppression at the reference tone, model against transistors
+    print(f"model_supp_dbc = {reference['fund_supp_dbc']:.6g}")
+    print(f"transistor_supp_dbc = {whole['fund_supp_dbc']:.6g}")
     print(f"error_signed_db = {error_db:.4f}")
     print(f"error_db = {abs(error_db):.4f}")
     print(f"vout_2f_vpp = {min(f['vout_2f_vpp'] for _, f in tones):.6g}")

@@ -79,6 +79,35 @@ def balun_transconductance(params: dict, freq):
     return params["gm_bal_s"] / (1 + s * params["tau_bal_s"])
 
 
+def relative_second_harmonic(first: complex, second: complex) -> complex:
+    """2f phasor against the fundamental's amplitude, its phase taken less
+    twice the fundamental's, so that it does not depend on the time origin."""
+    first, second = complex(first), complex(second)
+    if not (cmath.isfinite(first) and cmath.isfinite(second)):
+        raise FitError("a harmonic phasor is not finite")
+    if first == 0:
+        raise FitError("no fundamental to take the 2f against")
+    return second * abs(first) / first ** 2
+
+
+def balun_second_harmonic(first: complex, second: complex, y_first: complex,
+                          y_second: complex, ceiling: float = 0.2) -> dict:
+    """The balun's 2f output current against its fundamental, from the
+    differential voltage phasors at inp,inn under load and the admittance
+    that the model loads its output with at f and at 2f."""
+    y_first, y_second = complex(y_first), complex(y_second)
+    if not (cmath.isfinite(y_first) and cmath.isfinite(y_second)):
+        raise FitError("a balun load admittance is not finite")
+    if y_first == 0 or y_second == 0:
+        raise FitError("a balun load admittance is zero")
+    voltage = relative_second_harmonic(first, second)
+    if abs(voltage) > ceiling:
+        raise FitError(f"the balun's 2f is {100 * abs(voltage):.1f} % of its fundamental, "
+                       "more than a distortion term")
+    current = voltage * y_second * abs(y_first) / y_first ** 2
+    return {"h2_bal": abs(current), "h2_bal_deg": math.degrees(cmath.phase(current))}
+
+
 def common_mode_fraction(plus: complex, minus: complex) -> float:
     """Common mode against the differential signal of a pair of phasors."""
     differential = complex(plus) - complex(minus)
@@ -154,6 +183,21 @@ def branch_transfers(params: dict, freq):
     y_cr = s * params["c_cr_f"]
     lo = y_cr / (y_cr + 1 / params["r_cr_ohm"] + s * params["c_crp_f"])
     return na * gate_per_na, lo
+
+
+def balun_load_admittance(balun: dict, splitter: dict, freq):
+    """Differential admittance on the model's balun node: its own output
+    R parallel C, the splitter's input capacitance and both branches."""
+    s = 2j * np.pi * np.asarray(freq, dtype=float)
+    y_gate = 1 / splitter["r_feed_ohm"] + s * splitter["c_rf_gate_f"]
+    y_series = s * splitter["c_rc_f"]
+    y_na = s * splitter["c_rc_node_f"] + y_series * y_gate / (y_series + y_gate)
+    y_rc = y_na / (1 + splitter["r_rc_ohm"] * y_na)
+    y_cr_series = s * splitter["c_cr_f"]
+    y_cr_shunt = 1 / splitter["r_cr_ohm"] + s * splitter["c_crp_f"]
+    y_cr = y_cr_series * y_cr_shunt / (y_cr_series + y_cr_shunt)
+    return (1 / balun["r_bal_ohm"] + s * (balun["c_bal_f"] + splitter["c_split_f"])
+            + y_rc + y_cr)
 
 
 # -----------------------------------------------------------------------------

@@ -6,7 +6,7 @@
 // absdelay, but ngspice then gives wrong results, so every delay and filter
 // below is an RC section written with ddt. The filter and stage nodes (bh,
 // rfl, gc, bd, bc, s1 to s4, oc) carry a signal voltage on a unit
-// conductance to vss.
+// conductance to vss, and env carries a current in amperes the same way.
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -14,7 +14,7 @@
 module nonda(in, outp, outn, vdd, vss);
     inout in, outp, outn, vdd, vss;
     electrical in, outp, outn, vdd, vss;
-    electrical bh, bal, na, nb, grf, rfl, gd, gc, bd, bc, s1, s2, s3, s4, oc;
+    electrical bh, env, bal, na, nb, grf, rfl, gd, gc, bd, bc, s1, s2, s3, s4, oc;
 
     // Nodes bal, na, nb, grf and gd carry differential voltages, and the
     // impedances on them are differential, twice those of one side.
@@ -31,6 +31,9 @@ module nonda(in, outp, outn, vdd, vss);
     parameter real r_bal_ohm            = 1200.0  from (0:inf);
     parameter real c_bal_f              = 0.1e-12 from [0:inf);
     parameter real cm_fraction_bal      = 0.0     from [0:inf);
+    parameter real h2_bal               = 0.0     from [0:inf);
+    parameter real h2_bal_deg           = 0.0;
+    parameter real h2_envelope_s        = 2e-9    from (0:inf);
 
     // -------------------------------------------------------------------------
     // Splitter
@@ -87,6 +90,7 @@ module nonda(in, outp, outn, vdd, vss);
     parameter real vcm_out_v            = 1.4;
     parameter real supply_a             = 4.4e-3  from [0:inf);
 
+    real x_bal, y_bal, power_bal, i_lim, phase_h2, i_h2;
     real v_rf, v_lo, v_lo_raw, shift, gain_port;
     real t_rf, t_a, t_b, i_full, i_mult, i_leak, v_dc, v_od, v_oc;
 
@@ -101,8 +105,24 @@ module nonda(in, outp, outn, vdd, vss);
         // Both stages limit, so one tanh on the output current stands for
         // them; the pole ahead of it keeps the small-signal phase.
         I(bh, vss) <+ V(bh, vss) + tau_bal_s * ddt(V(bh, vss)) - V(in, vss);
+        x_bal = V(bh, vss);
+        i_lim = i_bal_a * tanh(gm_bal_s * x_bal / i_bal_a);
+
+        // The output current's differential 2f is a product term: bh and
+        // its quadrature form a unit phasor whose square turns at 2f with no
+        // DC and no dependence on the drive level. Its amplitude follows the
+        // limiter's fundamental, averaged on env, and h2_bal_deg is its
+        // phase less twice the fundamental's.
+        y_bal     = -ddt(x_bal) / (2.0 * `M_PI * center_hz);
+        power_bal = x_bal * x_bal + y_bal * y_bal + 1e-9;
+        I(env, vss) <+ V(env, vss) + h2_envelope_s * ddt(V(env, vss))
+                       - 2.0 * i_lim * x_bal / sqrt(power_bal);
+        phase_h2  = h2_bal_deg * `M_PI / 180.0;
+        i_h2      = h2_bal * V(env, vss) * ((x_bal * x_bal - y_bal * y_bal) * cos(phase_h2)
+                    - 2.0 * x_bal * y_bal * sin(phase_h2)) / power_bal;
+
         I(bal, vss) <+ V(bal, vss) / r_bal_ohm + c_bal_f * ddt(V(bal, vss))
-                       - i_bal_a * tanh(gm_bal_s * V(bh, vss) / i_bal_a);
+                       - i_lim - i_h2;
 
         // ---------------------------------------------------------------------
         // RC and CR branches, loads of the balun

@@ -8,12 +8,15 @@ import math
 import numpy as np
 import pytest
 
-from model.fit import (FitError, balun_transconductance, branch_transfers,
+from measure.harmonics import phasors
+from model.fit import (FitError, balun_load_admittance, balun_second_harmonic,
+                       balun_transconductance, branch_transfers,
                        buffer_transfer, cm_transfer, coefficient,
                        common_mode_fraction, fit_balun, fit_buffer, fit_cm,
                        fit_compression, fit_conversion, fit_load, fit_splitter,
                        lag_from_phase, large_signal_gain, load_impedance,
-                       offsets_from_points, _second_harmonic)
+                       offsets_from_points, relative_second_harmonic,
+                       _second_harmonic)
 
 
 # -----------------------------------------------------------------------------
@@ -135,6 +138,88 @@ def test_splitter_refuses_swapped_gates():
     v_in, v_na, rf, lo, i_in = splitter_phasors(SPLIT, freq)
     with pytest.raises(FitError):
         fit_splitter(freq, v_in, v_na, lo, rf, i_in)
+
+
+# -----------------------------------------------------------------------------
+# Balun second harmonic
+# -----------------------------------------------------------------------------
+
+def two_tones(amplitude, phase, ratio, phase_2f, delay=0.0, freq=1.125e9):
+    """Phasors at f and 2f of a cos(w t + p) + r a cos(2 w t + 2 p + q),
+    taken after a delay of the time origin."""
+    time = np.linspace(0, 8 / freq, 8 * 256 + 1)
+    w = 2 * np.pi * freq * (time - delay)
+    x = (amplitude * np.cos(w + phase)
+         + ratio * amplitude * np.cos(2 * w + 2 * phase + phase_2f))
+    found = phasors(time, x, freq, (1, 2), 8, "two tones")
+    return found[1], found[2]
+
+
+def test_relative_2f_ignores_the_time_origin():
+    for delay in (0.0, 0.11e-9, 0.37e-9):
+        got = relative_second_harmonic(*two_tones(0.58, 0.4, 0.0125, 2.3, delay))
+        assert abs(got) == pytest.approx(0.0125, rel=1e-6)
+        assert cmath.phase(got) == pytest.approx(2.3, abs=1e-6)
+
+
+def test_relative_2f_follows_the_pair_polarity():
+    # swapping inp and inn negates both tones, which turns the 2f by 180 degrees
+    first, second = two_tones(0.58, 0.4, 0.0125, 0.5)
+    got = relative_second_harmonic(-first, -second)
+    assert cmath.phase(got) == pytest.approx(0.5 - math.pi, abs=1e-6)
+
+
+def test_relative_2f_refuses_garbled_input():
+    with pytest.raises(FitError):
+        relative_second_harmonic(0j, 1e-3)
+    with pytest.raises(FitError):
+        relative_second_harmonic(complex("nan"), 1e-3)
+
+
+def test_balun_load_is_its_output_and_the_splitter_input():
+    freq = np.linspace(0.9e9, 2.8e9, 12)
+    s = 2j * np.pi * freq
+    _, _, _, _, i_in = splitter_phasors(SPLIT, freq)
+    expected = 1 / BALUN["r_bal_ohm"] + s * BALUN["c_bal_f"] + i_in
+    got = balun_load_admittance(BALUN, SPLIT, freq)
+    assert np.allclose(got, expected, rtol=1e-12, atol=0)
+
+
+def test_balun_2f_current_from_its_voltage_under_load():
+    # a Norton current with 1.5 % of 2f at 40 degrees, into known loads
+    y_first, y_second = 2.1e-3 + 1.3e-3j, 1.9e-3 + 3.4e-3j
+    current = {1: cmath.rect(2.2e-3, 0.7),
+               2: cmath.rect(0.015 * 2.2e-3, 1.4 + math.radians(40))}
+    got = balun_second_harmonic(current[1] / y_first, current[2] / y_second,
+                                y_first, y_second)
+    assert got["h2_bal"] == pytest.approx(0.015, rel=1e-9)
+    assert got["h2_bal_deg"] == pytest.approx(40.0, abs=1e-6)
+
+    # a doubled 2f and a negated one
+    doubled = balun_second_harmonic(current[1] / y_first, 2 * current[2] / y_second,
+                                    y_first, y_second)
+    assert doubled["h2_bal"] == pytest.approx(0.030, rel=1e-9)
+    negated = balun_second_harmonic(current[1] / y_first, -current[2] / y_second,
+                                    y_first, y_second)
+    assert negated["h2_bal_deg"] == pytest.approx(40.0 - 180.0, abs=1e-6)
+
+    # the loads at f and at 2f taken the wrong way round
+    swapped = balun_second_harmonic(current[1] / y_first, current[2] / y_second,
+                                    y_second, y_first)
+    assert abs(swapped["h2_bal_deg"] - 40.0) > 10.0
+
+
+def test_balun_2f_refuses_garbled_input():
+    y = 2e-3 + 1e-3j
+    with pytest.raises(FitError):
+        balun_second_harmonic(0j, 1e-3, y, y)
+    with pytest.raises(FitError):
+        balun_second_harmonic(0.5, 1e-3, y, 0j)
+    with pytest.raises(FitError):
+        balun_second_harmonic(0.5, 1e-3, y, complex("inf"))
+    # a 2f as large as the fundamental is a wrong column, not distortion
+    with pytest.raises(FitError):
+        balun_second_harmonic(0.5, 0.5, y, y)
 
 
 # -----------------------------------------------------------------------------
