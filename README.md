@@ -91,8 +91,9 @@ The core alone is signed off in `signoff/gilbert.toml` (SIGNOFF PASS in the
 same run): zero DRC errors in KLayout and Magic, an LVS match, and its 2f
 rows on the extracted netlist (section 7). The planted faults were caught:
 quad_uncrossed fails function_typical, startup_disabled fails startup,
-cr_cap_in_ff fails model_band (42 mVpp from the model at tt in a run of the
-patched copy), and dummy_tied fails LVS.
+cr_cap_in_ff fails model_band (in a run of the patched copy at tt the
+conversion fit misses its drive points and the model bench stops), and
+dummy_tied fails LVS.
 
 Two rows are open. The fundamental suppression over mismatch misses in one
 sample of 100 (23.7 dBc at ss_hot, 1.25 GHz). The lower pair's mismatch sets
@@ -341,7 +342,8 @@ as a parameter), compiled with OpenVAF. It has one section for each block:
 
 | Section | Content |
 |---|---|
-| splitter | RC and CR branches as real R and C at the pin, the gate coupling and its feed, the gates' second harmonic formed on each branch's impedance, port gain and phase error |
+| balun | pin load, a pole and one tanh limiter as a Norton source into R parallel C, its common mode at f, and its differential 2f |
+| splitter | differential RC and CR branches as real R and C between the balun's output and the gates, with the gates' load and feeds, port gain and phase error |
 | multiplier | Gilbert product of tanh pairs with the rf, quad-a and quad-b offsets, conversion gain and both ports' compression, the lower pair's lag as an all-pass, the lo leak of the single-ended drive, the differential load at gp,gn and the common-mode 2f |
 | buffer | AC coupling, two equal degenerated stages with their load poles, output compression, common-mode path, output load mismatch, offset and trim step, output common mode and supply current |
 
@@ -350,8 +352,9 @@ they compile in OpenVAF but give wrong results in ngspice. Each filter is an
 RC section written with `ddt`.
 
 The model bench (`benches/fit_model.py`) takes every parameter from block
-simulations at the run's corner: the splitter from an AC run of the whole
-doubler (pin current, branch nodes and gates), the multiplier's load by AC,
+simulations at the run's corner: the balun by AC and by one transient under
+the splitter and core load, the splitter by AC from an ideal differential
+drive with the core on its gates, the multiplier's load by AC,
 its port offsets from four operating points and its conversion from three
 short transients with the driven gates forced and the twin gates on the
 splitter, and the buffer by AC, three operating points over the trim code and
@@ -360,11 +363,19 @@ to 1.25 GHz, with the pin levelled to 400 mVpp, and the whole doubler in
 transistors at 1.125 GHz. A fit that cannot take a parameter stops the bench.
 The agreement rows are met at the five locked corners, where the model's 2f
 output lies 0.09 to 0.40 dB above that of the whole doubler with the core
-extracted (CI run of section 2). The model's
-nominal fundamental suppression agrees less well, because the ports' second
-harmonic that sets most of the nominal leak comes out about 20 % under the
-transistors' (`doc/failures.rst`, entry 26), so its suppression over
-mismatch is a guide to the spread only. `doc/model.rst` gives the figures.
+extracted (CI run of section 2).
+
+The nominal leak comes mostly from the balun's differential 2f, which the
+core mixes with the clock into f at gp,gn. The model takes that 2f from the
+transient under load as a share of the fundamental and a phase (2f phase less
+twice the fundamental's) at inp,inn, and turns it into the Norton current that
+gives this voltage on the model's own balun load. The splitter then carries it
+to the gates. The bench prints the 2f share at the balun's output and at both
+gates for the model and the transistors, and the nominal suppression at
+1.125 GHz of both (`model_supp_dbc`, `transistor_supp_dbc`). The model's
+suppression is a guide only, because its lo leak term is fitted from the
+core's f output under an ideal drive, which also holds the drawn core's own
+feedthrough. `doc/model.rst` gives the figures.
 
 `make model` runs the model bench at the five locked corners and at 20 seeds
 at typical, then the long records on the model alone: the pin amplitude from
