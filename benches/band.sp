@@ -77,9 +77,6 @@ foreach position 1 2 3
   * suppression and 0.1 % for the 2f amplitude, at two thirds of the CPU of 2 ps.
   let t_stop = 30n + 8/$fin + 20p
   tran 4p $&t_stop 30n
-  linearize v(in) v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(xdut.inp) v(xdut.inn) v(xdut.rf_p) v(xdut.rf_n) v(xdut.lo_p) v(xdut.lo_n) v(vdd) i(vdd)
-  wrdata tone_{$tone}.txt v(in) v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(xdut.inp) v(xdut.inn) v(xdut.rf_p) v(xdut.rf_n) v(xdut.lo_p) v(xdut.lo_n)
-  echo "fin_hz $fin" > tone_{$tone}.freq
 
   * saturation margins of the core over the tone
   set mhz = $megahertz[$position]
@@ -91,6 +88,11 @@ foreach position 1 2 3
   let vds_b = min(vecmin(v(xdut.gp) - v(xdut.xcore.db)), vecmin(v(xdut.gn) - v(xdut.xcore.db)))
   let margin = min(vds_a, vds_b) - $vdsat_quad
   echo "margin_quad_v_{$mhz}mhz = $&margin"
+
+  linearize v(in) v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(xdut.inp) v(xdut.inn) v(xdut.rf_p) v(xdut.rf_n) v(xdut.lo_p) v(xdut.lo_n) v(vdd) i(vdd)
+  wrdata tone_{$tone}.txt v(in) v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(xdut.inp) v(xdut.inn) v(xdut.rf_p) v(xdut.rf_n) v(xdut.lo_p) v(xdut.lo_n)
+  echo "fin_hz $fin" > tone_{$tone}.freq
+
 end
 
 * supply power over the last tone's whole periods

@@ -114,7 +114,7 @@ def deck(title, header, probed):
 .include "{probed}"
 
 vdd        vdd           0             {{vdd}}
-xdut       vbn vb_rf vb_lo vbu vdd 0 vr_gate vr_gate_xmp9 ngate ngate_pair {PROBED}
+xdut       vbn vbt vb_in vb_rf vb_lo vbu vdd 0 vr_gate vr_gate_xmp9 ngate ngate_pair {PROBED}
 
 * probes
 vloop_vr   vr_gate_xmp9  vr_gate       dc 0 ac 0
