@@ -83,7 +83,7 @@ xmn5    vb_lo      vb_lo      lo_source  vss     sky130_fd_pr__nfet_01v8 w=3.3 l
 + ad=0.957 as=0.957 pd=7.24 ps=7.24
 xmp7    lo_source  vr_gate    vdd        vdd     sky130_fd_pr__pfet_01v8 w=5.48 l=1        ; V/R share of the quad source voltage
 + ad=1.5892 as=1.5892 pd=11.54 ps=11.54
-xrtp    lo_source  vss        vss                sky130_fd_pr__res_high_po w=0.69 l=75.25  ; 36.0 kohm, 0.76 V at typical
+xrtp    lo_source  vss        vss                sky130_fd_pr__res_high_po w=0.69 l=62  ; 36.0 kohm, 0.76 V at typical
 
 * -----------------------------------------------------------------------------
 * V/R reference

@@ -23,8 +23,8 @@ xrb2 vbcm bn vss sky130_fd_pr__res_high_po w=1.41 l=10.8
 * 1.7 V, 105 C with low resistors. A divider holds that share at every corner,
 * where a tail unit through a resistor dropped most at ss hot with low
 * resistors, just where the tails need the room. 33 uA at 1.8 V.
-xrct vdd vbcm vss sky130_fd_pr__res_high_po w=0.69 l=9.92
-xrcb vbcm vss vss sky130_fd_pr__res_high_po w=0.69 l=105.04
+xrct vdd vbcm vss sky130_fd_pr__res_high_po w=0.69 l=15.9
+xrcb vbcm vss vss sky130_fd_pr__res_high_po w=0.69 l=168.1
 xccm vbcm vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * -----------------------------------------------------------------------------
@@ -40,11 +40,11 @@ xm2  d1p bn s1n vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4
 
 * 820 ohm between the sources for a stage DC gain near 0.84; it carries no
 * bias current, so it costs no headroom
-xr1  s1p s1n vss sky130_fd_pr__res_high_po w=2.85 l=5.92
+xr1  s1p s1n vss sky130_fd_pr__res_high_po w=2.85 l=7.99
 
 * 0.3 pF bypass: zero near 0.65 GHz, so 2f sees the gain that the DC gain
 * gives away
-xc1  s1p s1n sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+xc1  s1p s1n sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
 
 * split tails, 6 bias units a side
 xm3a s1p vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=4
@@ -70,16 +70,16 @@ xm5  outp d1n s2n vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4
 + ad=5.8 as=8.7 pd=41.2 ps=61.7
 
 * 1.43 kohm for a stage DC gain near 1.15, and the buffer's near 0.97
-xr9  s2p s2n vss sky130_fd_pr__res_high_po w=2.85 l=11.25
+xr9  s2p s2n vss sky130_fd_pr__res_high_po w=2.85 l=17.5
 
 * 0.38 pF bypass, a little more than stage 1's, for the 2f gain at ff_hot
-xc2  s2p s2n sky130_fd_pr__cap_mim_m3_1 w=13.9 l=13.9
+xc2  s2p s2n sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
-* split tails, 6 bias units a side
-xm6a s2p vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=4
-+ ad=1.74 as=2.61 pd=13.2 ps=19.7
-xm6b s2n vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=4
-+ ad=1.74 as=2.61 pd=13.2 ps=19.7
+* split tails, 7 bias units a side
+xm6a s2p vbn vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.5 nf=4
++ ad=2.03 as=3.05 pd=15.2 ps=22.7
+xm6b s2n vbn vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.5 nf=4
++ ad=2.03 as=3.05 pd=15.2 ps=22.7
 
 * 1.33 kohm loads put the output common mode near 1.4 V
 xr13 vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=22.12

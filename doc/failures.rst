@@ -583,3 +583,69 @@ nb, ahead of the lag, the model gives 0.015 at -17 degrees, 36 dBc at
 that the model reads optimistic there. The spread over the corners is in
 ``doc/model.rst``, and the model's suppression is used as a guide to the
 spread over mismatch, not in place of the transistor runs.
+
+27. A balun of one pair driven on one gate leaves 2f between its outputs
+-------------------------------------------------------------------------
+
+The first balun was one resistor-loaded pair with the pin on one gate. Its
+tail node followed the driven gate at f, so the tail's current moved at f
+and multiplied the steering into a differential 2f, and the pair's common
+mode at its outputs was 16 % of the differential swing. Driving the
+splitter and core from ideal differential sources through 300 ohm showed
+which of the two matters (own probe decks, schematic, tt, 1.125 GHz): 4 %
+of common mode at f at the gates left 58 dBc of suppression, while 3 % of
+differential 2f left 31 to 34 dBc, because the core mixes the 2f with f
+back into f. A second, limiting stage was added, AC-coupled from the
+first so that the first stage's rectified DC cannot move its crossings.
+
+28. The first balun stage's shared tail and bandwidth set the leak at ss
+------------------------------------------------------------------------
+
+With the second stage in place the whole doubler gave 55 dBc at tt but 30
+to 33 dBc nominal at ss_hot, ss_cold and ss_hot_lowrc at 1.25 GHz, and 26
+to 29 dBc for mismatch samples at ss_hot (own probe decks, schematic). The
+balun's output still carried 1.5 to 2.5 % of differential 2f there,
+because the second stage did not limit: the first stage's output pole,
+set by its 1.6 kohm loads and the second stage's gates, sat near 0.7 GHz
+at ss_hot. Splitting the first stage's tail with 200 ohm between the
+sources removed the tail-times-steering product, and a 1.2 mA first stage
+with 1 kohm loads drives the second into limiting at every corner. The
+nominal suppression at ss_hot_lowrc rose from 30 to 39 dBc and at ss_hot
+from 35 to 44 dBc at 1.25 GHz (own probe decks, schematic). The current
+came from the buffer (1.7 to 1.3 mA) and the core (1.6 to 0.9 mA), whose
+2f at gp,gn is two to four times the single-ended design's.
+
+29. The interstage coupling settled too slowly for the band bench
+-----------------------------------------------------------------
+
+With 1.25 pF and 2.1 kohm between the balun's stages, the first stage's
+DC step at the clock's start decayed with about 7 ns at ss_hot, and the
+rf gates, whose coupling is a high-pass of about 5 ns, followed its
+decay. A mismatch sample then read 27.2 dBc after the bench's 30 ns of
+settling and 30.3 dBc after 80 ns (own probe decks, schematic, ss_hot,
+1.25 GHz, seed 2). A 0.45 pF coupling settles in about 1.5 ns and gave
+28.9 dBc at 30 ns for the same sample.
+
+30. The rf gate's feed made the RC branch lead by 12 degrees
+------------------------------------------------------------
+
+The rf gate took its DC through 1 kohm, which shunts the gate's 0.45 pF
+and so shortens the RC branch's time constant to that of R_a in parallel
+with the feed. The gates were 77.4 degrees apart at tt and 1.125 GHz
+(function bench, core extracted) against the 90 that the RC-CR network is
+there to give. The feed is now 2 kohm behind a 2 pF coupling, and R_a and
+the CR branch's shunt resistor are set for equal time constants with the
+feed counted. The gates are 88 to 91 degrees apart over the five corners.
+
+31. The buffer rectified the larger 2f into a running DC
+--------------------------------------------------------
+
+With two to four times the 2f at gp,gn the buffer compressed it, and the
+2f's own even harmonic made the compression leave a DC at the output: 5.3
+mV at tt and up to 7.3 mV over 20 samples against 3 mV (band bench at tt,
+core extracted). The DC did not follow the DC at gp,gn, which moved from
+55 to 246 mV as the gates' phase was swept from 74.5 to 97.8 degrees
+while the output's stayed between 4.5 and 6.2 mV (own probe decks,
+schematic). Both buffer stages now have 1.5 times the degeneration with
+smaller bypass capacitors, and the running DC is 1.4 mV at tt and at most
+1.9 mV over the 20 samples.

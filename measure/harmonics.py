@@ -76,6 +76,8 @@ FUNCTION_FIGURES = (
     "lo_mv",
     "balun_mv",
     "gate_cm_pct",
+    "balun_2f_pct",
+    "gate_2f_pct",
     "rf_peak_mv",
     "quad_error_deg",
     "buffer_gain",
@@ -464,6 +466,9 @@ def tone_figures(tone_or_phasors, source: str | None = None) -> dict:
     rf = ph["rf_p"][1] - ph["rf_n"][1]
     lo = ph["lo_p"][1] - ph["lo_n"][1]
     balun = ph["inp"][1] - ph["inn"][1]
+    balun_2f = ph["inp"][2] - ph["inn"][2]
+    rf_2f = ph["rf_p"][2] - ph["rf_n"][2]
+    lo_2f = ph["lo_p"][2] - ph["lo_n"][2]
     quad = quadrature_error_deg(rf, lo, source)
     cm_rf = _ratio(abs(ph["rf_p"][1] + ph["rf_n"][1]) / 2, abs(rf),
                    f"{source}: common mode of the rf gates")
@@ -484,6 +489,10 @@ def tone_figures(tone_or_phasors, source: str | None = None) -> dict:
         "lo_mv": 1e3 * abs(lo),
         "balun_mv": 1e3 * abs(balun),
         "gate_cm_pct": 100 * max(cm_rf, cm_lo),
+        "balun_2f_pct": 100 * _ratio(abs(balun_2f), abs(balun),
+                                     f"{source}: balun 2f share"),
+        "gate_2f_pct": 100 * max(_ratio(abs(rf_2f), abs(rf), f"{source}: rf 2f share"),
+                                 _ratio(abs(lo_2f), abs(lo), f"{source}: lo 2f share")),
         "rf_peak_mv": 1e3 * max(abs(ph["rf_p"][1]), abs(ph["rf_n"][1])),
         "quad_error_deg": abs(quad),
         "buffer_gain": _ratio(d_out, d_gp, f"{source}: buffer gain"),
@@ -500,7 +509,8 @@ def tone_figures(tone_or_phasors, source: str | None = None) -> dict:
 
 _WORST_MIN = ("vout_2f_vpp", "fund_supp_dbc", "rf_mv", "lo_mv", "balun_mv",
               "gate_swing_mv")
-_WORST_MAX = ("dc_running_mv", "gate_cm_pct", "rf_peak_mv")
+_WORST_MAX = ("dc_running_mv", "gate_cm_pct", "rf_peak_mv", "balun_2f_pct",
+              "gate_2f_pct")
 _WORST_SIGNED = ("imbalance_signed_db", "phase_signed_deg", "duty_error_signed_pct",
                  "imbalance_db", "phase_error_deg")
 
@@ -508,7 +518,7 @@ _WORST_SIGNED = ("imbalance_signed_db", "phase_signed_deg", "duty_error_signed_p
 def worst(name: str, values) -> float:
     """Worst of one figure over several tones: the minimum for vout_2f_vpp,
     fund_supp_dbc and the gate and balun swings, the maximum for
-    dc_running_mv, gate_cm_pct and rf_peak_mv, the value of largest
+    dc_running_mv, gate_cm_pct, the 2f shares and rf_peak_mv, the value of largest
     magnitude (sign kept; on a tie the positive one) for imbalance, phase
     and duty figures."""
     values = [float(v) for v in values]

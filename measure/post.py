@@ -23,7 +23,8 @@ PIN_TOL = 0.01                   # the pin must see 400 mVpp within 1 %
 BAND_ROW = ("vout_2f_vpp", "fund_supp_dbc", "imbalance_db",
             "imbalance_signed_db", "phase_error_deg", "phase_signed_deg")
 RUNNING_FIGURES = ("dc_running_mv", "duty_error_signed_pct")
-DRIVE_FIGURES = ("rf_mv", "lo_mv", "balun_mv", "gate_cm_pct", "rf_peak_mv")
+DRIVE_FIGURES = ("rf_mv", "lo_mv", "balun_mv", "gate_cm_pct", "balun_2f_pct",
+                 "gate_2f_pct", "rf_peak_mv")
 GAIN_TONE_HZ = 1.25e9            # buffer_gain_2g5: 1.25 GHz in, 2.5 GHz out
 GAIN_TONE_TOL = 0.005
 STATIC_FILE = "static.dc"        # outp - outn at the operating point, input static

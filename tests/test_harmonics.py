@@ -204,8 +204,8 @@ def make_tone(t, path="synthetic"):
         "inn": 1.2 + cos(t, 0.280, 200) + cos(t, 0.004, 110),  # 560 mV apart
         "rf_p": 1.15 + cos(t, 0.075, 50) + cos(t, 0.003, 0),
         "rf_n": 1.15 + cos(t, 0.075, 230) + cos(t, 0.003, 0),  # 2 % common
-        "lo_p": 1.6 + cos(t, 0.070, 50 - 93),                  # 3 deg late
-        "lo_n": 1.6 + cos(t, 0.070, 230 - 93),
+        "lo_p": 1.6 + cos(t, 0.070, 50 - 93) + cos(t, 0.0014, 10, 2),
+        "lo_n": 1.6 + cos(t, 0.070, 230 - 93) + cos(t, 0.0014, 190, 2),
         "gp": 1.4 + cos(t, 0.10, 0, 2) + cos(t, 0.01, 0, 1) + cos(t, 0.06, 9, 4),
         "gn": 1.4 + cos(t, 0.10, 180, 2) + cos(t, 0.01, 0, 1) + cos(t, 0.06, 99, 4),
         "outp": 1.2 + cos(t, 0.15, 40, 2) + cos(t, 0.0015, 0, 1)
@@ -234,6 +234,8 @@ def test_tone_figures_full():
     assert fig["lo_mv"] == pytest.approx(140.0, rel=1e-6)
     assert fig["balun_mv"] == pytest.approx(560.0, rel=1e-6)
     assert fig["gate_cm_pct"] == pytest.approx(2.0, rel=1e-5)
+    assert fig["balun_2f_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert fig["gate_2f_pct"] == pytest.approx(2.0, rel=1e-5)     # lo's 2.8 mV on 140
     rf_p = abs(0.075 * cmath.exp(1j * math.radians(50)) + 0.003)
     rf_n = abs(0.075 * cmath.exp(1j * math.radians(230)) + 0.003)
     assert fig["rf_peak_mv"] == pytest.approx(1e3 * max(rf_p, rf_n), rel=1e-6)

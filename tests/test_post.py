@@ -32,6 +32,7 @@ TOL = {"pin_vpp": 1e-5, "vout_2f_vpp": 1e-5, "fund_supp_dbc": 2e-3,
        "cm_ratio_out": 1e-5, "gp_2f_vpp": 1e-5, "cm_ratio_gp": 1e-5,
        "rf_mv": 1e-3, "lo_mv": 1e-3, "quad_error_deg": 1e-3,
        "balun_mv": 1e-3, "gate_cm_pct": 1e-4, "rf_peak_mv": 1e-3,
+       "balun_2f_pct": 1e-4, "gate_2f_pct": 1e-4,
        "buffer_gain": 1e-4, "dc_running_mv": 1e-4,
        "duty_error_signed_pct": 2e-3}
 
@@ -70,8 +71,9 @@ def test_band_ok():
     row = ["vout_2f_vpp", "fund_supp_dbc", "imbalance_db",
            "imbalance_signed_db", "phase_error_deg", "phase_signed_deg",
            "dc_running_mv", "duty_error_pct", "duty_error_signed_pct",
-           "rf_mv", "lo_mv", "balun_mv", "gate_cm_pct", "rf_peak_mv",
-           "gate_swing_mv", "pin_vpp", "buffer_gain_2g5"]
+           "rf_mv", "lo_mv", "balun_mv", "gate_cm_pct", "balun_2f_pct",
+           "gate_2f_pct", "rf_peak_mv", "gate_swing_mv", "pin_vpp",
+           "buffer_gain_2g5"]
     per_tone = [f"{n}_{mhz}mhz" for mhz in (1000, 1125, 1250)
                 for n in FUNCTION_FIGURES + post.RUNNING_FIGURES]
     assert list(fig) == per_tone + row
@@ -98,6 +100,9 @@ def test_band_ok():
     assert fig["gate_swing_mv"] == pytest.approx(200.0, abs=1e-3)
     assert fig["balun_mv"] == pytest.approx(500.0, abs=1e-3)
     assert fig["gate_cm_pct"] == pytest.approx(3.0, abs=1e-4)
+    # 2f shares: the balun's worst at 1125 MHz, the gates' (rf there) too
+    assert fig["balun_2f_pct"] == pytest.approx(2.0, abs=1e-4)
+    assert fig["gate_2f_pct"] == pytest.approx(1.1, abs=1e-4)
     peaks = [fig[f"rf_peak_mv_{mhz}mhz"] for mhz in (1000, 1125, 1250)]
     assert fig["rf_peak_mv"] == max(peaks)
 
