@@ -38,13 +38,14 @@ xm1  d1n bp s1p vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4
 xm2  d1p bn s1n vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4
 + ad=3.48 as=5.22 pd=25.2 ps=37.7
 
-* 820 ohm between the sources for a stage DC gain near 0.84; it carries no
-* bias current, so it costs no headroom
-xr1  s1p s1n vss sky130_fd_pr__res_high_po w=2.85 l=7.99
+* 1 kohm between the sources for a DC gain that keeps the held trim code
+* valid; it carries no bias current, so it costs no headroom. The bypass is
+* small, because a stage that compresses the 2f at gp,gn turns the 2f's own
+* even harmonic into a running DC.
+xr1  s1p s1n vss sky130_fd_pr__res_high_po w=2.85 l=7.5
 
-* 0.3 pF bypass: zero near 0.65 GHz, so 2f sees the gain that the DC gain
-* gives away
-xc1  s1p s1n sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
+* 0.13 pF bypass, zero near 1.2 GHz
+xc1  s1p s1n sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
 
 * split tails, 6 bias units a side
 xm3a s1p vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=4
@@ -52,12 +53,12 @@ xm3a s1p vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=4
 xm3b s1n vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=4
 + ad=1.74 as=2.61 pd=13.2 ps=19.7
 
-* 667 ohm loads, 0.21 V drop at typical and 0.30 V at ss, 1.7 V, 105 C with
-* low resistors, so stage 2's tails keep 0.12 V over their Vdsat there
-xr5  vdd d1p vss sky130_fd_pr__res_high_po w=2.85 l=10.42
-xr6  vdd d1p vss sky130_fd_pr__res_high_po w=2.85 l=10.42
-xr7  vdd d1n vss sky130_fd_pr__res_high_po w=2.85 l=10.42
-xr8  vdd d1n vss sky130_fd_pr__res_high_po w=2.85 l=10.42
+* 730 ohm loads, 0.22 V drop at typical, so stage 2's tails keep their
+* Vdsat at ss, 1.7 V, 105 C with low resistors
+xr5  vdd d1p vss sky130_fd_pr__res_high_po w=2.85 l=11.5
+xr6  vdd d1p vss sky130_fd_pr__res_high_po w=2.85 l=11.5
+xr7  vdd d1n vss sky130_fd_pr__res_high_po w=2.85 l=11.5
+xr8  vdd d1n vss sky130_fd_pr__res_high_po w=2.85 l=11.5
 
 * -----------------------------------------------------------------------------
 * Stage 2, degenerated
@@ -69,10 +70,11 @@ xm4  outn d1p s2p vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4
 xm5  outp d1n s2n vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4
 + ad=5.8 as=8.7 pd=41.2 ps=61.7
 
-* 1.43 kohm for a stage DC gain near 1.15, and the buffer's near 0.97
-xr9  s2p s2n vss sky130_fd_pr__res_high_po w=2.85 l=17.5
+* 1.85 kohm, for the same reasons as stage 1's; the buffer's DC gain from
+* bp,bn is 0.83 to 1.09 over the five corners
+xr9  s2p s2n vss sky130_fd_pr__res_high_po w=2.85 l=14.96
 
-* 0.38 pF bypass, a little more than stage 1's, for the 2f gain at ff_hot
+* 0.13 pF bypass
 xc2  s2p s2n sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * split tails, 7 bias units a side
@@ -81,11 +83,11 @@ xm6a s2p vbn vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.5 nf=4
 xm6b s2n vbn vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.5 nf=4
 + ad=2.03 as=3.05 pd=15.2 ps=22.7
 
-* 1.33 kohm loads put the output common mode near 1.4 V
-xr13 vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=22.12
-xr14 vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=22.12
-xr15 vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=22.12
-xr16 vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=22.12
+* 1.53 kohm loads put the output common mode near 1.3 V
+xr13 vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=25.6
+xr14 vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=25.6
+xr15 vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=25.6
+xr16 vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=25.6
 
 * -----------------------------------------------------------------------------
 * Wire loads

@@ -45,14 +45,16 @@ xm6  gp lo_n db vss sky130_fd_pr__nfet_01v8 w=80 l=0.35 nf=8
 * Loads
 * -----------------------------------------------------------------------------
 
-* 1 kohm a side as four parallel 4 kohm units, so the contact heads'
-* mismatch averages down; 0.45 mA gives the 0.45 V drop
-xr1  vdd gp vss sky130_fd_pr__res_high_po w=5.73 l=69.3
-xr2  vdd gp vss sky130_fd_pr__res_high_po w=5.73 l=69.3
-xr3  vdd gp vss sky130_fd_pr__res_high_po w=5.73 l=69.3
-xr4  vdd gp vss sky130_fd_pr__res_high_po w=5.73 l=69.3
-xr5  vdd gn vss sky130_fd_pr__res_high_po w=5.73 l=69.3
-xr6  vdd gn vss sky130_fd_pr__res_high_po w=5.73 l=69.3
-xr7  vdd gn vss sky130_fd_pr__res_high_po w=5.73 l=69.3
-xr8  vdd gn vss sky130_fd_pr__res_high_po w=5.73 l=69.3
+* 700 ohm a side as four parallel 2.8 kohm units, 0.32 V of drop at 0.45 mA.
+* Narrow units, because the bodies' capacitance to the substrate set the
+* pole at gp,gn below 2f; the buffer's AC coupling keeps their mismatch out
+* of the output's offset.
+xr1  vdd gp vss sky130_fd_pr__res_high_po w=2.85 l=23.3
+xr2  vdd gp vss sky130_fd_pr__res_high_po w=2.85 l=23.3
+xr3  vdd gp vss sky130_fd_pr__res_high_po w=2.85 l=23.3
+xr4  vdd gp vss sky130_fd_pr__res_high_po w=2.85 l=23.3
+xr5  vdd gn vss sky130_fd_pr__res_high_po w=2.85 l=23.3
+xr6  vdd gn vss sky130_fd_pr__res_high_po w=2.85 l=23.3
+xr7  vdd gn vss sky130_fd_pr__res_high_po w=2.85 l=23.3
+xr8  vdd gn vss sky130_fd_pr__res_high_po w=2.85 l=23.3
 .ends gilbert

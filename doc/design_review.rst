@@ -525,10 +525,10 @@ low R and C through the project's own benches with the 20 CI seeds.
        to 10.35 mV of offset (sample 19, 5 of 20 over 6 mV), because the
        buffer's DC gain from bp,bn rises to 1.27 to 1.87 there (CI at
        commit eaab8ae, core extracted, rest schematic).
-     - That point is the fifth locked corner, ss_hot_lowrc, and the miss is
-       listed in ``signoff/pending`` with its figure. The buffer's tails are
-       given their headroom together with the differential drive, which
-       changes the stack above them. Not repaired yet.
+     - That point is the fifth locked corner, ss_hot_lowrc. The buffer's
+       vbcm now comes from a divider of vdd and its tails keep their
+       saturation there, so its DC gain from bp,bn stays within 0.8 to 1.3
+       at every corner.
      - offset and offset_typical at five corners with 20 seeds; the trim
        bench prints ``buffer_dc_gain``.
    * - H2
@@ -538,11 +538,12 @@ low R and C through the project's own benches with the 20 CI seeds.
        and the lower pair 10 mV of margin, so a sample's bias offset pushes
        the stack into triode. The nominal output there is 295 mVpp (CI at
        commit eaab8ae, core extracted, rest schematic).
-     - The locked vout_2f row is nominal, so no row fails. The own row that
-       holds every sample to 250 mVpp comes with the differential drive,
-       whose larger swing it guards, and is listed in ``signoff/pending``.
-     - vout_2f and function at five corners; the band bench prints
-       ``gp_2f_vpp`` for every sample.
+     - The stack's headroom is budgeted at ss_hot_lowrc with the larger
+       gate swing, and vb_lo was lowered for the quad's margin. The own row
+       ``vout_2f_every_sample`` holds every sample to 250 mVpp at every
+       locked corner.
+     - ``vout_2f_every_sample`` at five corners with 20 seeds; the band
+       bench prints the core's saturation margins per tone.
    * - H3
      - high
      - fund_supp_mismatch misses 25 dBc in 1 of 100 CI samples (23.70 dBc,
@@ -550,8 +551,8 @@ low R and C through the project's own benches with the 20 CI seeds.
        points are under 32 dBc nominal (``make corners`` at commit 7018e6d),
        all with the core extracted and the rest schematic.
      - Six recorded attempts on the single-ended drive are in
-       ``doc/records/``. The differential drive of section 9 is the fix and
-       is not built yet.
+       ``doc/records/``. The differential drive of sections 9 and 10 is the
+       fix.
      - fund_supp and fund_supp_mismatch at five corners; ``make corners``.
    * - H4
      - high
@@ -565,8 +566,8 @@ low R and C through the project's own benches with the 20 CI seeds.
 ------------------------------------------
 
 The plan to put an active balun ahead of a differential RC-CR splitter was
-reviewed by hand calculation and small numerical checks. None of it is
-built yet, so each finding stands open with the part that will cover it.
+reviewed by hand calculation and small numerical checks before it was
+built. The table gives each finding with the part that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -581,27 +582,112 @@ built yet, so each finding stands open with the part that will cover it.
      - high
      - The lo gates divide against the CR branch's series capacitor, so with
        the landed quad they keep 0.36 of inp - inn, not 0.62.
-     - Win the lo swing in the network, not with a smaller quad. Not built.
-     - An own row holding the differential swing at the rf and lo gates to
-       180 mV, with the balun.
+     - The lo swing is won in the network: the series MIM drives the quad's
+       gates directly, the shunt resistor returns to vb_lo as the gates'
+       feed, and both branches' time constants sit below the band so both
+       ports keep their swing. The quad keeps its size.
+     - Own row ``gate_swing`` (180 mV at the rf and lo gates, worst of the
+       band's three tones, every locked corner); the band bench prints
+       ``rf_mv`` and ``lo_mv`` per tone.
    * - D2
      - high
      - A balun tail on vbn moves its swing by -3.9 and +3.4 dB over corners.
-     - Balun tail referenced to V/R. Not built.
-     - The function bench's balun swing and headroom rows, with the balun.
+     - Both balun stages' tails mirror vbt, a V/R current, so the loads'
+       I R holds over resistor and temperature corners.
+     - The function and band benches print ``balun_mv``; the function bench
+       prints ``margin_balun_tail_v``.
    * - D3
      - high
      - 8.03 mW plus the balun's 2.5 mA exceeds 12 mW with two buffer stages.
-     - Block currents traded to hold 11.5 mW. Not built.
+     - The core went from 1.6 to 0.9 mA and the buffer from 2.4 to 1.3 mA,
+       and the balun takes 3.6 mA. The README gives the block currents.
      - power row at typical and the README's power table.
    * - D4
      - medium
      - The offset formula reads 4 to 6 dB optimistic against simulation.
-     - Size the ports from simulation. Not built.
+     - The ports were sized from whole-doubler runs with mismatch, and the
+       decomposition of the final design is in ``doc/failures.rst``.
      - fund_supp_mismatch at five corners; the mismatch decomposition.
    * - D5
      - low
      - Five corners with 20 seeds need 25 to 30 CPU-minutes more than planned.
-     - CI measured and kept under 30 minutes. The fifth corner and the model
-       bench are in CI now, and the measured time is in the README.
+     - CI measured, and its time is in the README with each bench's runs
+       and CPU seconds.
      - The CI time in the README.
+
+10. Review of the built differential drive
+------------------------------------------
+
+The first build departed from the plan in four places: a second, limiting
+balun stage, the CR branch's shunt resistor returned to vb_lo as the lo
+gates' feed, a splitter corner below the band, and a smaller lower pair and
+core current. That changed plan was given to a reviewer with no part in it,
+who read the specification and the plan, worked cases by hand and with an
+own deck of the balun, splitter and core at the stated sizes, and reported
+the faults below. Each was answered on the design before the final runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - E1
+     - high
+     - The first balun stage was one pair driven on one gate, so it made
+       1.3 to 2.1 % of differential 2f, and with the plan's 31.9 dBc
+       nominal at ss_hot_lowrc the worst of 20 samples would have a median
+       near 26.5 dBc.
+     - The first stage has split tails with 200 ohm between the sources,
+       1.2 mA and 1 kohm loads, so the second stage limits at every corner
+       (``doc/failures.rst``, entries 27 and 28). The 0.3 % budget the
+       review asked for is not met at every corner. The benches print the
+       share, and fund_supp_mismatch holds 25 dBc at the five corners.
+     - fund_supp_mismatch at five corners with 20 seeds; the function and
+       band benches print ``balun_2f_pct`` and ``gate_2f_pct``.
+   * - E2
+     - medium
+     - The rf gates kept 170 mV at ss_hot and 1.25 GHz and the lo gates 147
+       to 153 mV at the low R and C corners, against 180 mV.
+     - The second stage went to 2.4 mA and the two time constants were set
+       to share the margin between the high and low R and C corners. The
+       extracted core's wiring leaves the rf gates short of 180 mV at
+       ss_hot and the lo gates at ff_hot; the row is listed in
+       ``signoff/pending`` with its figures.
+     - Own row ``gate_swing`` at five corners.
+   * - E3
+     - medium
+     - vb_in feeds four gates from a node of about 22 kohm, and its ripple
+       cost leak.
+     - vb_in has 2 pF of MIM decoupling, the reviewer's better case.
+       Separate, lower-impedance nodes for the two stages were not built,
+       and the leak that the ripple feeds is judged by the suppression rows.
+     - fund_supp at five corners.
+   * - E4
+     - medium
+     - Settling in the band bench's 30 ns: vb_in's time constant is long
+       and the rf coupling's was 8.6 ns at high R and C.
+     - The interstage coupling is 0.45 pF (about 1.5 ns), the rf feed 2
+       kohm against 2 pF, and the twin gates settle with the driven ones.
+       A two-window comparison in the band bench was not added; the
+       settling was checked with own runs of 30 and 80 ns at ss_hot
+       (``doc/failures.rst``, entry 29).
+     - fund_supp_mismatch at five corners; the startup bench waits for the
+       balun's gates and the core's four gates.
+   * - E5
+     - low
+     - The 1 kohm rf feed made the RC branch second order, so rf and lo were
+       79 to 85 degrees apart.
+     - The rf feed is 2 kohm behind a 2 pF coupling and both time
+       constants count it; the gates are 88 to 91 degrees apart
+       (``doc/failures.rst``, entry 30).
+     - The function and band benches print ``quad_error_deg``.
+   * - E6
+     - low
+     - The first stage's driven device reached triode on its peaks at 1.7 V.
+     - Its loads went from 1.6 kohm under 300 ohm to 1 kohm under 100 ohm,
+       with the stage's current at 1.2 mA.
+     - The function bench at 1.7 V (``margin_balun_tail_v``).

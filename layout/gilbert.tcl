@@ -23,7 +23,7 @@ set quad_l          0.35
 set quad_nf         8
 set quad_unit_nf    4
 
-set load_l          69.3
+set load_l          23.3
 set load_count      4
 
 # -----------------------------------------------------------------------------
@@ -427,7 +427,7 @@ set quad_roles  {3 {lo_p da gp}     4 {lo_n da gn}      5 {lo_p db gn}
 # Width of the cell
 # -----------------------------------------------------------------------------
 
-lassign [device sky130_fd_pr__res_high_po_5p73 [list l $load_l guard 0]] load_def load_bbox
+lassign [device sky130_fd_pr__res_high_po_2p85 [list l $load_l guard 0]] load_def load_bbox
 lassign $load_bbox lx0 ly0 lx1 ly1
 set load_step [expr {$lx1 - $lx0 + $load_gap}]
 set load_half [expr {([llength $load_pattern] - 1) / 2.0 * $load_step + ($lx1 - $lx0) / 2.0}]
