@@ -8,10 +8,11 @@
 * Tail
 * -----------------------------------------------------------------------------
 
-* 18 bias units, 0.9 mA, because the differential drive gives more 2f at
-* gp,gn than the buffer needs and the balun takes the current
-xm0  tail vbn vss vss sky130_fd_pr__nfet_01v8 w=36 l=0.5 nf=4
-+ ad=5.22 as=7.83 pd=37.2 ps=55.7
+* 14 bias units, 0.7 mA. The differential drive gives more 2f at gp,gn
+* than the buffer can take without rectifying it into a running DC, and the
+* balun takes the current.
+xm0  tail vbn vss vss sky130_fd_pr__nfet_01v8 w=28 l=0.5 nf=4
++ ad=4.06 as=6.09 pd=29.2 ps=43.7
 
 * -----------------------------------------------------------------------------
 * Lower pair
@@ -45,7 +46,7 @@ xm6  gp lo_n db vss sky130_fd_pr__nfet_01v8 w=80 l=0.35 nf=8
 * Loads
 * -----------------------------------------------------------------------------
 
-* 700 ohm a side as four parallel 2.8 kohm units, 0.32 V of drop at 0.45 mA.
+* 700 ohm a side as four parallel 2.8 kohm units, 0.25 V of drop at 0.35 mA.
 * Narrow units, because the bodies' capacitance to the substrate set the
 * pole at gp,gn below 2f; the buffer's AC coupling keeps their mismatch out
 * of the output's offset.

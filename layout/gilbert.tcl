@@ -8,7 +8,7 @@
 
 # W is the total width, as in cells/gilbert.spice, and unit_nf the fingers of
 # one drawn unit
-set tail_w          36
+set tail_w          28
 set tail_l          0.5
 set tail_nf         4
 set tail_unit_nf    2
