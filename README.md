@@ -158,10 +158,10 @@ divider input stage on its own supply.
 
 | Bench | Kind | Content | Rows |
 |---|---|---|---|
-| function | deck and post | 1.125 GHz, trim code 8, 30 ns settling then eight periods, Vdsat from the bias replicas | function_typical, function, own headroom rows |
-| band | deck and post | operating point, then 1.0, 1.125 and 1.25 GHz, worst of the three, supply power at 1.25 GHz, running DC against the operating point, duty error | vout_2f, fund_supp, imbalance, phase, power, own dc_running rows, and their mismatch and stretch rows |
+| function | deck and post | 1.125 GHz, trim code 8, 30 ns settling then eight periods, Vdsat from the bias replicas; prints the gate swings, the common mode and 2f at the gates, the balun's swing and 2f, and the saturation margins | function_typical, function, own headroom rows |
+| band | deck and post | operating point, then 1.0, 1.125 and 1.25 GHz, worst of the three, supply power at 1.25 GHz, running DC against the operating point, duty error, gate swings and the core's saturation margins per tone | vout_2f, fund_supp, imbalance, phase, power, own dc_running, gate_swing and vout_2f_every_sample rows, and their mismatch and stretch rows |
 | trim | command | input static, all 16 codes searched at typical with the run's seed, code held at the run's corner; prints step, reach and the buffer's DC gain from bp,bn | offset_typical, offset, offset_untrimmed, own trim_step row |
-| startup | deck | whole doubler, input static, trim code 8, from a 1 us and a 100 us supply ramp; later of the unit current reaching 25 uA and rf, rf_ref, lo, lo_ref within 5 mV of final | startup |
+| startup | deck | whole doubler, input static, trim code 8, from a 1 us and a 100 us supply ramp; later of the unit current reaching 25 uA and every gate behind a feed (rf_p, rf_n, lo_p, lo_n and the balun's four gates) within 5 mV of final | startup |
 | stability | command | bias alone, V/R loop broken at the gate of xmp9 and constant-gm loop at the gates of xmn2a to xmn2d, voltage and current injection from 10 Hz to 10 GHz | own bias_loop_pm and bias_cgm_loop_gain rows |
 | model | command | block characterisation at the run's corner, the fitted Verilog-A model at seven tones from 1.0 to 1.25 GHz, and the whole doubler at 1.125 GHz for the agreement, see section 8 | model_agreement, model_band |
 | noise | deck | `.noise` at the static operating point, differential output from 1 MHz to 5 GHz; an estimate, because ngspice has no periodic noise analysis | none, figures for the datasheet |
@@ -255,20 +255,16 @@ every failure. A grid point whose nominal suppression is under 32 dBc at
 either band edge, or whose 2f output is under 250 mVpp, is listed in the
 record as pending.
 
-The run recorded in `doc/corners.rst` (commit 7018e6d, `CORNERS_JOBS=3`,
-Gilbert core extracted and the other blocks schematic, although the record
-labels every figure "schematic") took 2 h 29 min of wall time while the model
-work ran on the other cores. The circuits are those of commit 4506705, whose
-run gave the same figures. The 200 band runs at typical are about two thirds
-of its CPU time. It met every 2f row (worst 295 mVpp at ss, 1.7 V, 105 C,
-low R and C) and every saturation margin (worst 10 mV, lower pair, same
-corner), missed the grid's 32 dBc bar at 21 of 37 points (worst 28.8 dBc at
-sf, 1.9 V, 105 C, high R and C, 1.25 GHz), and left 5 of 200 seeds at
-typical under 25 dBc (worst 23.7 dBc). Each miss is listed in
-`signoff/pending`, and three recorded attempts at the bar are in
-`doc/records/` (`doc/failures.rst`, entry 18). Note that the kit's sf
-parameter file carries a faster nfet than its ff file, and every point under
-30 dBc is an sf point.
+`make corners` has not been run on the differential design. The record
+`doc/corners.rst` is that of the single-ended design (commit 7018e6d,
+`CORNERS_JOBS=3`, Gilbert core extracted and the other blocks schematic,
+although the record labels every figure "schematic"), which took 2 h 29 min
+of wall time, missed the grid's 32 dBc bar at 21 of 37 points (worst 28.8
+dBc at sf, 1.9 V, 105 C, high R and C, 1.25 GHz) and left 5 of 200 seeds at
+typical under 25 dBc (worst 23.7 dBc). Its figures say nothing of the
+current circuits, and the grid stands open in `signoff/pending` until the
+target runs again. Note that the kit's sf parameter file carries a faster
+nfet than its ff file.
 `make corners` returns the status of `signoff sim` after the record is
 written, so a missed row fails the command and still leaves the record.
 
@@ -293,16 +289,15 @@ covers a subset and is not committed.
 The Gilbert core is drawn by `layout/gilbert.tcl` in Magic with the kit's
 device generators, and `signoff/gilbert.toml` checks it alone: DRC in KLayout
 and Magic, LVS in netgen, extraction of capacitance, and the core_2f row on
-the extracted netlist. The cell measures 73.1 by 121.3 um, with a substrate
-ring around its devices.
-Its rows are listed below from the bottom up.
+the extracted netlist. The cell measures 44.3 by 92.0 um, with a substrate
+ring around its devices. Its rows are listed below from the bottom up.
 
 | Row | Content |
 |---|---|
-| tail | xm0 as three units of two fingers side by side, centred on the axis |
-| lower pair | xm1 and xm2 interdigitated B A B A A A B B B A B A in units of two fingers, with shared tail strips |
+| tail | xm0 as two units of two fingers side by side, centred on the axis |
+| lower pair | xm1 and xm2 interdigitated in units of two fingers with a dummy at each end, with shared tail strips |
 | quad | two rows of xm3 to xm6 in units of four fingers, each pair side by side on its shared source, the second row mirrored so that each device has its halves on a diagonal |
-| loads | xr1 to xr8 interleaved gp gn gn gp |
+| loads | xr1 to xr8, 2.85 um wide, interleaved gp gn gn gp |
 
 Each row has a dummy at both ends with gate, source and drain on vss, so that
 LVS drops it. The lower row maps into itself when mirrored with xm1 and xm2
@@ -322,17 +317,14 @@ port then sees about 200 mV of differential amplitude. The bias voltages
 are those of the bias block in an operating point of the whole doubler at
 each corner. The rows hold the core's budget for the 2f at gp,gn: at least
 150 mVpp at typical and 90 mVpp at every corner. The results below are for
-the extracted core, from `signoff run signoff/gilbert.toml`.
+the extracted core, from `signoff run signoff/gilbert.toml` in `make test`
+at commit 61a1bbc.
 
 | Corner | 2f at gp,gn (mVpp) | Source |
 |---|---|---|
-| tt | 280 | extracted |
-| ss_cold | 235 | extracted |
-| ff_hot | 280 | extracted |
-
-The extracted wiring capacitance, coupling included, is 30.8 fF on rf_p,
-30.9 fF on rf_n, 49.6 fF on lo_p and on lo_n, about 50 fF on da and on db,
-41 fF on gp and 43 fF on gn.
+| tt | 221 | extracted |
+| ss_cold | 170 | extracted |
+| ff_hot | 265 | extracted |
 
 ## 8. Model
 
