@@ -646,6 +646,61 @@ mV at tt and up to 7.3 mV over 20 samples against 3 mV (band bench at tt,
 core extracted). The DC did not follow the DC at gp,gn, which moved from
 55 to 246 mV as the gates' phase was swept from 74.5 to 97.8 degrees
 while the output's stayed between 4.5 and 6.2 mV (own probe decks,
-schematic). Both buffer stages now have 1.5 times the degeneration with
-smaller bypass capacitors, and the running DC is 1.4 mV at tt and at most
-1.9 mV over the 20 samples.
+schematic). More degeneration at 2f cured it, but first cost the buffer's
+DC gain from bp,bn (0.61 to 0.81 over the corners, trim bench), which the
+held trim code needs near 1. The degeneration resistors were brought back
+for a DC gain of 0.83 to 1.09 with the small bypass capacitors kept, so the
+degeneration at 2f stays, and the core's current went from 0.9 to 0.7 mA to
+take the rest of the 2f at gp,gn away. The worst running DC over 20 samples
+at ss_cold then fell from 4.6 to 1.9 mV (band bench, core extracted).
+
+32. The core's loads set a pole under 2f
+----------------------------------------
+
+The core's 5.73 um wide loads, 69 um long for 1 kohm, put about four times
+the capacitance of 2.85 um units on gp and gn through the poly's own
+capacitance to the substrate, which the kit models. The pole at gp,gn then
+sat near 1 GHz, and the 2f at 2.5 GHz fell with it: 0.217 Vpp at ss_hot and
+1.25 GHz against 0.301 Vpp with 2.85 um units (own probe decks, schematic).
+The loads are now 2.85 um wide. Their mismatch does not reach the output's
+offset, because the buffer is AC-coupled, and the layout shrank from 73 by
+121 um to 44 by 92 um.
+
+33. Mismatch decomposition of the differential design
+------------------------------------------------------
+
+A mismatch sample at ss_hot and 1.25 GHz was taken apart by giving chosen
+instances a mult of 1e12, which the kit's mismatch expressions turn into no
+mismatch without changing the device. Seed 6 was the worst of 20 in an own
+probe deck with the schematic core (33.4 dBc, nominal 43.9 dBc), at the
+circuits of commit 0364b7c. The suppression with each group made
+mismatch-free is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group without mismatch
+     - Suppression (dBc)
+   * - none
+     - 33.4
+   * - lower pair
+     - 36.6
+   * - quad
+     - 35.8
+   * - bias block
+     - 35.4
+   * - balun transistors
+     - 33.8
+   * - balun and splitter resistors and MIMs
+     - 33.4
+   * - core tail
+     - 33.3
+   * - core loads
+     - 33.3
+   * - buffer
+     - 33.4
+
+The lower pair's and the quad's offsets and the bias block's mismatch, which
+moves every current and so the swings, share the leak. The balun's own
+offset adds little, and the passives, the core's loads and the buffer add
+nothing that this sample shows.
