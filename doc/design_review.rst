@@ -527,8 +527,9 @@ low R and C through the project's own benches with the 20 CI seeds.
        commit eaab8ae, core extracted, rest schematic).
      - That point is the fifth locked corner, ss_hot_lowrc. The buffer's
        vbcm now comes from a divider of vdd and its tails keep their
-       saturation there, so its DC gain from bp,bn stays within 0.8 to 1.3
-       at every corner.
+       saturation there, so its DC gain from bp,bn stays within 0.83 to
+       1.09 over the five corners, and the held code leaves at most 4.25 mV
+       (``make test`` at commit 0364b7c).
      - offset and offset_typical at five corners with 20 seeds; the trim
        bench prints ``buffer_dc_gain``.
    * - H2
@@ -599,8 +600,10 @@ built. The table gives each finding with the part that now covers it.
    * - D3
      - high
      - 8.03 mW plus the balun's 2.5 mA exceeds 12 mW with two buffer stages.
-     - The core went from 1.6 to 0.9 mA and the buffer from 2.4 to 1.3 mA,
-       and the balun takes 3.6 mA. The README gives the block currents.
+     - The core went from 1.6 to 0.7 mA and the buffer from 2.4 to 1.44 mA,
+       and the balun takes 4.0 mA. The power row reads 11.43 mW at typical
+       (``make test`` at commit 0364b7c), and the README gives the block
+       currents.
      - power row at typical and the README's power table.
    * - D4
      - medium
@@ -643,20 +646,21 @@ the faults below. Each was answered on the design before the final runs.
        near 26.5 dBc.
      - The first stage has split tails with 200 ohm between the sources,
        1.2 mA and 1 kohm loads, so the second stage limits at every corner
-       (``doc/failures.rst``, entries 27 and 28). The 0.3 % budget the
-       review asked for is not met at every corner. The benches print the
-       share, and fund_supp_mismatch holds 25 dBc at the five corners.
+       (``doc/failures.rst``, entries 27 and 28). The 0.3 % budget that the
+       review asked for was not made a row. The benches print the share,
+       and fund_supp_mismatch holds 30.6 dBc in the worst of 100 samples
+       (ss_hot, ``make test`` at commit 0364b7c, core extracted).
      - fund_supp_mismatch at five corners with 20 seeds; the function and
        band benches print ``balun_2f_pct`` and ``gate_2f_pct``.
    * - E2
      - medium
      - The rf gates kept 170 mV at ss_hot and 1.25 GHz and the lo gates 147
        to 153 mV at the low R and C corners, against 180 mV.
-     - The second stage went to 2.4 mA and the two time constants were set
+     - The second stage went to 2.6 mA, and the two time constants were set
        to share the margin between the high and low R and C corners. The
-       extracted core's wiring leaves the rf gates short of 180 mV at
-       ss_hot and the lo gates at ff_hot; the row is listed in
-       ``signoff/pending`` with its figures.
+       row is met at every locked corner, worst 180.3 mV at ff_hot
+       (``make test`` at commit 0364b7c, core extracted), so its margin is
+       thin.
      - Own row ``gate_swing`` at five corners.
    * - E3
      - medium
@@ -689,5 +693,6 @@ the faults below. Each was answered on the design before the final runs.
      - low
      - The first stage's driven device reached triode on its peaks at 1.7 V.
      - Its loads went from 1.6 kohm under 300 ohm to 1 kohm under 100 ohm,
-       with the stage's current at 1.2 mA.
+       with the stage's current at 1.15 mA. Its own saturation is not a
+       printed figure; the tail's margin is.
      - The function bench at 1.7 V (``margin_balun_tail_v``).

@@ -7,102 +7,115 @@
 NONDA is a clock frequency doubler IP on SKY130 at 1.8 V. It takes a 1.0 to
 1.25 GHz single-ended clock and gives the phase interpolators of a 10 Gb/s
 receiver a balanced differential 2.0 to 2.5 GHz clock of at least 250 mVpp.
-An RC-CR splitter drives a CMOS Gilbert cell in quadrature, so the product
-carries no DC term and its 2f component is differential. Two MIMs from the
-LO gate to the quad's source nodes cancel the fundamental that the
-single-ended LO would otherwise leak. The twin gates of the lower pair and
-the quad take their bias through the same resistor and MIM as the driven
-gates, so a drift of the bias reaches both gates of a pair together. A
-two-stage source- coupled buffer, AC-coupled from the multiplier, rejects
-the common-mode 2f left by LO feedthrough and drives the input stage of a
-CML divider. A constant-gm bias with start-up feeds every tail, and a 4-bit
-current DAC steering into the buffer's coupled inputs removes the output DC
-offset from static trim pins. Every block is hand-written SPICE on the kit's
-devices, and the Gilbert core is drawn in Magic and simulated extracted. A
-Verilog-A model fitted from block simulations at each corner runs the
-records that are too long for transistors, and the datasheet is
-`doc/datasheet.rst`.
+A two-stage active balun turns the clock into a differential one. A
+differential RC-CR splitter then drives both gates of the lower pair and of
+the quad of a CMOS Gilbert cell, in quadrature, so the product carries no DC
+term, the quad's source nodes carry no fundamental, and the 2f component is
+differential. A two-stage source-coupled buffer, AC-coupled from the
+multiplier, rejects the common-mode 2f left by LO feedthrough and drives the
+input stage of a CML divider. A constant-gm bias with start-up feeds the
+tails, V/R currents feed the balun and the trim DAC, and a 4-bit current DAC
+steering into the buffer's coupled inputs removes the output DC offset from
+static trim pins. Every block is hand-written SPICE on the kit's devices,
+and the Gilbert core is drawn in Magic and simulated extracted. A Verilog-A
+model fitted from block simulations at each corner runs the records that
+are too long for transistors, and the datasheet is `doc/datasheet.rst`.
+
+The balun is a sixth block where the specification names five. It was added
+because the five-block form, with the Gilbert cell driven single-ended,
+missed the fundamental suppression over mismatch after six recorded
+attempts (`doc/records/`, `doc/failures.rst` entries 15 to 19). The
+splitter still drives the multiplier's ports in quadrature.
 
 ## 1. Block diagram
 
 The CML divider input stage is part of every testbench and not part of the IP.
 
 ```
-            +----------+  rf   +-------------+ gp,gn  +--------------+ outp,outn +-------------+
- in --50R-->| splitter |------>|   gilbert   |--||--->|    buffer    |---------->| CML divider |
-  (pin)     |  RC-CR   |  lo   | lower pair, |  1 pF  |  bp,bn from  |           | input stage |
-            |  + MIM   |------>| quad, R,    |   ^    |  vbcm, two   |           | (testbench) |
-            | feeds,   |rf_ref,| lo->da,db   |   |    |  split-tail  |           +-------------+
-            | twin RCs |------>| MIMs        |   |    |  stages      |
-            +----------+lo_ref +-------------+   |    +--------------+
-                ^ vb_rf, vb_lo       ^ vbn       |         ^ vbn
-                |                    |           |         |
-            +--------------------------------------------------------+
-            | bias: constant-gm, start-up, replicas for vb_rf, vb_lo | --> vbu --> trim_dac --> bp,bn
-            +--------------------------------------------------------+           (trim3..trim0)
+           +-----------+ inp,inn +-------------+ rf_p,rf_n +-----------+ gp,gn      +------------+ outp,outn +-------------+
+ in -50R-->|   balun   |-------->|  splitter   |---------->|  gilbert  |--||------->|   buffer   |---------->| CML divider |
+  (pin)    | 2 stages, |         | RC x2, CR x2|lo_p,lo_n  | both gates|  ^         | 2 stages,  |           | input stage |
+           | split 1st |         | + rf MIMs   |---------->| driven    |  |         | split tails|           | (testbench) |
+           +-----------+         +-------------+           +-----------+  |         +------------+           +-------------+
+              ^ vbt, vb_in           ^ vb_rf, vb_lo            ^ vbn      |             ^ vbn
+              |                      |                         |          |             |
+           +-------------------------------------------------------------------------------+
+           | bias: constant-gm, start-up, replicas for vb_in, vb_rf, vb_lo; V/R for vbt   |--> vbu --> trim_dac --> bp,bn
+           +-------------------------------------------------------------------------------+           (trim3..trim0)
 ```
 
 ## 2. Results
 
-The table below is the specification table of the sign-off run made by
-`bash .ci/run` on a fresh clone of commit eaab8ae with an empty HOME (8 cores,
-33 min 6 s of wall time, verdict SIGNOFF OPEN). In every whole-doubler bench
-the Gilbert core is the drawn layout, extracted with capacitance only, and the
-other four blocks are schematic with estimated wire loads. signoff's own table
-labels each row of this configuration "schematic", while its run notes list
-only the four other blocks as simulated from SPICE; the netlist column below
-follows the run notes. The two model rows judge the Verilog-A model, fitted at
-each corner from the block simulations of the model bench. Rows marked open
-are listed in `signoff/pending` with their reasons. The datasheet,
-`doc/datasheet.rst`, gives the same run at typical and over corners, with the
-model, grid and jitter figures.
+The table below is the specification table of `make test` (`signoff run` on
+every configuration) in the working clone at commit 0364b7c, on 8 cores in 20
+min 48 s of wall time. In every whole-doubler bench the Gilbert core is the
+drawn layout, extracted with capacitance only, and the other five blocks are
+schematic with estimated wire loads. signoff's own table labels each row of
+this configuration "schematic", while its run notes list only the five other
+blocks as simulated from SPICE; the netlist column below follows the run
+notes. The two model rows judge the Verilog-A model, fitted at each corner
+from the block simulations of the model bench. Every row was met. The run's
+verdict was SIGNOFF FAIL only because two rows of `signoff/pending`
+(fund_supp_mismatch and offset) no longer had anything under them and the
+model fault's patch no longer applied to the splitter; both were put right in
+the next commit, which CI then ran (section 5).
 
 | Row | Limit | Worst | Unit | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Differential 2f output at 2.25 GHz, typical | at least 0.25 | 0.63874 | V | tt | gilbert extracted, rest schematic | met |
-| Differential 2f output at 2.25 GHz | at least 0.25 | 0.30893 | V | ss_hot_lowrc | gilbert extracted, rest schematic | met |
-| Differential 2f output, 2.0 to 2.5 GHz | at least 0.25 | 0.29458 | V | ss_hot_lowrc | gilbert extracted, rest schematic | met |
-| Fundamental suppression, 2.0 to 2.5 GHz | at least 25 | 30.905 | dBc | ss_hot_lowrc | gilbert extracted, rest schematic | met |
-| Fundamental suppression, every mismatch sample | at least 25 | 23.703 | dBc | ss_hot sample 2 | gilbert extracted, rest schematic | missed, open |
-| Amplitude imbalance at 2f | at most 1 | 0.31908 | dB | ss_hot_lowrc | gilbert extracted, rest schematic | met |
-| Amplitude imbalance at 2f, every mismatch sample | at most 1 | 0.50778 | dB | ss_hot_lowrc sample 20 | gilbert extracted, rest schematic | met |
-| Deviation from 180 degrees between the outputs | at most 5 | 2.0656 | deg | ss_hot_lowrc | gilbert extracted, rest schematic | met |
-| Deviation from 180 degrees, every mismatch sample | at most 5 | 2.9521 | deg | ss_hot_lowrc sample 11 | gilbert extracted, rest schematic | met |
-| Power at 2.5 GHz output, typical | at most 12 | 8.029 | mW | tt | gilbert extracted, rest schematic | met |
-| Trimmed differential DC offset, input static, typical | at most 3 | 1.7283 | mV | tt sample 19 | gilbert extracted, rest schematic | met |
-| Trimmed differential DC offset, input static, trim held | at most 6 | 10.353 | mV | ss_hot_lowrc sample 19 | gilbert extracted, rest schematic | missed, open |
-| Untrimmed differential DC offset, reported | no limit | 5.3712 | mV | tt sample 1 | gilbert extracted, rest schematic | measured (stretch) |
-| Bias start-up after the supply reaches 90 percent | at most 5 | 4.13 | us | ss_cold | gilbert extracted, rest schematic | met |
-| 2f amplitude, model against transistors | at most 1 | 0.4009 | dB | ss_hot_lowrc | model, fitted on gilbert extracted, rest schematic | met |
-| Differential 2f output over the full 2.0 to 2.5 GHz range, model | at least 0.25 | 0.31027 | V | ss_hot_lowrc | model, fitted on gilbert extracted, rest schematic | met |
-| Fundamental suppression, stretch | at least 35 | 23.703 | dBc | ss_hot sample 2 | gilbert extracted, rest schematic | missed (stretch) |
-| Amplitude imbalance at 2f, stretch | at most 0.3 | 0.50778 | dB | ss_hot_lowrc sample 20 | gilbert extracted, rest schematic | missed (stretch) |
-| Trim step at the output, so every code reaches the output | at least 1.5 | 3.5383 | mV | ff_hot | gilbert extracted, rest schematic | met |
-| Output DC with the clock running, less the static operating point | at most 3 | 0.8678 | mV | ss_cold | gilbert extracted, rest schematic | met |
-| Output DC with the clock running, every mismatch sample | at most 3 | 1.8179 | mV | ss_cold sample 16 | gilbert extracted, rest schematic | met |
-| Gilbert tail saturation margin at 1.7 V, ff_hot | at least 0 | 0.016859 | V | ff_hot vdd=1.7 | gilbert extracted, rest schematic | met |
-| Lower-pair saturation margin at 1.7 V, ff_hot | at least 0 | 0.083612 | V | ff_hot vdd=1.7 | gilbert extracted, rest schematic | met |
-| Quad saturation margin at 1.7 V, ff_hot | at least 0 | 0.094933 | V | ff_hot vdd=1.7 | gilbert extracted, rest schematic | met |
-| Phase margin of the bias V/R loop | at least 60 | 85.467 | deg | ss_cold | bias schematic | met |
-| Differential output noise, 1 MHz to 5 GHz, static operating point, estimate | no limit | 2233.8 | uV | tt | gilbert extracted, rest schematic | measured (stretch) |
+| Differential 2f output at 2.25 GHz, typical | at least 0.25 | 0.57783 | V | tt | gilbert extracted, rest schematic | met |
+| Differential 2f output at 2.25 GHz | at least 0.25 | 0.43933 | V | ff_hot | gilbert extracted, rest schematic | met |
+| Differential 2f output, 2.0 to 2.5 GHz | at least 0.25 | 0.37819 | V | ff_hot | gilbert extracted, rest schematic | met |
+| Fundamental suppression, 2.0 to 2.5 GHz | at least 25 | 39.228 | dBc | ss_hot_lowrc | gilbert extracted, rest schematic | met |
+| Fundamental suppression, every mismatch sample | at least 25 | 30.553 | dBc | ss_hot sample 19 | gilbert extracted, rest schematic | met |
+| Amplitude imbalance at 2f | at most 1 | 0.35706 | dB | ss_cold | gilbert extracted, rest schematic | met |
+| Amplitude imbalance at 2f, every mismatch sample | at most 1 | 0.42455 | dB | ss_cold sample 5 | gilbert extracted, rest schematic | met |
+| Deviation from 180 degrees between the outputs | at most 5 | 1.4352 | deg | ss_cold | gilbert extracted, rest schematic | met |
+| Deviation from 180 degrees, every mismatch sample | at most 5 | 2.2773 | deg | ss_cold sample 16 | gilbert extracted, rest schematic | met |
+| Power at 2.5 GHz output, typical | at most 12 | 11.431 | mW | tt | gilbert extracted, rest schematic | met |
+| Trimmed differential DC offset, input static, typical | at most 3 | 1.5551 | mV | tt sample 7 | gilbert extracted, rest schematic | met |
+| Trimmed differential DC offset, input static, trim held | at most 6 | 4.2539 | mV | ss_hot_lowrc sample 5 | gilbert extracted, rest schematic | met |
+| Untrimmed differential DC offset, reported | no limit | 4.5186 | mV | tt sample 1 | gilbert extracted, rest schematic | measured (stretch) |
+| Bias start-up after the supply reaches 90 percent | at most 5 | 1.4115 | us | ss_cold | gilbert extracted, rest schematic | met |
+| 2f amplitude, model against transistors | at most 1 | 0.0869 | dB | ss_cold | model, fitted on gilbert extracted, rest schematic | met |
+| Differential 2f output over the full 2.0 to 2.5 GHz range, model | at least 0.25 | 0.38178 | V | ff_hot | model, fitted on gilbert extracted, rest schematic | met |
+| Fundamental suppression, stretch | at least 35 | 30.553 | dBc | ss_hot sample 19 | gilbert extracted, rest schematic | missed (stretch) |
+| Amplitude imbalance at 2f, stretch | at most 0.3 | 0.42455 | dB | ss_cold sample 5 | gilbert extracted, rest schematic | missed (stretch) |
+| Trim step at the output, so every code reaches the output | at least 1.5 | 3.2587 | mV | ff_hot | gilbert extracted, rest schematic | met |
+| Output DC with the clock running, less the static operating point | at most 3 | 1.3409 | mV | tt | gilbert extracted, rest schematic | met |
+| Output DC with the clock running, every mismatch sample | at most 3 | 2.0521 | mV | ss_cold sample 2 | gilbert extracted, rest schematic | met |
+| Gilbert tail saturation margin at 1.7 V, ff_hot | at least 0 | 0.087914 | V | ff_hot vdd=1.7 | gilbert extracted, rest schematic | met |
+| Lower-pair saturation margin at 1.7 V, ff_hot | at least 0 | 0.047632 | V | ff_hot vdd=1.7 | gilbert extracted, rest schematic | met |
+| Quad saturation margin at 1.7 V, ff_hot | at least 0 | 0.18661 | V | ff_hot vdd=1.7 | gilbert extracted, rest schematic | met |
+| Differential swing at the rf and at the lo gates, worst of the band's three tones | at least 180 | 180.33 | mV | ff_hot | gilbert extracted, rest schematic | met |
+| Differential 2f output over the band, every mismatch sample | at least 0.25 | 0.2939 | V | ff_hot sample 1 | gilbert extracted, rest schematic | met |
+| Phase margin of the bias V/R loop | at least 60 | 86.067 | deg | ss_cold | bias schematic | met |
+| Differential output noise, 1 MHz to 5 GHz, static operating point, estimate | no limit | 1272 | uV | tt | gilbert extracted, rest schematic | measured (stretch) |
 | Constant-gm core loop gain at its operating point, 10 Hz | at most 1 | 0.671 |  | ss_hot_lowrc | bias schematic | met |
 
 The core alone is signed off in `signoff/gilbert.toml` (SIGNOFF PASS in the
 same run): zero DRC errors in KLayout and Magic, an LVS match, and its 2f
-rows on the extracted netlist (section 7). The planted faults were caught:
-quad_uncrossed fails function_typical, startup_disabled fails startup,
-cr_cap_in_ff fails model_band (in a run of the patched copy at tt the
-conversion fit misses its drive points and the model bench stops), and
-dummy_tied fails LVS.
+rows on the extracted netlist (section 7). The planted faults quad_uncrossed
+(fails function_typical), startup_disabled (fails startup) and dummy_tied
+(fails LVS) were caught in that run. cr_cap_in_ff, which enters the CR
+branches' series capacitors in fF and stops the model bench's conversion fit,
+so that model_band gets no value, is checked in the CI run.
 
-Two rows are open. The fundamental suppression over mismatch misses in one
-sample of 100 (23.7 dBc at ss_hot, 1.25 GHz). The lower pair's mismatch sets
-that leak, and six recorded attempts (`doc/records/`) did not bring the worst
-sample of the set to 25 dBc (`doc/failures.rst`, entries 15 to 19). At
-ss_hot_lowrc, the fifth locked corner, 5 of 20 samples keep more than 6 mV of
-offset with the typical code held (worst 10.35 mV), because the buffer's DC
-gain from bp,bn rises to 1.27 to 1.87 there. The differential drive of the
-plan is the repair of both.
+Fundamental suppression over mismatch, the row that the single-ended design
+missed, now holds 30.6 dBc in the worst of the 100 samples (ss_hot, sample
+19), over the 28 dBc aimed at for every corner. The nominal suppression is
+39.2 to 50.4 dBc over the five corners. The power is 11.43 mW at typical with
+a 2.5 GHz output.
+
+The supply current splits over the blocks as below, at typical, from the
+operating point of the whole doubler (schematic core, own deck at commit
+0364b7c, input static, 6.41 mA in all, 11.5 mW).
+
+| Block | Current | Content |
+|---|---|---|
+| balun | 3.99 mA | first stage 1.24 mA, limiting second stage 2.76 mA, both V/R |
+| gilbert | 0.73 mA | tail on vbn |
+| buffer | 1.44 mA | two split-tail stages on vbn and the vbcm divider |
+| bias and trim DAC | 0.27 mA | constant-gm core, replicas, V/R branches, DAC units |
 
 ## 3. Ports
 
@@ -175,34 +188,14 @@ BENCH --corner tt --samples 0 -j 1` (the core bench from
 `signoff/gilbert.toml`), signoff's own start-up and the core's extraction
 included. The function call also runs the function bench at 1.7 V for the
 headroom rows, so its figure covers two runs. All figures were taken at
-commit 60fcef5 while `make corners` and the model records ran on the other
-cores, which inflates CPU time somewhat.
-
-| Bench | Runs in CI | CPU s at typical | Budget s |
-|---|---|---|---|
-| function | 7 (5 corners, ff_hot at 1.7 V, the quad fault) | 81 (two runs) | 30 a run |
-| band | 105 (5 corners and 20 seeds at each) | 113 | 80 |
-| trim | 105 (5 corners and 20 seeds at each) | 10 | 20 |
-| startup | 10 (5 corners and the start-up fault) | 14 | 15 |
-| stability | 5 | 2.5 | 5 |
-| noise | 5 | 7.9 | none |
-| model | 10 (5 corners and the model fault) | 83 | 150 |
-| core | 3 (`signoff/gilbert.toml`) | 13 | 15 |
+commit 0364b7c with each bench on one core and the others running beside it.
 
 The benches step at 4 ps, which read within 0.7 dB of 0.5 ps for the
 suppression and 0.1 % for the 2f amplitude in one comparison (function bench,
-tt), at two thirds of the CPU of 2 ps. Each tone settles 30 ns, which reads
-within 0.7 dB of an 80 ns run (`doc/failures.rst`, entry 16). The band and
-function benches exceed their budgets, because the extracted core has a
-device for every finger and each tone settles 30 ns, and the item is listed
-in `signoff/pending`. One tone of the band deck (tt, 1.125 GHz, ngspice
-alone) took 18.7 s of CPU with the extracted core and 8.4 s with the
-schematic core, on the netlists of commit f20179b. The whole CI run took 33
-min 6 s of wall time on 8 cores at commit eaab8ae, while other work used four
-cores for its first minutes, and 31 min 12 s at commit 6862a42 with nothing
-else running, over its 30-minute aim, and the item is listed in
-`signoff/pending`. It took 15 min 46 s at commit a9d76b7
-with four corners and no model bench.
+tt), at two thirds of the CPU of 2 ps. Each tone settles 30 ns. Every bench
+now runs within its budget. `make test` took 20 min 48 s of wall time on 8
+cores at commit 0364b7c, and the CI time on a clean clone is given in
+`signoff/pending` until it is measured.
 
 The stability bench simulates a copy of the bias cell in which each loop is
 broken by a zero-volt source in series and a zero-current source into the
@@ -211,17 +204,17 @@ combined from one voltage and one current injection (Middlebrook's double
 injection). The bench fails on any ngspice error or failed operating point,
 when the core current lies outside 12.5 to 50 uA, and when the V/R loop gain
 does not cross 0 dB or its phase does not reach -180 degrees below 10 GHz.
-The figures below come from the schematic, from
-`signoff sim signoff/nonda.toml stability --samples 0` at commit 796f708.
+The figures below come from the schematic, from `make test` at commit
+0364b7c.
 
-| Figure | Name | tt | ss_cold | ss_hot | ff_hot | Unit | Source |
-|---|---|---|---|---|---|---|---|
-| V/R loop phase margin | vr_pm_deg | 85.5 | 85.5 | 86.2 | 85.6 | deg | schematic |
-| V/R loop gain margin | vr_gm_db | 31.7 | 32.1 | 33.6 | 31.2 | dB | schematic |
-| V/R loop unity-gain frequency | vr_ugf_mhz | 21.4 | 20.9 | 15.5 | 22.8 | MHz | schematic |
-| V/R loop gain at 10 Hz | vr_dc_gain_db | 50.1 | 48.2 | 47.3 | 47.0 | dB | schematic |
-| Constant-gm loop gain at 10 Hz | cgm_loop_gain | 0.622 | 0.594 | 0.626 | 0.653 |  | schematic |
-| Core current | core_ua | 25.0 | 16.7 | 25.0 | 38.3 | uA | schematic |
+| Figure | Name | tt | ss_cold | ss_hot | ss_hot_lowrc | ff_hot | Unit | Source |
+|---|---|---|---|---|---|---|---|---|
+| V/R loop phase margin | vr_pm_deg | 86.1 | 86.1 | 86.7 | 86.6 | 86.3 | deg | schematic |
+| V/R loop gain margin | vr_gm_db | 32.9 | 33.2 | 34.6 | 32.4 | 32.5 | dB | schematic |
+| V/R loop unity-gain frequency | vr_ugf_mhz | 18.8 | 18.4 | 13.8 | 19.9 | 19.7 | MHz | schematic |
+| V/R loop gain at 10 Hz | vr_dc_gain_db | 50.1 | 48.2 | 47.3 | 40.0 | 47.0 | dB | schematic |
+| Constant-gm loop gain at 10 Hz | cgm_loop_gain | 0.622 | 0.594 | 0.626 | 0.671 | 0.653 |  | schematic |
+| Core current | core_ua | 25.0 | 16.7 | 25.0 | 42.2 | 38.3 | uA | schematic |
 
 ## 6. Corner grid
 
@@ -348,14 +341,13 @@ simulations at the run's corner: the balun by AC and by one transient under
 the splitter and core load, the splitter by AC from an ideal differential
 drive with the core on its gates, the multiplier's load by AC,
 its port offsets from four operating points and its conversion from three
-short transients with the driven gates forced and the twin gates on the
-splitter, and the buffer by AC, three operating points over the trim code and
+short transients with all four gates driven about their bias, and the buffer by AC, three operating points over the trim code and
 one large-signal transient. It then runs the model at seven tones from 1.0
 to 1.25 GHz, with the pin levelled to 400 mVpp, and the whole doubler in
 transistors at 1.125 GHz. A fit that cannot take a parameter stops the bench.
 The agreement rows are met at the five locked corners, where the model's 2f
-output lies 0.09 to 0.40 dB above that of the whole doubler with the core
-extracted (CI run of section 2).
+output lies within 0.09 dB of that of the whole doubler with the core
+extracted (`make test` of section 2).
 
 The nominal leak comes mostly from the balun's differential 2f, which the
 core mixes with the clock into f at gp,gn. The model takes that 2f from the
