@@ -41,6 +41,7 @@ INP_LEVEL      = 0.72      # V under vdd, the balun's output level
 # drive points of the multiplier, as shares of the differential gate
 # amplitudes that the balun run gives
 DRIVE_SHARES   = ((1.0, 1.0), (0.5, 1.0), (1.0, 0.5))
+DRIVE_FLOOR    = 0.05      # V, differential amplitude at either port
 OFFSET_STEP    = 0.02
 SETTLE_CORE    = 3e-9
 PERIODS_CORE   = 4
@@ -383,7 +384,13 @@ def characterise_multiplier(folder, header, netlist, gates, cm_lo):
         ]
     lines += ["alter iop ac = 0", "alter ion ac = 0"]
 
-    drive_points = [(gates["rf"] * u, gates["lo"] * w) for u, w in DRIVE_SHARES]
+    # A port whose swing has collapsed, as with a broken splitter branch,
+    # leaves the 2f to terms that the product does not hold, and the
+    # conversion cannot be fitted there. It is characterised at the floor
+    # instead, and the model then applies the collapsed swing.
+    a_rf = max(gates["rf"], DRIVE_FLOOR)
+    a_lo = max(gates["lo"], DRIVE_FLOOR)
+    drive_points = [(a_rf * u, a_lo * w) for u, w in DRIVE_SHARES]
     probes = ("v(gp)", "v(gn)", "v(rf_p)", "v(rf_n)", "v(lo_p)", "v(lo_n)")
     for index, (a_rf, a_lo) in enumerate(drive_points):
         lines += [

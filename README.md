@@ -96,9 +96,12 @@ The core alone is signed off in `signoff/gilbert.toml` (SIGNOFF PASS in the
 same run): zero DRC errors in KLayout and Magic, an LVS match, and its 2f
 rows on the extracted netlist (section 7). The planted faults quad_uncrossed
 (fails function_typical), startup_disabled (fails startup) and dummy_tied
-(fails LVS) were caught in that run. cr_cap_in_ff, which enters the CR
-branches' series capacitors in fF and stops the model bench's conversion fit,
-so that model_band gets no value, is checked in the CI run.
+(fails LVS) were caught in that run. cr_cap_in_ff enters the CR branches'
+series capacitors in fF; its patch had to follow the splitter, and in the
+first CI run the model bench then stopped at the conversion fit, which
+signoff does not count as the row failing. The multiplier is now
+characterised at a floor of 50 mV at a collapsed port, and a patched copy
+gives 1.3 mVpp of model 2f at tt (model_band fails with a value).
 
 Fundamental suppression over mismatch, the row that the single-ended design
 missed, now holds 30.6 dBc in the worst of the 100 samples (ss_hot, sample
