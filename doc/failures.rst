@@ -704,3 +704,17 @@ The lower pair's and the quad's offsets and the bias block's mismatch, which
 moves every current and so the swings, share the leak. The balun's own
 offset adds little, and the passives, the core's loads and the buffer add
 nothing that this sample shows.
+
+34. The model fault stopped the model bench instead of failing its row
+-----------------------------------------------------------------------
+
+With the CR branches' series capacitors entered in fF the lo gates keep
+almost none of the clock, and the model bench, which drove the core at the
+gate swings of the balun-under-load run, could no longer fit the
+multiplier's conversion (its drive points missed by 2.09 dB). The bench
+stopped, model_band got no value, and signoff did not count the planted
+fault as caught (first CI run at commit 49a7e47). A port whose swing is
+under 50 mV is now characterised at 50 mV, and the model then applies the
+collapsed swing: a patched copy gives 1.3 mVpp of model 2f at tt, and the
+unpatched model still agrees with the transistors within 0.09 dB
+(``signoff sim signoff/nonda.toml model --corner tt`` at commit 4f45466).
