@@ -237,10 +237,7 @@ def balun_under_load(folder, header, netlist, params):
         f"set fin = {F_REFERENCE:.6g}",
         "alterparam fin = $fin",
         "reset",
-        "ac lin 1 $fin $fin",
-        f"let emf_level = {PIN_VPP / 2}/mag(v(in))",
-        "alterparam emf = $&emf_level",
-        "reset",
+    ] + level_pin() + [
         f"tran {STEP} {SETTLE_BALUN + PERIODS_BALUN / F_REFERENCE + 20e-12:.6g} "
         f"{SETTLE_BALUN:.6g}",
         "linearize " + " ".join(probes),
@@ -565,16 +562,24 @@ def characterise_buffer(folder, header, netlist, drive):
 # Whole doubler in transistors at the reference tone
 # -----------------------------------------------------------------------------
 
+def level_pin():
+    """Control lines that set the source so the pin sees 400 mVpp at $fin,
+    from the small-signal transfer to the pin, which is linear."""
+    return [
+        "ac lin 1 $fin $fin",
+        f"let emf_level = {PIN_VPP / 2}/mag(v(in))",
+        "alterparam emf = $&emf_level",
+        "reset",
+    ]
+
+
 def level_and_settle(signals, step=STEP):
     """Control lines that level the pin to 400 mVpp at $fin, then run the
     tone and write its waveform."""
     return [
         "alterparam fin = $fin",
         "reset",
-        "ac lin 1 $fin $fin",
-        f"let emf_level = {PIN_VPP / 2}/mag(v(in))",
-        "alterparam emf = $&emf_level",
-        "reset",
+    ] + level_pin() + [
         f"let t_stop = {SETTLE_WHOLE:.6g} + {PERIODS_WHOLE}/$fin + 20p",
         f"tran {step} $&t_stop {SETTLE_WHOLE:.6g}",
         f"linearize {signals}",
