@@ -50,12 +50,11 @@ xmn3    vbn        vbn        vss        vss     sky130_fd_pr__nfet_01v8 w=2 l=0
 * Lower-pair bias vb_rf
 * -----------------------------------------------------------------------------
 
-* The tail copy voltage is a core-proportional part plus a V/R part. xrt splits the
-* stack between the tail and the lower pair at 1.7 V, 105 C with low resistors,
-* where the load drop is largest and vb_lo can rise no further. There the tail and
-* the lower pair keep 14 and 10 mV with their swing at slow devices. The lower pair
-* gets the larger share of what is left, because its fundamental leak grows as it
-* nears triode, while the tail's drain only carries the common mode.
+* The tail copy voltage is a core-proportional part plus a V/R part. xrt and xrtp
+* split the stack at 1.7 V, 105 C with low resistors, where the load drop is
+* largest and vb_lo sits 50 mV under vdd and can rise no further. At slow devices
+* there the tail, the lower pair and the quad keep 52, 20 and 68 mV with the
+* full gate swing.
 xmp4a   vb_rf      pgate      vdd        vdd     sky130_fd_pr__pfet_01v8 w=40 nf=4 l=2     ; two units for 25 uA
 + ad=5.8 as=8.7 pd=41.16 ps=61.74
 xmp4b   vb_rf      pgate      vdd        vdd     sky130_fd_pr__pfet_01v8 w=40 nf=4 l=2
@@ -64,15 +63,14 @@ xmn4    vb_rf      vb_rf      rf_source  vss     sky130_fd_pr__nfet_01v8 w=5 l=0
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmp5    rf_source  vr_gate    vdd        vdd     sky130_fd_pr__pfet_01v8 w=6.72 l=1        ; V/R share of the tail copy voltage
 + ad=1.9488 as=1.9488 pd=14.02 ps=14.02
-xrt     rf_source  vss        vss                sky130_fd_pr__res_high_po w=0.69 l=18.5   ; 9.19 kohm, 0.34 V at typical
+xrt     rf_source  vss        vss                sky130_fd_pr__res_high_po w=0.69 l=16.9   ; 8.40 kohm, 0.31 V at typical
 
 * -----------------------------------------------------------------------------
 * Quad bias vb_lo
 * -----------------------------------------------------------------------------
 
-* The quad source copy keeps the lower pair at Vdsat + 0.1 V + 92 mV of swing with
-* 20 mV to spare. vb_lo then sits only 0.1 to 0.2 V below vdd at the corners, so the
-* quad copy is fed from its own weak-inversion mirror that still saturates there.
+* vb_lo sits only 50 to 170 mV below vdd at the corners, so the quad copy is fed
+* from its own weak-inversion mirror that still saturates there.
 xmn10   lo_feed    ngate      vss        vss     sky130_fd_pr__nfet_01v8 w=1 l=0.5         ; half unit, about 11 uA
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp12   lo_feed    lo_feed    vdd        vdd     sky130_fd_pr__pfet_01v8 w=160 nf=16 l=2   ; weak inversion at 11 uA
@@ -83,7 +81,7 @@ xmn5    vb_lo      vb_lo      lo_source  vss     sky130_fd_pr__nfet_01v8 w=3.3 l
 + ad=0.957 as=0.957 pd=7.24 ps=7.24
 xmp7    lo_source  vr_gate    vdd        vdd     sky130_fd_pr__pfet_01v8 w=5.48 l=1        ; V/R share of the quad source voltage
 + ad=1.5892 as=1.5892 pd=11.54 ps=11.54
-xrtp    lo_source  vss        vss                sky130_fd_pr__res_high_po w=0.69 l=62  ; 36.0 kohm, 0.76 V at typical
+xrtp    lo_source  vss        vss                sky130_fd_pr__res_high_po w=0.69 l=75.25  ; 36.0 kohm, 0.77 V at typical
 
 * -----------------------------------------------------------------------------
 * V/R reference
