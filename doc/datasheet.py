@@ -29,6 +29,7 @@ RECORDS      = {"grid": ROOT / "doc" / "corners.rst", "model": ROOT / "doc" / "m
 
 TYPICAL      = "tt"
 PLOT_CORNERS = ("tt", "ss_cold", "ff_hot")
+EDGE_FIGURES = ("vout_2f_vpp", "fund_supp_dbc", "dc_running_mv", "duty_error_signed_pct")
 UNTRIMMED    = 8
 NOISE_CHECK  = (2.25e9, 0.5)     # f2 and Vpp of the noise bench's own jitter figure
 DPI          = 90
@@ -290,7 +291,7 @@ def judge(row, pairs, items):
 # Band runs
 # -----------------------------------------------------------------------------
 
-def band_tones(spec, where):
+def band_tones(spec, where, keys=("vout_2f_vpp", "fund_supp_dbc", "dc_running_mv")):
     """per-tone figures of one band run, {fin_mhz: {name: value}}"""
     path = run_folder(spec, "band", where) / "post.log"
     values = printed(path)
@@ -298,11 +299,29 @@ def band_tones(spec, where):
     for name in values:
         if match := TONE.match(name):
             mhz = int(match[1])
-            tones[mhz] = {key: need(values, f"{key}_{mhz}mhz", path)
-                          for key in ("vout_2f_vpp", "fund_supp_dbc", "dc_running_mv")}
+            tones[mhz] = {key: need(values, f"{key}_{mhz}mhz", path) for key in keys}
     if not tones:
         raise DatasheetError(f"{path}: no per-tone figures")
     return tones
+
+
+def band_edges(spec, places):
+    """figures of the running output at the two band edges, one row per place and edge"""
+    rows = []
+    for where in places:
+        tones = band_tones(spec, where, EDGE_FIGURES)
+        for mhz in (min(tones), max(tones)):
+            rows.append([where, mhz] + [tones[mhz][key] for key in EDGE_FIGURES])
+    return rows
+
+
+def grid_worst(spec, places):
+    """grid corners holding the least 2f, the least suppression, the most running DC
+    and the largest duty error at either band edge"""
+    rows = band_edges(spec, places)
+    picks = [min(rows, key=lambda row: row[2]), min(rows, key=lambda row: row[3]),
+             max(rows, key=lambda row: abs(row[4])), max(rows, key=lambda row: abs(row[5]))]
+    return list(dict.fromkeys(row[0] for row in picks))
 
 
 def deterministic(spec, places):
@@ -366,6 +385,12 @@ def gather(args):
     if not data["seeds"]:
         raise DatasheetError(f"{args.corners}/grid/spec/values.csv: no fund_supp_mismatch seed at {TYPICAL}")
 
+    grid_spec = args.corners / "grid" / "spec"
+    grid_places = sorted({w for row in ("vout_2f", "fund_supp") for _, w in data["grid"].get(row, [])})
+    if not grid_places:
+        raise DatasheetError(f"{grid_spec / 'values.csv'}: no nominal band run")
+    data["grid_edges"] = band_edges(grid_spec, grid_worst(grid_spec, grid_places))
+
     # model
     path = args.model / "records.json"
     corners = need(read_json(path), "corners", path)
@@ -385,6 +410,7 @@ def gather(args):
 
     # band, power, waveform and trim at typical
     data["band"] = {corner: band_tones(spec, corner) for corner in PLOT_CORNERS}
+    data["edges"] = band_edges(spec, order)
     data["power_mw"] = printed(run_folder(spec, "band", TYPICAL) / "run.log", "power_mw")["power_mw"]
     folder = run_folder(spec, "function", TYPICAL)
     data["wave"], data["wave_fin"] = read_wave(folder / "tone_0.txt"), read_freq(folder / "tone_0.freq")
@@ -734,12 +760,32 @@ def band_section(data):
     lines += paragraph(
         "The model is fitted to block simulations at each corner. Its agreement with the whole "
         "doubler at 1.125 GHz, from the nominal model testbench of the model run, is given below.")
-    return lines + table(
+    lines += table(
         ["Corner", "Extracted core 2f (mVpp)", "Model 2f (mVpp)", "Error (dB)",
          "Extracted core supp. (dBc)", "Model supp. (dBc)"],
         [[corner, fmt(1e3 * a["transistor_2f_vpp"]), fmt(1e3 * a["model_2f_vpp_1125mhz"]),
           f"{a['error_signed_db']:+.2f}", f"{a['transistor_fund_supp_dbc']:.1f}",
           f"{a['model_fund_supp_dbc_1125mhz']:.1f}"] for corner, a in data["agreement"].items()])
+    lines += paragraph(
+        "The running output at both band edges is given below at every locked corner, from the "
+        "band testbench's nominal runs (extracted core, signoff run). The running DC is the "
+        "differential output's mean with the clock running less its static operating point, "
+        "and the duty error is the share of each output period in which outp - outn is "
+        "positive, less 50 %.")
+    lines += edge_table(data["edges"])
+    lines += paragraph(
+        "The grid points with the least 2f output, the least suppression, the most running DC "
+        "and the largest duty error at either band edge give the figures below (extracted core, "
+        "grid run).")
+    lines += edge_table(data["grid_edges"])
+    return lines
+
+
+def edge_table(rows):
+    return table(["Corner", "Input (GHz)", "2f (mVpp)", "Suppression (dBc)", "Running DC (mV)",
+                  "Duty error (%)"],
+                 [[where, f"{mhz / 1e3:g}", fmt(1e3 * vpp), f"{supp:.1f}", f"{dc:.2f}", f"{duty:+.2f}"]
+                  for where, mhz, vpp, supp, dc, duty in rows])
 
 
 def mismatch_section(data):

@@ -718,3 +718,73 @@ under 50 mV is now characterised at 50 mV, and the model then applies the
 collapsed swing: a patched copy gives 1.3 mVpp of model 2f at tt, and the
 unpatched model still agrees with the transistors within 0.09 dB
 (``signoff sim signoff/nonda.toml model --corner tt`` at commit 4f45466).
+
+35. The lower pair left saturation at 1.7 V, 105 C with low resistors
+---------------------------------------------------------------------
+
+The first corner grid run of the differential design (``make corners``
+started at commit b23f201, record committed at cf5522b) gave the lower pair a
+saturation margin of -22 mV at ss, 1.7 V, 105 C with low resistors and
+-4.7 mV at fs at the same point, while the tail kept 90 mV and the quad
+82 mV there. The stack had been split for the single-ended drive, and
+vb_lo was later lowered (f163841) for the quad's margin by more than the
+quad needed. The larger differential gate swing then took the lower pair's
+share. At that point vb_lo sits about 50 mV under vdd and rises little
+further, so most of the lower pair's margin had to come from the tail.
+xrt went from 18.5 to 16.9 um (vb_rf 33 mV lower at typical) and xrtp from
+62 to 75.25 um (vb_lo 148 mV higher at typical and 32 mV higher at that
+point). The tail, lower pair and quad then keep 52, 20 and 68 mV there,
+and 55, 115 and 157 mV at ff_hot and 1.7 V (function bench, schematic
+blocks with the core extracted). fund_supp_mismatch at ss_hot and
+ss_hot_lowrc over 20 seeds each read 30.49 dBc worst against 30.55 dBc
+before, and the power at tt 11.42 mW.
+
+A first attempt raised vb_in by about 70 mV (xrin from 39 to 47 um) as
+well, to keep the balun's limiting stage's tail out of triode (entry 37).
+It did so at ss, 1.7 V, 105 C, low resistors (margin -76 to -16 mV), but
+the limiting pair's drains then ran short of headroom there: the balun's
+differential 2f went from 0.61 to 1.12 % of its swing, the suppression at
+1.25 GHz from 39.2 to 35.0 dBc, and the power at tt rose by 0.24 mW. That
+part was not kept.
+
+36. The balun's swing falls with high resistors
+-----------------------------------------------
+
+The 2f output missed 250 mVpp at one grid point, ff, 1.7 V, 105 C with
+high resistors and capacitors, where it reads 243 mVpp at 1.25 GHz (grid
+run of entry 35). The gate swings at the rf and lo gates fall under the
+own 180 mV bar at seven grid points, all at 105 C and six of them with
+high resistors, down to 147 mV at the same point. The core's conversion
+holds there (gp,gn 2f over the product of the gate swings within 3 % of
+tt), so the loss is in the drive. The balun's limiting stage carries
+2.00 mA there against 2.76 mA at tt (own operating-point deck on the grid
+run's netlists), because its tail is V/R and R is at its high corner. The
+V/R tail holds the swing only where the stage's own loads set it, but
+the splitter's input impedance, about 200 ohm and partly capacitive, sets
+most of it, so the swing falls with the current: 420 against 577 mV at
+the balun's outputs and 147 against 229 mV at the rf gates at 1.25 GHz.
+The RC branch adds its own loss at that point, because its time constant
+is high there. The raised vb_in of entry 35 gave 250.1 mVpp at the point
+but was dropped for the reasons given there. More stage-2 current would
+cost about 0.5 mW for 10 %, over the 11.5 mW that the power budget keeps
+at typical, and a tail reference that holds the current against the
+splitter's impedance is a change to the bias scheme that has not been
+reviewed. The point stays in ``signoff/pending``.
+
+37. The balun's limiting-stage tail dips under Vdsat at 105 C
+-------------------------------------------------------------
+
+The function bench prints the minimum of the limiting stage's source node
+less the Vdsat of the vbt diode. It is negative at the locked corners
+ss_hot (-50 mV) and ss_hot_lowrc (-76 mV) and at 14 of the 37 grid points,
+every one at 105 C, worst at ss, 1.7 V, low resistors (grid run of entry
+35). vb_in sets the stage's sources from a copy of the first stage's
+device at 3.75 uA/um, while the limiting pair runs near 17 uA/um at its
+crossing, so their Vgs part at high temperature. The tail's current then
+dips at each crossing, and the balun's differential 2f at 1.25 GHz grows
+from 0.23 % of its swing at tt to 0.61 % at that point, over the 0.3 %
+that review finding E1 set as a budget. The suppression at that point is
+still 39.2 dBc nominal, the lowest of the grid. Raising vb_in moves the
+margin from the tail to the pair's drains (entry 35), so the figure is
+printed and has no row. A vb_in replica at the limiting pair's own current
+density would track it, and has not been tried.

@@ -47,6 +47,38 @@ def test_worst_tone_of_band_runs(tmp_path):
     assert dc[2] == 2.0e9 and dc[0] == pytest.approx(0.63662e-12, rel=1e-4)
 
 
+def write_band(spec, where, tones):
+    folder = spec / "band" / where
+    folder.mkdir(parents=True)
+    lines = []
+    for mhz, (vpp, supp, dc, duty) in tones.items():
+        lines += [f"vout_2f_vpp_{mhz}mhz = {vpp}", f"fund_supp_dbc_{mhz}mhz = {supp}",
+                  f"dc_running_mv_{mhz}mhz = {dc}", f"duty_error_signed_pct_{mhz}mhz = {duty}"]
+    (folder / "post.log").write_text("\n".join(lines) + "\n")
+
+
+def test_band_edges_take_the_outer_tones(tmp_path):
+    write_band(tmp_path, "tt", {1000: (0.6, 50, 1.0, 0.5), 1125: (0.1, 10, 9.0, 9.0),
+                                1250: (0.4, 40, -2.0, -1.5)})
+    rows = datasheet.band_edges(tmp_path, ["tt"])
+    assert rows == [["tt", 1000, 0.6, 50, 1.0, 0.5], ["tt", 1250, 0.4, 40, -2.0, -1.5]]
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_grid_worst_picks_each_figure(tmp_path, order):
+    tones = {"a": {1000: (0.3, 45, 0.5, 0.1), 1250: (0.5, 38, 0.2, -3.0)},
+             "b": {1000: (0.6, 50, -2.5, 0.2), 1250: (0.4, 41, 0.1, 0.3)}}
+    for where in order:
+        write_band(tmp_path, where, tones[where])
+    # least 2f and least suppression at a, most |DC| at b, most |duty| at a
+    assert datasheet.grid_worst(tmp_path, list(order)) == ["a", "b"]
+    tones["b"][1000] = (0.2, 50, -2.5, 0.2)
+    (tmp_path / "band").rename(tmp_path / "old")
+    for where in order:
+        write_band(tmp_path, where, tones[where])
+    assert datasheet.grid_worst(tmp_path, list(order)) == ["b", "a"]
+
+
 # -----------------------------------------------------------------------------
 # Inputs that must fail
 # -----------------------------------------------------------------------------
@@ -56,6 +88,15 @@ def test_missing_run_writes_nothing(tmp_path, capsys):
     assert datasheet.main([str(tmp_path / "build"), "--out", str(out)]) == 2
     assert "report.json: file is missing" in capsys.readouterr().err
     assert not out.parent.exists()
+
+
+def test_band_edges_need_the_duty_error(tmp_path):
+    folder = tmp_path / "band" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text("vout_2f_vpp_1000mhz = 0.5\nfund_supp_dbc_1000mhz = 30\n"
+                                     "dc_running_mv_1000mhz = 1\n")
+    with pytest.raises(datasheet.DatasheetError, match="duty_error_signed_pct_1000mhz"):
+        datasheet.band_edges(tmp_path, ["tt"])
 
 
 def test_missing_figure_fails(tmp_path):
