@@ -540,7 +540,11 @@ low R and C through the project's own benches with the 20 CI seeds.
        the stack into triode. The nominal output there is 295 mVpp (CI at
        commit eaab8ae, core extracted, rest schematic).
      - The stack's headroom is budgeted at ss_hot_lowrc with the larger
-       gate swing, and vb_lo was lowered for the quad's margin. The own row
+       gate swing. The first grid run of the differential design still
+       left the lower pair at -22 mV there, so vb_rf and vb_lo were split
+       again (``doc/failures.rst``, entry 35): the tail, lower pair and
+       quad keep at least 52, 20 and 63 mV over the 37 grid points
+       (``make corners`` started at commit 697628f). The own row
        ``vout_2f_every_sample`` holds every sample to 250 mVpp at every
        locked corner.
      - ``vout_2f_every_sample`` at five corners with 20 seeds; the band
@@ -649,7 +653,11 @@ the faults below. Each was answered on the design before the final runs.
        (``doc/failures.rst``, entries 27 and 28). The 0.3 % budget that the
        review asked for was not made a row. The benches print the share,
        and fund_supp_mismatch holds 30.6 dBc in the worst of 100 samples
-       (ss_hot, ``make test`` at commit 0364b7c, core extracted).
+       (ss_hot, ``make test`` at commit 0364b7c, core extracted). The share
+       is 0.23 % at tt but reaches 0.62 % at ss, 1.7 V, 105 C with low
+       resistors, where the limiting stage's tail dips under Vdsat
+       (entry 37), and the grid's least nominal suppression, 38.9 dBc, is
+       at that point.
      - fund_supp_mismatch at five corners with 20 seeds; the function and
        band benches print ``balun_2f_pct`` and ``gate_2f_pct``.
    * - E2
@@ -660,8 +668,13 @@ the faults below. Each was answered on the design before the final runs.
        to share the margin between the high and low R and C corners. The
        row is met at every locked corner, worst 180.3 mV at ff_hot
        (``make test`` at commit 0364b7c, core extracted), so its margin is
-       thin.
-     - Own row ``gate_swing`` at five corners.
+       thin. On the grid it misses at 7 of 37 points, all at 105 C, down to
+       148.2 mV at ff, 1.7 V with high R and C, where the 2f output is
+       242.7 mVpp (``make corners`` started at commit 697628f). The V/R
+       tail loses current at high R while the splitter's impedance sets
+       the swing (entry 36); both stand in ``signoff/pending``.
+     - Own row ``gate_swing`` at five corners and on the grid; vout_2f on
+       the grid.
    * - E3
      - medium
      - vb_in feeds four gates from a node of about 22 kohm, and its ripple
@@ -694,5 +707,7 @@ the faults below. Each was answered on the design before the final runs.
      - The first stage's driven device reached triode on its peaks at 1.7 V.
      - Its loads went from 1.6 kohm under 300 ohm to 1 kohm under 100 ohm,
        with the stage's current at 1.15 mA. Its own saturation is not a
-       printed figure; the tail's margin is.
+       printed figure. The printed margin is that of the limiting stage's
+       tail, which is negative at ss_hot (-50 mV), ss_hot_lowrc (-76 mV)
+       and 14 of the 37 grid points, all at 105 C (entry 37).
      - The function bench at 1.7 V (``margin_balun_tail_v``).

@@ -752,9 +752,10 @@ part was not kept.
 
 The 2f output missed 250 mVpp at one grid point, ff, 1.7 V, 105 C with
 high resistors and capacitors, where it reads 243 mVpp at 1.25 GHz (grid
-run of entry 35). The gate swings at the rf and lo gates fall under the
+run of entry 35, and 242.7 mVpp in the grid run started at commit 697628f
+after its fix). The gate swings at the rf and lo gates fall under the
 own 180 mV bar at seven grid points, all at 105 C and six of them with
-high resistors, down to 147 mV at the same point. The core's conversion
+high resistors, down to 147 mV (148.2 mV after the fix) at the same point. The core's conversion
 holds there (gp,gn 2f over the product of the gate swings within 3 % of
 tt), so the loss is in the drive. The balun's limiting stage carries
 2.00 mA there against 2.76 mA at tt (own operating-point deck on the grid
@@ -777,8 +778,8 @@ reviewed. The point stays in ``signoff/pending``.
 The function bench prints the minimum of the limiting stage's source node
 less the Vdsat of the vbt diode. It is negative at the locked corners
 ss_hot (-50 mV) and ss_hot_lowrc (-76 mV) and at 14 of the 37 grid points,
-every one at 105 C, worst at ss, 1.7 V, low resistors (grid run of entry
-35). vb_in sets the stage's sources from a copy of the first stage's
+every one at 105 C, worst at ss, 1.7 V, low resistors (both grid runs of
+entry 35, -76 mV there in each). vb_in sets the stage's sources from a copy of the first stage's
 device at 3.75 uA/um, while the limiting pair runs near 17 uA/um at its
 crossing, so their Vgs part at high temperature. The tail's current then
 dips at each crossing, and the balun's differential 2f at 1.25 GHz grows

@@ -110,15 +110,16 @@ missed, now holds 30.6 dBc in the worst of the 100 samples (ss_hot, sample
 a 2.5 GHz output.
 
 The supply current splits over the blocks as below, at typical, from the
-operating point of the whole doubler (schematic core, own deck at commit
-0364b7c, input static, 6.41 mA in all, 11.5 mW).
+operating point of the whole doubler with the input static (own deck on the
+netlist of the grid run at commit 697628f, core extracted, 6.40 mA in all,
+11.5 mW). With a 2.5 GHz output the band testbench reads 11.42 mW.
 
 | Block | Current | Content |
 |---|---|---|
 | balun | 3.99 mA | first stage 1.24 mA, limiting second stage 2.76 mA, both V/R |
-| gilbert | 0.73 mA | tail on vbn |
-| buffer | 1.44 mA | two split-tail stages on vbn and the vbcm divider |
-| bias and trim DAC | 0.27 mA | constant-gm core, replicas, V/R branches, DAC units |
+| gilbert | 0.72 mA | tail on vbn |
+| buffer | 1.45 mA | two split-tail stages on vbn and the vbcm divider, which also carries the trim DAC's current into bp,bn |
+| bias | 0.23 mA | constant-gm core, replicas, V/R branches |
 
 ## 3. Ports
 
@@ -251,16 +252,28 @@ every failure. A grid point whose nominal suppression is under 32 dBc at
 either band edge, or whose 2f output is under 250 mVpp, is listed in the
 record as pending.
 
-`make corners` has not been run on the differential design. The record
-`doc/corners.rst` is that of the single-ended design (commit 7018e6d,
-`CORNERS_JOBS=3`, Gilbert core extracted and the other blocks schematic,
-although the record labels every figure "schematic"), which took 2 h 29 min
-of wall time, missed the grid's 32 dBc bar at 21 of 37 points (worst 28.8
-dBc at sf, 1.9 V, 105 C, high R and C, 1.25 GHz) and left 5 of 200 seeds at
-typical under 25 dBc (worst 23.7 dBc). Its figures say nothing of the
-current circuits, and the grid stands open in `signoff/pending` until the
-target runs again. Note that the kit's sf parameter file carries a faster
-nfet than its ff file.
+The last run (`make corners CORNERS_JOBS=8`, started at commit 697628f, core
+extracted and the other blocks schematic, although the record labels every
+figure "schematic") took 1 h 16 min of wall time. Its results are below.
+
+| Bar | Result | Worst | Status |
+|---|---|---|---|
+| nominal suppression of at least 32 dBc at both band edges | 37 of 37 points | 38.9 dBc at ss, 1.7 V, 105 C, low R and C, 1.25 GHz | met |
+| 2f output of at least 250 mVpp | 36 of 37 points | 242.7 mVpp at ff, 1.7 V, 105 C, high R and C, 1.25 GHz | pending |
+| fund_supp_mismatch of at least 25 dBc in the 200 seeds at typical | 200 of 200 | 31.7 dBc, sample 127 | met |
+| own gate_swing row, 180 mV | 30 of 37 points | 148.2 mV at ff, 1.7 V, 105 C, high R and C | pending |
+| own dc_running_mismatch row, 3 mV | 198 of 200 seeds | 3.43 mV, sample 102 | pending |
+
+Every other row of the grid is met, the headroom rows included. The misses
+stand in `signoff/pending`. The 2f output and the gate swing fall at 105 C
+with high resistors because the balun's V/R tail loses current there while
+the splitter's input impedance sets its swing (`doc/failures.rst`, entry
+36). The first run on the differential design (started at commit b23f201)
+also left the lower pair 22 mV into triode at ss, 1.7 V, 105 C with low R
+and C, and the stack's bias was split again before this run (entry 35).
+The limiting stage of the balun dips under its Vdsat at 14 of the 37
+points, all at 105 C, which raises its 2f (entry 37). Note that the kit's
+sf parameter file carries a faster nfet than its ff file.
 `make corners` returns the status of `signoff sim` after the record is
 written, so a missed row fails the command and still leaves the record.
 
