@@ -789,3 +789,22 @@ still 39.2 dBc nominal, the lowest of the grid. Raising vb_in moves the
 margin from the tail to the pair's drains (entry 35), so the figure is
 printed and has no row. A vb_in replica at the limiting pair's own current
 density would track it, and has not been tried.
+
+38. The running output's duty cycle is 1 to 3 % off
+---------------------------------------------------
+
+The datasheet's band-edge tables show a duty error of outp - outn of +0.9
+to +3.0 % at the locked corners and up to +3.2 % at the cold grid points,
+with no limit in the specification. In the grid run's band record at tt
+and 1.0 GHz (started at commit 697628f), the output carries a differential
+4f at 10.2 % of its 2f, phased 139 degrees from twice the 2f's phase, and
+gp,gn carry it at 14 % with a duty error of +4.4 % against +2.8 % at the
+output (own harmonic read of the run's waveform). The multiplier makes it:
+with 180 to 260 mV at both ports, the product of the two compressed pairs
+holds a fourth harmonic of the clock beside the second. A 4f of relative
+amplitude a moves the rising and the falling crossing of the 2f apart or
+together, each by up to a / (2 pi) of its period, so the duty error is up
+to a / pi, 3.2 % for a = 10 %. The measured phase gives 2.8 %. The larger
+gate swings that the mismatch suppression needed raised it, and the
+coldest corners, with the largest swings, have the most. It is printed in
+the datasheet and has no row.

@@ -46,68 +46,68 @@ The CML divider input stage is part of every testbench and not part of the IP.
 
 ## 2. Results
 
-The table below is the specification table of `make test` (`signoff run` on
-every configuration) in the working clone at commit 0364b7c, on 8 cores in 20
-min 48 s of wall time. In every whole-doubler bench the Gilbert core is the
-drawn layout, extracted with capacitance only, and the other five blocks are
-schematic with estimated wire loads. signoff's own table labels each row of
-this configuration "schematic", while its run notes list only the five other
-blocks as simulated from SPICE; the netlist column below follows the run
-notes. The two model rows judge the Verilog-A model, fitted at each corner
-from the block simulations of the model bench. Every row was met. The run's
-verdict was SIGNOFF FAIL only because two rows of `signoff/pending`
-(fund_supp_mismatch and offset) no longer had anything under them and the
-model fault's patch no longer applied to the splitter; both were put right in
-the next commit, which CI then ran (section 5).
+The table below is the specification table of the CI run (`.ci/run`, which
+runs `make typical` and then `make test`, `signoff run` on every
+configuration) on a clean clone of commit 4e8bae6 with an empty HOME, on 8
+cores in 32 min 4 s of wall time. In every whole-doubler bench the Gilbert
+core is the drawn layout, extracted with capacitance only, and the other five
+blocks are schematic with estimated wire loads. signoff's own table labels
+each row of this configuration "schematic", while its run notes list only
+the five other blocks as simulated from SPICE; the netlist column below
+follows the run notes. The two model rows judge the Verilog-A model, fitted
+at each corner from the block simulations of the model bench. Every row was
+met, and the verdict of both configurations was SIGNOFF PASS.
 
 | Row | Limit | Worst | Unit | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Differential 2f output at 2.25 GHz, typical | at least 0.25 | 0.57783 | V | tt | gilbert extracted, rest schematic | met |
-| Differential 2f output at 2.25 GHz | at least 0.25 | 0.43933 | V | ff_hot | gilbert extracted, rest schematic | met |
-| Differential 2f output, 2.0 to 2.5 GHz | at least 0.25 | 0.37819 | V | ff_hot | gilbert extracted, rest schematic | met |
-| Fundamental suppression, 2.0 to 2.5 GHz | at least 25 | 39.228 | dBc | ss_hot_lowrc | gilbert extracted, rest schematic | met |
-| Fundamental suppression, every mismatch sample | at least 25 | 30.553 | dBc | ss_hot sample 19 | gilbert extracted, rest schematic | met |
-| Amplitude imbalance at 2f | at most 1 | 0.35706 | dB | ss_cold | gilbert extracted, rest schematic | met |
-| Amplitude imbalance at 2f, every mismatch sample | at most 1 | 0.42455 | dB | ss_cold sample 5 | gilbert extracted, rest schematic | met |
-| Deviation from 180 degrees between the outputs | at most 5 | 1.4352 | deg | ss_cold | gilbert extracted, rest schematic | met |
-| Deviation from 180 degrees, every mismatch sample | at most 5 | 2.2773 | deg | ss_cold sample 16 | gilbert extracted, rest schematic | met |
-| Power at 2.5 GHz output, typical | at most 12 | 11.431 | mW | tt | gilbert extracted, rest schematic | met |
+| Differential 2f output at 2.25 GHz, typical | at least 0.25 | 0.56928 | V | tt | gilbert extracted, rest schematic | met |
+| Differential 2f output at 2.25 GHz | at least 0.25 | 0.436 | V | ff_hot | gilbert extracted, rest schematic | met |
+| Differential 2f output, 2.0 to 2.5 GHz | at least 0.25 | 0.37628 | V | ff_hot | gilbert extracted, rest schematic | met |
+| Fundamental suppression, 2.0 to 2.5 GHz | at least 25 | 38.913 | dBc | ss_hot_lowrc | gilbert extracted, rest schematic | met |
+| Fundamental suppression, every mismatch sample | at least 25 | 30.491 | dBc | ss_hot sample 19 | gilbert extracted, rest schematic | met |
+| Amplitude imbalance at 2f | at most 1 | 0.40213 | dB | ss_cold | gilbert extracted, rest schematic | met |
+| Amplitude imbalance at 2f, every mismatch sample | at most 1 | 0.46666 | dB | ss_cold sample 5 | gilbert extracted, rest schematic | met |
+| Deviation from 180 degrees between the outputs | at most 5 | 1.4357 | deg | ss_cold | gilbert extracted, rest schematic | met |
+| Deviation from 180 degrees, every mismatch sample | at most 5 | 2.3189 | deg | ss_cold sample 16 | gilbert extracted, rest schematic | met |
+| Power at 2.5 GHz output, typical | at most 12 | 11.419 | mW | tt | gilbert extracted, rest schematic | met |
 | Trimmed differential DC offset, input static, typical | at most 3 | 1.5551 | mV | tt sample 7 | gilbert extracted, rest schematic | met |
-| Trimmed differential DC offset, input static, trim held | at most 6 | 4.2539 | mV | ss_hot_lowrc sample 5 | gilbert extracted, rest schematic | met |
+| Trimmed differential DC offset, input static, trim held | at most 6 | 4.2536 | mV | ss_hot_lowrc sample 5 | gilbert extracted, rest schematic | met |
 | Untrimmed differential DC offset, reported | no limit | 4.5186 | mV | tt sample 1 | gilbert extracted, rest schematic | measured (stretch) |
-| Bias start-up after the supply reaches 90 percent | at most 5 | 1.4115 | us | ss_cold | gilbert extracted, rest schematic | met |
-| 2f amplitude, model against transistors | at most 1 | 0.0869 | dB | ss_cold | model, fitted on gilbert extracted, rest schematic | met |
-| Differential 2f output over the full 2.0 to 2.5 GHz range, model | at least 0.25 | 0.38178 | V | ff_hot | model, fitted on gilbert extracted, rest schematic | met |
-| Fundamental suppression, stretch | at least 35 | 30.553 | dBc | ss_hot sample 19 | gilbert extracted, rest schematic | missed (stretch) |
-| Amplitude imbalance at 2f, stretch | at most 0.3 | 0.42455 | dB | ss_cold sample 5 | gilbert extracted, rest schematic | missed (stretch) |
+| Bias start-up after the supply reaches 90 percent | at most 5 | 1.5888 | us | ss_cold | gilbert extracted, rest schematic | met |
+| 2f amplitude, model against transistors | at most 1 | 0.0346 | dB | tt | model, fitted on gilbert extracted, rest schematic | met |
+| Differential 2f output over the full 2.0 to 2.5 GHz range, model | at least 0.25 | 0.38015 | V | ff_hot | model, fitted on gilbert extracted, rest schematic | met |
+| Fundamental suppression, stretch | at least 35 | 30.491 | dBc | ss_hot sample 19 | gilbert extracted, rest schematic | missed (stretch) |
+| Amplitude imbalance at 2f, stretch | at most 0.3 | 0.46666 | dB | ss_cold sample 5 | gilbert extracted, rest schematic | missed (stretch) |
 | Trim step at the output, so every code reaches the output | at least 1.5 | 3.2587 | mV | ff_hot | gilbert extracted, rest schematic | met |
-| Output DC with the clock running, less the static operating point | at most 3 | 1.3409 | mV | tt | gilbert extracted, rest schematic | met |
-| Output DC with the clock running, every mismatch sample | at most 3 | 2.0521 | mV | ss_cold sample 2 | gilbert extracted, rest schematic | met |
-| Gilbert tail saturation margin at 1.7 V, ff_hot | at least 0 | 0.087914 | V | ff_hot vdd=1.7 | gilbert extracted, rest schematic | met |
-| Lower-pair saturation margin at 1.7 V, ff_hot | at least 0 | 0.047632 | V | ff_hot vdd=1.7 | gilbert extracted, rest schematic | met |
-| Quad saturation margin at 1.7 V, ff_hot | at least 0 | 0.18661 | V | ff_hot vdd=1.7 | gilbert extracted, rest schematic | met |
-| Differential swing at the rf and at the lo gates, worst of the band's three tones | at least 180 | 180.33 | mV | ff_hot | gilbert extracted, rest schematic | met |
-| Differential 2f output over the band, every mismatch sample | at least 0.25 | 0.2939 | V | ff_hot sample 1 | gilbert extracted, rest schematic | met |
-| Phase margin of the bias V/R loop | at least 60 | 86.067 | deg | ss_cold | bias schematic | met |
-| Differential output noise, 1 MHz to 5 GHz, static operating point, estimate | no limit | 1272 | uV | tt | gilbert extracted, rest schematic | measured (stretch) |
+| Output DC with the clock running, less the static operating point | at most 3 | 1.6243 | mV | ss_cold | gilbert extracted, rest schematic | met |
+| Output DC with the clock running, every mismatch sample | at most 3 | 2.684 | mV | ss_cold sample 2 | gilbert extracted, rest schematic | met |
+| Gilbert tail saturation margin at 1.7 V, ff_hot | at least 0 | 0.055089 | V | ff_hot vdd=1.7 | gilbert extracted, rest schematic | met |
+| Lower-pair saturation margin at 1.7 V, ff_hot | at least 0 | 0.11541 | V | ff_hot vdd=1.7 | gilbert extracted, rest schematic | met |
+| Quad saturation margin at 1.7 V, ff_hot | at least 0 | 0.1568 | V | ff_hot vdd=1.7 | gilbert extracted, rest schematic | met |
+| Differential swing at the rf and at the lo gates, worst of the band's three tones | at least 180 | 180.55 | mV | ff_hot | gilbert extracted, rest schematic | met |
+| Differential 2f output over the band, every mismatch sample | at least 0.25 | 0.29018 | V | ss_cold sample 16 | gilbert extracted, rest schematic | met |
+| Phase margin of the bias V/R loop | at least 60 | 86.068 | deg | ss_cold | bias schematic | met |
+| Differential output noise, 1 MHz to 5 GHz, static operating point, estimate | no limit | 1269.7 | uV | tt | gilbert extracted, rest schematic | measured (stretch) |
 | Constant-gm core loop gain at its operating point, 10 Hz | at most 1 | 0.671 |  | ss_hot_lowrc | bias schematic | met |
 
 The core alone is signed off in `signoff/gilbert.toml` (SIGNOFF PASS in the
 same run): zero DRC errors in KLayout and Magic, an LVS match, and its 2f
 rows on the extracted netlist (section 7). The planted faults quad_uncrossed
-(fails function_typical), startup_disabled (fails startup) and dummy_tied
-(fails LVS) were caught in that run. cr_cap_in_ff enters the CR branches'
-series capacitors in fF; its patch had to follow the splitter, and in the
-first CI run the model bench then stopped at the conversion fit, which
-signoff does not count as the row failing. The multiplier is now
-characterised at a floor of 50 mV at a collapsed port, and a patched copy
-gives 1.3 mVpp of model 2f at tt (model_band fails with a value).
+(fails function_typical), startup_disabled (fails startup), cr_cap_in_ff
+(the CR branches' series capacitors entered in fF, fails model_band) and
+dummy_tied (fails LVS) were caught in that run.
 
-Fundamental suppression over mismatch, the row that the single-ended design
-missed, now holds 30.6 dBc in the worst of the 100 samples (ss_hot, sample
-19), over the 28 dBc aimed at for every corner. The nominal suppression is
-39.2 to 50.4 dBc over the five corners. The power is 11.43 mW at typical with
-a 2.5 GHz output.
+Fundamental suppression over mismatch holds 30.5 dBc in the worst of the 100
+samples (ss_hot, sample 19), over the 28 dBc aimed at for every corner. The
+nominal suppression is 38.9 to 50.3 dBc over the five corners. The power is
+11.42 mW at typical with a 2.5 GHz output.
+
+The running output carries a differential 4f, the second harmonic of the
+doubled clock, at about 10 % of the 2f, which widens the positive half
+period: the duty error of outp - outn is +0.9 to +3.0 % over the locked
+corners at the band edges and reaches +3.2 % at the cold grid points
+(`doc/datasheet.rst`, section 5, and `doc/failures.rst`, entry 38). The
+specification sets no limit on it.
 
 The supply current splits over the blocks as below, at typical, from the
 operating point of the whole doubler with the input static (own deck on the
@@ -193,13 +193,30 @@ BENCH --corner tt --samples 0 -j 1` (the core bench from
 included. The function call also runs the function bench at 1.7 V for the
 headroom rows, so its figure covers two runs. All figures were taken at
 commit 0364b7c with each bench on one core and the others running beside it.
+The run counts are those of the CI run of section 2.
+
+| Bench | Runs in one CI run | CPU s of one run at tt | CPU s in one CI run |
+|---|---|---|---|
+| function | 6 and 1 for quad_uncrossed | 21 | 147 |
+| band | 5 corners and 100 samples | 53 | 5565 |
+| trim | 5 corners and 100 samples | 6.7 | 704 |
+| startup | 5 and 5 for startup_disabled | 9.7 | 97 |
+| stability | 5 | 2.4 | 12 |
+| noise | 5 | 5.5 | 28 |
+| model | 5 and 5 for cr_cap_in_ff | 53 | 530 |
+| core | 3 | 8.7 | 26 |
+| all | | | 7109, 14.8 min on 8 cores |
 
 The benches step at 4 ps, which read within 0.7 dB of 0.5 ps for the
 suppression and 0.1 % for the 2f amplitude in one comparison (function bench,
-tt), at two thirds of the CPU of 2 ps. Each tone settles 30 ns. Every bench
-now runs within its budget. `make test` took 20 min 48 s of wall time on 8
-cores at commit 0364b7c, and the CI time on a clean clone is given in
-`signoff/pending` until it is measured.
+tt), at two thirds of the CPU of 2 ps. Each tone settles 30 ns. The CI run
+of section 2 took 32 min 4 s of wall time on 8 cores with nothing else
+running, over the 30 minutes aimed at: 25 min 47 s for the specification
+rows of `signoff/nonda.toml`, 4 min 0 s for its planted faults, and the
+rest for the installation, `make typical`, the tests and the core's
+configuration. With eight runs side by side each whole-doubler run takes
+longer than on an idle machine, which the CPU figures above do not show.
+The overrun stands in `signoff/pending`.
 
 The stability bench simulates a copy of the bias cell in which each loop is
 broken by a zero-volt source in series and a zero-current source into the
@@ -208,8 +225,8 @@ combined from one voltage and one current injection (Middlebrook's double
 injection). The bench fails on any ngspice error or failed operating point,
 when the core current lies outside 12.5 to 50 uA, and when the V/R loop gain
 does not cross 0 dB or its phase does not reach -180 degrees below 10 GHz.
-The figures below come from the schematic, from `make test` at commit
-0364b7c.
+The figures below come from the schematic, from the CI run of section 2
+(commit 4e8bae6).
 
 | Figure | Name | tt | ss_cold | ss_hot | ss_hot_lowrc | ff_hot | Unit | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -326,14 +343,14 @@ port then sees about 200 mV of differential amplitude. The bias voltages
 are those of the bias block in an operating point of the whole doubler at
 each corner. The rows hold the core's budget for the 2f at gp,gn: at least
 150 mVpp at typical and 90 mVpp at every corner. The results below are for
-the extracted core, from `signoff run signoff/gilbert.toml` in `make test`
-at commit 61a1bbc.
+the extracted core, from `signoff run signoff/gilbert.toml` in the CI run of
+section 2 (commit 4e8bae6).
 
 | Corner | 2f at gp,gn (mVpp) | Source |
 |---|---|---|
-| tt | 221 | extracted |
-| ss_cold | 170 | extracted |
-| ff_hot | 265 | extracted |
+| tt | 220 | extracted |
+| ss_cold | 168 | extracted |
+| ff_hot | 264 | extracted |
 
 ## 8. Model
 
@@ -362,8 +379,8 @@ one large-signal transient. It then runs the model at seven tones from 1.0
 to 1.25 GHz, with the pin levelled to 400 mVpp, and the whole doubler in
 transistors at 1.125 GHz. A fit that cannot take a parameter stops the bench.
 The agreement rows are met at the five locked corners, where the model's 2f
-output lies within 0.09 dB of that of the whole doubler with the core
-extracted (`make test` of section 2).
+output lies within 0.035 dB of that of the whole doubler with the core
+extracted (CI run of section 2).
 
 The nominal leak comes mostly from the balun's differential 2f, which the
 core mixes with the clock into f at gp,gn. The model takes that 2f from the
