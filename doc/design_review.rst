@@ -598,9 +598,14 @@ built. The table gives each finding with the part that now covers it.
      - high
      - A balun tail on vbn moves its swing by -3.9 and +3.4 dB over corners.
      - Both balun stages' tails mirror vbt, a V/R current, so the loads'
-       I R holds over resistor and temperature corners.
+       I R holds over resistor and temperature corners. The splitter's
+       input impedance, not the loads, sets most of the swing, so the swing
+       still falls with the current at high R: 420 against 577 mV at the
+       balun's outputs at ff, 1.7 V, 105 C with high R and C and 1.25 GHz,
+       where the 2f output misses 250 mVpp on the grid
+       (``doc/failures.rst``, entry 36, and ``signoff/pending``).
      - The function and band benches print ``balun_mv``; the function bench
-       prints ``margin_balun_tail_v``.
+       prints ``margin_balun_tail_v``; vout_2f and gate_swing on the grid.
    * - D3
      - high
      - 8.03 mW plus the balun's 2.5 mA exceeds 12 mW with two buffer stages.
@@ -619,7 +624,9 @@ built. The table gives each finding with the part that now covers it.
      - low
      - Five corners with 20 seeds need 25 to 30 CPU-minutes more than planned.
      - CI measured, and its time is in the README with each bench's runs
-       and CPU seconds.
+       and CPU seconds. The last CI run took 32 min 4 s on 8 cores (commit
+       4e8bae6), over the 30 minutes aimed at, and stands in
+       ``signoff/pending``.
      - The CI time in the README.
 
 10. Review of the built differential drive
