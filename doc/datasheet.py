@@ -315,13 +315,13 @@ def band_edges(spec, places):
     return rows
 
 
-def grid_worst(spec, places):
-    """grid corners holding the least 2f, the least suppression, the most running DC
-    and the largest duty error at either band edge"""
-    rows = band_edges(spec, places)
+def grid_worst(rows):
+    """band-edge rows of the places holding the least 2f, the least suppression, the
+    most running DC and the largest duty error at either band edge"""
     picks = [min(rows, key=lambda row: row[2]), min(rows, key=lambda row: row[3]),
              max(rows, key=lambda row: abs(row[4])), max(rows, key=lambda row: abs(row[5]))]
-    return list(dict.fromkeys(row[0] for row in picks))
+    places = list(dict.fromkeys(row[0] for row in picks))
+    return sorted((row for row in rows if row[0] in places), key=lambda row: places.index(row[0]))
 
 
 def deterministic(spec, places):
@@ -389,7 +389,7 @@ def gather(args):
     grid_places = sorted({w for row in ("vout_2f", "fund_supp") for _, w in data["grid"].get(row, [])})
     if not grid_places:
         raise DatasheetError(f"{grid_spec / 'values.csv'}: no nominal band run")
-    data["grid_edges"] = band_edges(grid_spec, grid_worst(grid_spec, grid_places))
+    data["grid_edges"] = grid_worst(band_edges(grid_spec, grid_places))
 
     # model
     path = args.model / "records.json"

@@ -71,12 +71,14 @@ def test_grid_worst_picks_each_figure(tmp_path, order):
     for where in order:
         write_band(tmp_path, where, tones[where])
     # least 2f and least suppression at a, most |DC| at b, most |duty| at a
-    assert datasheet.grid_worst(tmp_path, list(order)) == ["a", "b"]
+    rows = datasheet.grid_worst(datasheet.band_edges(tmp_path, list(order)))
+    assert [row[:2] for row in rows] == [["a", 1000], ["a", 1250], ["b", 1000], ["b", 1250]]
     tones["b"][1000] = (0.2, 50, -2.5, 0.2)
     (tmp_path / "band").rename(tmp_path / "old")
     for where in order:
         write_band(tmp_path, where, tones[where])
-    assert datasheet.grid_worst(tmp_path, list(order)) == ["b", "a"]
+    rows = datasheet.grid_worst(datasheet.band_edges(tmp_path, list(order)))
+    assert [row[:2] for row in rows] == [["b", 1000], ["b", 1250], ["a", 1000], ["a", 1250]]
 
 
 # -----------------------------------------------------------------------------
