@@ -664,7 +664,8 @@ the faults below. Each was answered on the design before the final runs.
        is 0.23 % at tt but reaches 0.62 % at ss, 1.7 V, 105 C with low
        resistors, where the limiting stage's tail dips under Vdsat
        (entry 37), and the grid's least nominal suppression, 38.9 dBc, is
-       at that point.
+       at that point (``make corners`` started at commit 697628f, core
+       extracted).
      - fund_supp_mismatch at five corners with 20 seeds; the function and
        band benches print ``balun_2f_pct`` and ``gate_2f_pct``.
    * - E2
@@ -715,6 +716,7 @@ the faults below. Each was answered on the design before the final runs.
      - Its loads went from 1.6 kohm under 300 ohm to 1 kohm under 100 ohm,
        with the stage's current at 1.15 mA. Its own saturation is not a
        printed figure. The printed margin is that of the limiting stage's
-       tail, which is negative at ss_hot (-50 mV), ss_hot_lowrc (-76 mV)
-       and 14 of the 37 grid points, all at 105 C (entry 37).
+       tail, which is negative at ss_hot (-50 mV) and ss_hot_lowrc (-76 mV)
+       in the CI run at commit 4e8bae6 and at 14 of the 37 grid points, all
+       at 105 C (entry 37, core extracted).
      - The function bench at 1.7 V (``margin_balun_tail_v``).

@@ -734,10 +734,12 @@ further, so most of the lower pair's margin had to come from the tail.
 xrt went from 18.5 to 16.9 um (vb_rf 33 mV lower at typical) and xrtp from
 62 to 75.25 um (vb_lo 148 mV higher at typical and 32 mV higher at that
 point). The tail, lower pair and quad then keep 52, 20 and 68 mV there,
-and 55, 115 and 157 mV at ff_hot and 1.7 V (function bench, schematic
-blocks with the core extracted). fund_supp_mismatch at ss_hot and
-ss_hot_lowrc over 20 seeds each read 30.49 dBc worst against 30.55 dBc
-before, and the power at tt 11.42 mW.
+and 55, 115 and 157 mV at ff_hot and 1.7 V (``signoff sim`` of the function
+bench on the circuits of commit 697628f, core extracted, other blocks
+schematic). fund_supp_mismatch at ss_hot and ss_hot_lowrc over 20 seeds
+each read 30.49 dBc worst against 30.55 dBc before (``make test`` at commit
+0364b7c), and the power at tt 11.42 mW, from band runs on the same
+circuits; the CI run at commit 4e8bae6 gave the same figures.
 
 A first attempt raised vb_in by about 70 mV (xrin from 39 to 47 um) as
 well, to keep the balun's limiting stage's tail out of triode (entry 37).
@@ -777,15 +779,17 @@ reviewed. The point stays in ``signoff/pending``.
 
 The function bench prints the minimum of the limiting stage's source node
 less the Vdsat of the vbt diode. It is negative at the locked corners
-ss_hot (-50 mV) and ss_hot_lowrc (-76 mV) and at 14 of the 37 grid points,
-every one at 105 C, worst at ss, 1.7 V, low resistors (both grid runs of
-entry 35, -76 mV there in each). vb_in sets the stage's sources from a copy of the first stage's
+ss_hot (-50 mV) and ss_hot_lowrc (-76 mV) in the CI run at commit 4e8bae6,
+and at 14 of the 37 grid points, every one at 105 C, worst at ss, 1.7 V,
+low resistors (both grid runs of entry 35, -76 mV there in each; core
+extracted, other blocks schematic). vb_in sets the stage's sources from a copy of the first stage's
 device at 3.75 uA/um, while the limiting pair runs near 17 uA/um at its
 crossing, so their Vgs part at high temperature. The tail's current then
 dips at each crossing, and the balun's differential 2f at 1.25 GHz grows
-from 0.23 % of its swing at tt to 0.61 % at that point, over the 0.3 %
-that review finding E1 set as a budget. The suppression at that point is
-still 39.2 dBc nominal, the lowest of the grid. Raising vb_in moves the
+from 0.23 % of its swing at tt to 0.62 % at that point (grid run started
+at commit 697628f), over the 0.3 % that review finding E1 set as a budget.
+The suppression at that point is still 38.9 dBc nominal, the lowest of the
+grid. Raising vb_in moves the
 margin from the tail to the pair's drains (entry 35), so the figure is
 printed and has no row. A vb_in replica at the limiting pair's own current
 density would track it, and has not been tried.

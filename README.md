@@ -105,7 +105,8 @@ nominal suppression is 38.9 to 50.3 dBc over the five corners. The power is
 The running output carries a differential 4f, the second harmonic of the
 doubled clock, at about 10 % of the 2f, which widens the positive half
 period: the duty error of outp - outn is +0.9 to +3.0 % over the locked
-corners at the band edges and reaches +3.2 % at the cold grid points
+corners at the band edges (band bench, core extracted, CI run above) and
+reaches +3.2 % at the cold grid points (grid run of section 6)
 (`doc/datasheet.rst`, section 5, and `doc/failures.rst`, entry 38). The
 specification sets no limit on it.
 
