@@ -214,10 +214,10 @@ tt), at two thirds of the CPU of 2 ps. Each tone settles 30 ns. The CI run
 of section 2 took 32 min 4 s of wall time on 8 cores with nothing else
 running, and a second CI run on a clean clone of commit ac6e359 (with
 CI=true, same specification table) took 33 min 26 s, both over the 30
-minutes aimed at. The first run's time went as follows: 25 min 47 s for the specification
-rows of `signoff/nonda.toml`, 4 min 0 s for its planted faults, and the
-rest for the installation, `make typical`, the tests and the core's
-configuration. With eight runs side by side each whole-doubler run takes
+minutes aimed at. In the first run, the specification rows of
+`signoff/nonda.toml` took 25 min 47 s and its planted faults 4 min 0 s, and
+the installation, `make typical`, the tests and the core's configuration
+took the rest. With eight runs side by side each whole-doubler run takes
 longer than on an idle machine, which the CPU figures above do not show.
 The overrun stands in `signoff/pending`.
 
