@@ -6,6 +6,9 @@ NONDA band bench with an edged clock, 1.0 to 1.25 GHz input
 .include ../cells/nonda.spice
 .include divider_load.spice
 
+* KLU gives the same figures as the default solver, in less time.
+.option klu
+
 .param fin  = 1e9
 .param emf  = 0.3
 .param ramp = 125p
@@ -74,10 +77,11 @@ foreach position 1 2 3
   alterparam emf = $&emf_level
   reset
 
-  * settle 30 ns, then eight input periods; 20 ps more, because the
-  * linearised record can otherwise end a rounding step short of the eighth
-  let t_stop = 30n + 8/$fin + 20p
-  tran 4p $&t_stop 30n
+  * settle 45 ns, as the band bench's first tone does, then eight input
+  * periods; 20 ps more, because the linearised record can otherwise end a
+  * rounding step short of the eighth
+  let t_stop = 45n + 8/$fin + 20p
+  tran 4p $&t_stop 45n
   linearize v(in) v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(xdut.inp) v(xdut.inn) v(xdut.rf_p) v(xdut.rf_n) v(xdut.lo_p) v(xdut.lo_n) v(vdd) i(vdd)
   wrdata tone_{$tone}.txt v(in) v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(xdut.inp) v(xdut.inn) v(xdut.rf_p) v(xdut.rf_n) v(xdut.lo_p) v(xdut.lo_n)
   echo "fin_hz $fin" > tone_{$tone}.freq

@@ -47,8 +47,9 @@ SETTLE_CORE    = 3e-9
 PERIODS_CORE   = 4
 
 # whole doubler, as the function bench runs it
-SETTLE_WHOLE   = 30e-9
+SETTLE_WHOLE   = 45e-9
 PERIODS_WHOLE  = 8
+WHOLE_STEP     = "6p"
 STEP           = "4p"
 MODEL_STEP     = "1p"
 
@@ -67,6 +68,7 @@ def head(title, header, netlist):
         f'.include "{header}"',
         f'.include "{netlist}"',
         f'.include "{ROOT / "benches" / "divider_load.spice"}"',
+        ".option klu",
         "",
         "vdd   vdd   0 {vdd}",
         "vdiv  vdiv  0 {vdd}",
@@ -573,7 +575,7 @@ def level_pin():
     ]
 
 
-def level_and_settle(signals, step=STEP):
+def level_and_settle(signals, step):
     """Control lines that level the pin to 400 mVpp at $fin, then run the
     tone and write its waveform."""
     return [
@@ -651,7 +653,7 @@ def run_whole(folder, header, netlist):
         "echo \"supply_a = $&supply\"",
         f"set fin = {F_REFERENCE:.6g}",
         "set tone = whole",
-    ] + level_and_settle(" ".join(WHOLE_COLUMNS)) + [".endc"]
+    ] + level_and_settle(" ".join(WHOLE_COLUMNS), WHOLE_STEP) + [".endc"]
     stdout, log = simulate(folder, "whole", lines)
     supply = echoed(stdout, "supply_a", log)
     if supply < SUPPLY_FLOOR:

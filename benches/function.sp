@@ -6,6 +6,9 @@ NONDA function bench, whole doubler at 1.125 GHz
 .include ../cells/nonda.spice
 .include divider_load.spice
 
+* KLU gives the same figures as the default solver, in less time.
+.option klu
+
 .param fin = 1e9
 .param emf = 0.3
 
@@ -67,12 +70,11 @@ let emf_level = 0.2/mag(v(in))
 alterparam emf = $&emf_level
 reset
 
-* settle 30 ns, then eight input periods; 20 ps more, because the
-* linearised record can otherwise end a rounding step short of the eighth.
-* At tt and 1.125 GHz a 4 ps step read within 0.7 dB of 0.5 ps for the
-* suppression and 0.1 % for the 2f amplitude, at two thirds of the CPU of 2 ps.
-let t_stop = 30n + 8/$fin + 20p
-tran 4p $&t_stop 30n
+* settle 45 ns and step 6 ps, as the band bench's first tone does, then
+* eight input periods; 20 ps more, because the linearised record can
+* otherwise end a rounding step short of the eighth
+let t_stop = 45n + 8/$fin + 20p
+tran 6p $&t_stop 45n
 linearize v(in) v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(xdut.inp) v(xdut.inn) v(xdut.rf_p) v(xdut.rf_n) v(xdut.lo_p) v(xdut.lo_n)
 wrdata tone_0.txt v(in) v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(xdut.inp) v(xdut.inn) v(xdut.rf_p) v(xdut.rf_n) v(xdut.lo_p) v(xdut.lo_n)
 echo "fin_hz $fin" > tone_0.freq

@@ -5,6 +5,9 @@ NONDA Gilbert core alone, 2f at gp,gn at 1.125 GHz
 
 .include ../cells/gilbert.spice
 
+* KLU gives the same figures as the default solver, in less time.
+.option klu
+
 .param emf = 0.112
 
 * -----------------------------------------------------------------------------

@@ -6,6 +6,9 @@ NONDA bias start-up from 1 us and 100 us supply ramps, doubler loads
 .include ../cells/nonda.spice
 .include divider_load.spice
 
+* KLU gives the same figures as the default solver, in less time.
+.option klu
+
 .param trise=1u
 
 * -----------------------------------------------------------------------------

@@ -812,3 +812,35 @@ to a / pi, 3.2 % for a = 10 %. The measured phase gives 2.8 %. The larger
 gate swings that the mismatch suppression needed raised it, and the
 coldest corners, with the largest swings, have the most. It is printed in
 the datasheet and has no row.
+
+39. The band bench read the suppression 30 ns after the clock started
+--------------------------------------------------------------------
+
+Each tone of the band bench ran alone and was read after 30 ns. At ss_hot
+that is about three time constants of the rf gates' coupling, so the
+figures still held part of the start. The balun's running differential DC
+(-6.5 mV at inp - inn in ss_hot sample 6) reaches the rf gates through the
+2 pF coupling MIMs, and their DC settles through the feed and the series
+resistor with about 9 ns at ss_hot, where every resistor is high. Until it
+has settled it acts as an offset of the lower pair and leaks fundamental.
+Against tones settled 100 ns (own probe decks on the netlists of the band
+runs at commit ac19906, core extracted, 4 ps step), the bench read ss_hot
+sample 6 at 32.2 dBc where the settled tone gives 29.5 dBc at 1.25 GHz,
+and nominal ss_hot at 39.1 against 37.7 dBc. Over the five corners and 13
+samples (ss_hot 1, 6, 9, 17, 19 and 20, ss_cold 2, 5, 16 and 18,
+ss_hot_lowrc 5, ff_hot 3 and tt 7) the leak was off by up to 0.87 % of the
+2f, the running DC by up to 0.17 mV and the 2f output by up to 0.11 %.
+
+The bench now runs the three tones in one transient. The first settles
+45 ns, and the clock then steps to the next tone with its phase
+continuous, which moves the coupled DCs much less than a start does, so
+each later tone settles 20 ns. The step is 6 ps, which reads the 2f output
+0.38 % under a 1 ps step at tt against 0.32 % at 4 ps, and every deck with
+a long transient uses the KLU solver, which gives the same figures. The
+function bench and the model bench's whole-doubler run settle 45 ns at
+6 ps, as the band's first tone does. Against
+the same settled tones the leak is now within 0.12 % of the 2f, the
+running DC within 0.10 mV and the 2f output within 0.25 %, and a run takes
+17,800 time points instead of 27,900. The worst suppression over the 100
+samples fell from 30.5 dBc (ss_hot sample 19) to 29.4 dBc (ss_hot sample
+6), which still holds the 28 dBc aimed at for every locked corner.
