@@ -424,9 +424,11 @@ was not built.
      - The feeds were cut to 5 kohm, and later to 1.2 kohm with matched
        filters on the twin gates (section 7), after 120 ns runs showed the
        bias nodes drifting at ss_hot (``doc/failures.rst``, entries 14 and
-       16). The band bench's 30 ns of settling now reads within 0.7 dB of
-       80 ns.
-     - The settling records in ``doc/failures.rst``, entry 16.
+       16). The band bench's 30 ns of settling then read within 0.7 dB of
+       80 ns. In the differential design the rf coupling settles with
+       about 9 ns at ss_hot, and the band bench now settles its first tone
+       45 ns and each later tone 20 ns (entry 39).
+     - The settling records in ``doc/failures.rst``, entries 16 and 39.
 
 7. Review of the filtered twin-gate feeds
 -----------------------------------------
@@ -699,9 +701,16 @@ the faults below. Each was answered on the design before the final runs.
        kohm against 2 pF, and the twin gates settle with the driven ones.
        A two-window comparison in the band bench was not added; the
        settling was checked with own runs of 30 and 80 ns at ss_hot
-       (``doc/failures.rst``, entry 29).
+       (``doc/failures.rst``, entry 29). That check missed what the
+       finding named: the rf coupling still settles with about 9 ns at
+       ss_hot, and 30 ns left the suppression up to 2.6 dB off in a
+       mismatch sample. The band bench now runs its three tones in one
+       transient, the first settled 45 ns and each later one 20 ns, and
+       reads within 0.12 % of the 2f in leak and 0.10 mV in running DC of
+       tones settled 100 ns at the five corners and 13 samples (entry 39).
      - fund_supp_mismatch at five corners; the startup bench waits for the
-       balun's gates and the core's four gates.
+       balun's gates and the core's four gates; the settled comparison of
+       entry 39 (own probe decks).
    * - E5
      - low
      - The 1 kohm rf feed made the RC branch second order, so rf and lo were

@@ -176,8 +176,8 @@ divider input stage on its own supply.
 
 | Bench | Kind | Content | Rows |
 |---|---|---|---|
-| function | deck and post | 1.125 GHz, trim code 8, 30 ns settling then eight periods, Vdsat from the bias replicas; prints the gate swings, the common mode and 2f at the gates, the balun's swing and 2f, and the saturation margins | function_typical, function, own headroom rows |
-| band | deck and post | operating point, then 1.0, 1.125 and 1.25 GHz, worst of the three, supply power at 1.25 GHz, running DC against the operating point, duty error, gate swings and the core's saturation margins per tone | vout_2f, fund_supp, imbalance, phase, power, own dc_running, gate_swing and vout_2f_every_sample rows, and their mismatch and stretch rows |
+| function | deck and post | 1.125 GHz, trim code 8, 45 ns settling then eight periods, Vdsat from the bias replicas; prints the gate swings, the common mode and 2f at the gates, the balun's swing and 2f, and the saturation margins | function_typical, function, own headroom rows |
+| band | deck and post | operating point, then 1.0, 1.125 and 1.25 GHz in one transient, the first tone settled 45 ns and each later one 20 ns after the clock steps to it with its phase continuous, worst of the three, supply power at 1.25 GHz, running DC against the operating point, duty error, gate swings and the core's saturation margins per tone | vout_2f, fund_supp, imbalance, phase, power, own dc_running, gate_swing and vout_2f_every_sample rows, and their mismatch and stretch rows |
 | trim | command | input static, all 16 codes searched at typical with the run's seed, code held at the run's corner; prints step, reach and the buffer's DC gain from bp,bn | offset_typical, offset, offset_untrimmed, own trim_step row |
 | startup | deck | whole doubler, input static, trim code 8, from a 1 us and a 100 us supply ramp; later of the unit current reaching 25 uA and every gate behind a feed (rf_p, rf_n, lo_p, lo_n and the balun's four gates) within 5 mV of final | startup |
 | stability | command | bias alone, V/R loop broken at the gate of xmp9 and constant-gm loop at the gates of xmn2a to xmn2d, voltage and current injection from 10 Hz to 10 GHz | own bias_loop_pm and bias_cgm_loop_gain rows |
@@ -272,17 +272,18 @@ every failure. A grid point whose nominal suppression is under 32 dBc at
 either band edge, or whose 2f output is under 250 mVpp, is listed in the
 record as pending.
 
-The last run (`make corners CORNERS_JOBS=8`, started at commit 697628f, core
+The last run (`make corners CORNERS_JOBS=8`, started at commit 5d0c1fd, core
 extracted and the other blocks schematic, although the record labels every
-figure "schematic") took 1 h 16 min of wall time. Its results are below.
+figure "schematic") took 18 min 14 s of wall time on 8 cores. Its results
+are below.
 
 | Bar | Result | Worst | Status |
 |---|---|---|---|
-| nominal suppression of at least 32 dBc at both band edges | 37 of 37 points | 38.9 dBc at ss, 1.7 V, 105 C, low R and C, 1.25 GHz | met |
-| 2f output of at least 250 mVpp | 36 of 37 points | 242.7 mVpp at ff, 1.7 V, 105 C, high R and C, 1.25 GHz | pending |
-| fund_supp_mismatch of at least 25 dBc in the 200 seeds at typical | 200 of 200 | 31.7 dBc, sample 127 | met |
-| own gate_swing row, 180 mV | 30 of 37 points | 148.2 mV at ff, 1.7 V, 105 C, high R and C | pending |
-| own dc_running_mismatch row, 3 mV | 198 of 200 seeds | 3.43 mV, sample 102 | pending |
+| nominal suppression of at least 32 dBc at both band edges | 37 of 37 points | 37.7 dBc at ss, 1.7 V, 105 C, high R and C, 1.25 GHz | met |
+| 2f output of at least 250 mVpp | 36 of 37 points | 242.3 mVpp at ff, 1.7 V, 105 C, high R and C, 1.25 GHz | pending |
+| fund_supp_mismatch of at least 25 dBc in the 200 seeds at typical | 200 of 200 | 31.5 dBc, sample 127 | met |
+| own gate_swing row, 180 mV | 30 of 37 points | 148.0 mV at ff, 1.7 V, 105 C, high R and C | pending |
+| own dc_running_mismatch row, 3 mV | 198 of 200 seeds | 3.41 mV, sample 102 | pending |
 
 Every other row of the grid is met, the headroom rows included. The misses
 stand in `signoff/pending`. The 2f output and the gate swing fall at 105 C
@@ -290,7 +291,10 @@ with high resistors because the balun's V/R tail loses current there while
 the splitter's input impedance sets its swing (`doc/failures.rst`, entry
 36). The first run on the differential design (started at commit b23f201)
 also left the lower pair 22 mV into triode at ss, 1.7 V, 105 C with low R
-and C, and the stack's bias was split again before this run (entry 35).
+and C, and the stack's bias was split again before the run at commit
+697628f (entry 35). That run read each band tone 30 ns after the clock
+started, and its worst nominal suppression, 38.9 dBc at ss, 1.7 V, 105 C
+with low R and C, was read before the rf gates had settled (entry 39).
 The limiting stage of the balun dips under its Vdsat at 14 of the 37
 points, all at 105 C, which raises its 2f (entry 37). Note that the kit's
 sf parameter file carries a faster nfet than its ff file.
