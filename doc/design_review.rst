@@ -626,9 +626,11 @@ built. The table gives each finding with the part that now covers it.
      - low
      - Five corners with 20 seeds need 25 to 30 CPU-minutes more than planned.
      - CI measured, and its time is in the README with each bench's runs
-       and CPU seconds. The last CI run took 32 min 4 s on 8 cores (commit
-       4e8bae6), over the 30 minutes aimed at, and stands in
-       ``signoff/pending``.
+       and CPU seconds. CI at commit 4e8bae6 took 32 min 4 s on 8 cores,
+       over the 30 minutes aimed at. The band bench then ran its three
+       tones in one transient at 6 ps (``doc/failures.rst``, entry 39), and
+       CI at commit 134b040 took 12 min 4 s on an 8-core machine on which
+       commit ac19906 took 15 min 47 s.
      - The CI time in the README.
 
 10. Review of the built differential drive

@@ -814,7 +814,7 @@ coldest corners, with the largest swings, have the most. It is printed in
 the datasheet and has no row.
 
 39. The band bench read the suppression 30 ns after the clock started
---------------------------------------------------------------------
+---------------------------------------------------------------------
 
 Each tone of the band bench ran alone and was read after 30 ns. At ss_hot
 that is about three time constants of the rf gates' coupling, so the
@@ -838,9 +838,12 @@ each later tone settles 20 ns. The step is 6 ps, which reads the 2f output
 0.38 % under a 1 ps step at tt against 0.32 % at 4 ps, and every deck with
 a long transient uses the KLU solver, which gives the same figures. The
 function bench and the model bench's whole-doubler run settle 45 ns at
-6 ps, as the band's first tone does. Against
-the same settled tones the leak is now within 0.12 % of the 2f, the
-running DC within 0.10 mV and the 2f output within 0.25 %, and a run takes
-17,800 time points instead of 27,900. The worst suppression over the 100
-samples fell from 30.5 dBc (ss_hot sample 19) to 29.4 dBc (ss_hot sample
-6), which still holds the 28 dBc aimed at for every locked corner.
+6 ps, as the band's first tone does. Against the same settled tones, the
+band runs of CI at commit 134b040 read the leak within 0.12 % of the 2f,
+the running DC within 0.10 mV and the 2f output within 0.25 %, and a run
+takes 17,800 time points instead of 27,900. In CI the worst suppression
+over the 100 samples fell from 30.5 dBc (ss_hot sample 19) to 29.4 dBc
+(ss_hot sample 6), which still holds the 28 dBc aimed at for every locked
+corner, and the worst nominal suppression from 38.9 dBc at ss_hot_lowrc to
+37.7 dBc at ss_hot (CI runs at commits ac19906 and 134b040, core
+extracted).

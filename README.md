@@ -48,8 +48,8 @@ The CML divider input stage is part of every testbench and not part of the IP.
 
 The table below is the specification table of the CI run (`.ci/run`, which
 runs `make typical` and then `make test`, `signoff run` on every
-configuration) on a clean clone of commit 4e8bae6 with an empty HOME, on 8
-cores in 32 min 4 s of wall time. In every whole-doubler bench the Gilbert
+configuration) on a clean clone of commit 134b040 with an empty HOME, on 8
+cores in 12 min 4 s of wall time. In every whole-doubler bench the Gilbert
 core is the drawn layout, extracted with capacitance only, and the other five
 blocks are schematic with estimated wire loads. signoff's own table labels
 each row of this configuration "schematic", while its run notes list only
@@ -60,32 +60,32 @@ met, and the verdict of both configurations was SIGNOFF PASS.
 
 | Row | Limit | Worst | Unit | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Differential 2f output at 2.25 GHz, typical | at least 0.25 | 0.56928 | V | tt | gilbert extracted, rest schematic | met |
-| Differential 2f output at 2.25 GHz | at least 0.25 | 0.436 | V | ff_hot | gilbert extracted, rest schematic | met |
-| Differential 2f output, 2.0 to 2.5 GHz | at least 0.25 | 0.37628 | V | ff_hot | gilbert extracted, rest schematic | met |
-| Fundamental suppression, 2.0 to 2.5 GHz | at least 25 | 38.913 | dBc | ss_hot_lowrc | gilbert extracted, rest schematic | met |
-| Fundamental suppression, every mismatch sample | at least 25 | 30.491 | dBc | ss_hot sample 19 | gilbert extracted, rest schematic | met |
-| Amplitude imbalance at 2f | at most 1 | 0.40213 | dB | ss_cold | gilbert extracted, rest schematic | met |
-| Amplitude imbalance at 2f, every mismatch sample | at most 1 | 0.46666 | dB | ss_cold sample 5 | gilbert extracted, rest schematic | met |
-| Deviation from 180 degrees between the outputs | at most 5 | 1.4357 | deg | ss_cold | gilbert extracted, rest schematic | met |
-| Deviation from 180 degrees, every mismatch sample | at most 5 | 2.3189 | deg | ss_cold sample 16 | gilbert extracted, rest schematic | met |
-| Power at 2.5 GHz output, typical | at most 12 | 11.419 | mW | tt | gilbert extracted, rest schematic | met |
+| Differential 2f output at 2.25 GHz, typical | at least 0.25 | 0.56858 | V | tt | gilbert extracted, rest schematic | met |
+| Differential 2f output at 2.25 GHz | at least 0.25 | 0.43536 | V | ff_hot | gilbert extracted, rest schematic | met |
+| Differential 2f output, 2.0 to 2.5 GHz | at least 0.25 | 0.3759 | V | ff_hot | gilbert extracted, rest schematic | met |
+| Fundamental suppression, 2.0 to 2.5 GHz | at least 25 | 37.737 | dBc | ss_hot | gilbert extracted, rest schematic | met |
+| Fundamental suppression, every mismatch sample | at least 25 | 29.393 | dBc | ss_hot sample 6 | gilbert extracted, rest schematic | met |
+| Amplitude imbalance at 2f | at most 1 | 0.40181 | dB | ss_cold | gilbert extracted, rest schematic | met |
+| Amplitude imbalance at 2f, every mismatch sample | at most 1 | 0.46615 | dB | ss_cold sample 5 | gilbert extracted, rest schematic | met |
+| Deviation from 180 degrees between the outputs | at most 5 | 1.4372 | deg | ss_cold | gilbert extracted, rest schematic | met |
+| Deviation from 180 degrees, every mismatch sample | at most 5 | 2.3187 | deg | ss_cold sample 16 | gilbert extracted, rest schematic | met |
+| Power at 2.5 GHz output, typical | at most 12 | 11.415 | mW | tt | gilbert extracted, rest schematic | met |
 | Trimmed differential DC offset, input static, typical | at most 3 | 1.5551 | mV | tt sample 7 | gilbert extracted, rest schematic | met |
 | Trimmed differential DC offset, input static, trim held | at most 6 | 4.2536 | mV | ss_hot_lowrc sample 5 | gilbert extracted, rest schematic | met |
 | Untrimmed differential DC offset, reported | no limit | 4.5186 | mV | tt sample 1 | gilbert extracted, rest schematic | measured (stretch) |
 | Bias start-up after the supply reaches 90 percent | at most 5 | 1.5888 | us | ss_cold | gilbert extracted, rest schematic | met |
-| 2f amplitude, model against transistors | at most 1 | 0.0346 | dB | tt | model, fitted on gilbert extracted, rest schematic | met |
+| 2f amplitude, model against transistors | at most 1 | 0.0367 | dB | ff_hot | model, fitted on gilbert extracted, rest schematic | met |
 | Differential 2f output over the full 2.0 to 2.5 GHz range, model | at least 0.25 | 0.38015 | V | ff_hot | model, fitted on gilbert extracted, rest schematic | met |
-| Fundamental suppression, stretch | at least 35 | 30.491 | dBc | ss_hot sample 19 | gilbert extracted, rest schematic | missed (stretch) |
-| Amplitude imbalance at 2f, stretch | at most 0.3 | 0.46666 | dB | ss_cold sample 5 | gilbert extracted, rest schematic | missed (stretch) |
+| Fundamental suppression, stretch | at least 35 | 29.393 | dBc | ss_hot sample 6 | gilbert extracted, rest schematic | missed (stretch) |
+| Amplitude imbalance at 2f, stretch | at most 0.3 | 0.46615 | dB | ss_cold sample 5 | gilbert extracted, rest schematic | missed (stretch) |
 | Trim step at the output, so every code reaches the output | at least 1.5 | 3.2587 | mV | ff_hot | gilbert extracted, rest schematic | met |
-| Output DC with the clock running, less the static operating point | at most 3 | 1.6243 | mV | ss_cold | gilbert extracted, rest schematic | met |
-| Output DC with the clock running, every mismatch sample | at most 3 | 2.684 | mV | ss_cold sample 2 | gilbert extracted, rest schematic | met |
-| Gilbert tail saturation margin at 1.7 V, ff_hot | at least 0 | 0.055089 | V | ff_hot vdd=1.7 | gilbert extracted, rest schematic | met |
-| Lower-pair saturation margin at 1.7 V, ff_hot | at least 0 | 0.11541 | V | ff_hot vdd=1.7 | gilbert extracted, rest schematic | met |
-| Quad saturation margin at 1.7 V, ff_hot | at least 0 | 0.1568 | V | ff_hot vdd=1.7 | gilbert extracted, rest schematic | met |
-| Differential swing at the rf and at the lo gates, worst of the band's three tones | at least 180 | 180.55 | mV | ff_hot | gilbert extracted, rest schematic | met |
-| Differential 2f output over the band, every mismatch sample | at least 0.25 | 0.29018 | V | ss_cold sample 16 | gilbert extracted, rest schematic | met |
+| Output DC with the clock running, less the static operating point | at most 3 | 1.6099 | mV | tt | gilbert extracted, rest schematic | met |
+| Output DC with the clock running, every mismatch sample | at most 3 | 2.638 | mV | ss_cold sample 2 | gilbert extracted, rest schematic | met |
+| Gilbert tail saturation margin at 1.7 V, ff_hot | at least 0 | 0.054932 | V | ff_hot vdd=1.7 | gilbert extracted, rest schematic | met |
+| Lower-pair saturation margin at 1.7 V, ff_hot | at least 0 | 0.11533 | V | ff_hot vdd=1.7 | gilbert extracted, rest schematic | met |
+| Quad saturation margin at 1.7 V, ff_hot | at least 0 | 0.15748 | V | ff_hot vdd=1.7 | gilbert extracted, rest schematic | met |
+| Differential swing at the rf and at the lo gates, worst of the band's three tones | at least 180 | 180.48 | mV | ff_hot | gilbert extracted, rest schematic | met |
+| Differential 2f output over the band, every mismatch sample | at least 0.25 | 0.29013 | V | ss_cold sample 16 | gilbert extracted, rest schematic | met |
 | Phase margin of the bias V/R loop | at least 60 | 86.068 | deg | ss_cold | bias schematic | met |
 | Differential output noise, 1 MHz to 5 GHz, static operating point, estimate | no limit | 1269.7 | uV | tt | gilbert extracted, rest schematic | measured (stretch) |
 | Constant-gm core loop gain at its operating point, 10 Hz | at most 1 | 0.671 |  | ss_hot_lowrc | bias schematic | met |
@@ -97,23 +97,26 @@ rows on the extracted netlist (section 7). The planted faults quad_uncrossed
 (the CR branches' series capacitors entered in fF, fails model_band) and
 dummy_tied (fails LVS) were caught in that run.
 
-Fundamental suppression over mismatch holds 30.5 dBc in the worst of the 100
-samples (ss_hot, sample 19), over the 28 dBc aimed at for every corner. The
-nominal suppression is 38.9 to 50.3 dBc over the five corners. The power is
-11.42 mW at typical with a 2.5 GHz output.
+Fundamental suppression over mismatch holds 29.4 dBc in the worst of the 100
+samples (ss_hot, sample 6), over the 28 dBc aimed at for every corner. The
+nominal suppression is 37.7 to 51.1 dBc over the five corners. The power is
+11.41 mW at typical with a 2.5 GHz output. Until commit ac19906 the band
+bench read each tone 30 ns after the clock started and reported 30.5 dBc
+(ss_hot, sample 19) and 38.9 to 50.3 dBc, because at ss_hot the rf gates had
+not settled by then (`doc/failures.rst`, entry 39).
 
 The running output carries a differential 4f, the second harmonic of the
 doubled clock, at about 10 % of the 2f, which widens the positive half
 period: the duty error of outp - outn is +0.9 to +3.0 % over the locked
 corners at the band edges (band bench, core extracted, CI run above) and
-reaches +3.2 % at the cold grid points (grid run of section 6)
+reaches +3.1 % at the cold grid points (grid run of section 6)
 (`doc/datasheet.rst`, section 5, and `doc/failures.rst`, entry 38). The
 specification sets no limit on it.
 
 The supply current splits over the blocks as below, at typical, from the
 operating point of the whole doubler with the input static (own deck on the
 netlist of the grid run at commit 697628f, core extracted, 6.40 mA in all,
-11.5 mW). With a 2.5 GHz output the band testbench reads 11.42 mW.
+11.5 mW). With a 2.5 GHz output the band testbench reads 11.41 mW.
 
 | Block | Current | Content |
 |---|---|---|
@@ -185,41 +188,53 @@ divider input stage on its own supply.
 | noise | deck | `.noise` at the static operating point, differential output from 1 MHz to 5 GHz; an estimate, because ngspice has no periodic noise analysis | none, figures for the datasheet |
 | core | deck | extracted Gilbert core alone at 1.125 GHz, see section 7 | core_2f in `signoff/gilbert.toml` |
 
+The band bench runs its three tones in one transient. The first tone
+settles 45 ns after the clock starts, and the clock then steps to the next
+tone with its phase continuous, which moves the coupled DCs much less than a
+start does, so each later tone settles 20 ns. Against tones settled 100 ns,
+at the five locked corners and 13 mismatch samples, every tone's leak reads
+within 0.12 % of its 2f, its running DC within 0.10 mV and its 2f output
+within 0.25 % (`doc/failures.rst`, entry 39). The band, function and model
+whole-doubler transients step at 6 ps, which in the band bench at tt reads
+the 2f output 0.38 % under a 1 ps step, where 4 ps reads 0.32 %. The decks
+with long transients use the KLU solver, which gives the same figures.
+
 The runs of each bench in one CI run and the CPU time of one run at typical
 are given below. A run is one corner or one mismatch sample, and the
 planted faults rerun their rows. signoff's logs do not record CPU time, so
-each figure is the user plus system time of `signoff sim signoff/nonda.toml
-BENCH --corner tt --samples 0 -j 1` (the core bench from
-`signoff/gilbert.toml`), signoff's own start-up and the core's extraction
-included. The function call also runs the function bench at 1.7 V for the
-headroom rows, so its figure covers two runs. All figures were taken at
-commit 0364b7c with each bench on one core and the others running beside it.
-The run counts are those of the CI run of section 2.
+each figure is the median user plus system time of `signoff sim
+signoff/nonda.toml BENCH --corner tt --samples 0 -j 1` (the core bench from
+`signoff/gilbert.toml`), taken four times for the function, band and model
+benches and twice for the others, at commit 5d0c1fd on an otherwise idle
+8-core machine. Each figure includes signoff's own start-up and the core's
+extraction, about 4 s, which a CI run spends once for each configuration.
+The function call also runs the function bench at 1.7 V for the headroom
+rows, so its figure is half of the call's. Measured the same way at commit
+ac19906, interleaved with two of these calls, the band bench took 50 and 55 s, the
+function call 33 and 36 s and the model bench 43 and 50 s.
 
 | Bench | Runs in one CI run | CPU s of one run at tt | CPU s in one CI run |
 |---|---|---|---|
-| function | 6 and 1 for quad_uncrossed | 21 | 147 |
-| band | 5 corners and 100 samples | 53 | 5565 |
-| trim | 5 corners and 100 samples | 6.7 | 704 |
-| startup | 5 and 5 for startup_disabled | 9.7 | 97 |
-| stability | 5 | 2.4 | 12 |
-| noise | 5 | 5.5 | 28 |
-| model | 5 and 5 for cr_cap_in_ff | 53 | 530 |
-| core | 3 | 8.7 | 26 |
-| all | | | 7109, 14.8 min on 8 cores |
+| function | 6 and 1 for quad_uncrossed | 16 | 115 |
+| band | 5 corners and 100 samples | 32 | 3371 |
+| trim | 5 corners and 100 samples | 5.8 | 604 |
+| startup | 5 and 5 for startup_disabled | 7.0 | 70 |
+| stability | 5 | 2.1 | 11 |
+| noise | 5 | 4.6 | 23 |
+| model | 5 and 5 for cr_cap_in_ff | 50 | 498 |
+| core | 3 | 7.1 | 21 |
+| all | | | 4713, 9.8 min on 8 cores |
 
-The benches step at 4 ps, which read within 0.7 dB of 0.5 ps for the
-suppression and 0.1 % for the 2f amplitude in one comparison (function bench,
-tt), at two thirds of the CPU of 2 ps. Each tone settles 30 ns. The CI run
-of section 2 took 32 min 4 s of wall time on 8 cores with nothing else
-running, and a second CI run on a clean clone of commit ac6e359 (with
-CI=true, same specification table) took 33 min 26 s, both over the 30
-minutes aimed at. In the first run, the specification rows of
-`signoff/nonda.toml` took 25 min 47 s and its planted faults 4 min 0 s, and
-the installation, `make typical`, the tests and the core's configuration
-took the rest. With eight runs side by side each whole-doubler run takes
-longer than on an idle machine, which the CPU figures above do not show.
-The overrun stands in `signoff/pending`.
+The CI run of section 2 took 12 min 4 s of wall time on 8 cores with
+nothing else running. signoff's spec check of `signoff/nonda.toml` took
+515 s and its planted faults 135 s, and the installation, `make typical`,
+the tests and the core's configuration took the rest. A CI run of commit
+ac19906, the last one with the earlier benches, took 15 min 47 s on the same
+machine just before it (spec 730 s, faults 144 s). The CI runs of that
+design made earlier on another 8-core machine took 32 to 33 minutes. The
+faults' time is set by cr_cap_in_ff, which reruns the model bench at the
+five locked corners: signoff runs the three faults side by side, and this
+one ran its five model runs two at a time, in three rounds.
 
 The stability bench simulates a copy of the bias cell in which each loop is
 broken by a zero-volt source in series and a zero-current source into the
@@ -229,7 +244,7 @@ injection). The bench fails on any ngspice error or failed operating point,
 when the core current lies outside 12.5 to 50 uA, and when the V/R loop gain
 does not cross 0 dB or its phase does not reach -180 degrees below 10 GHz.
 The figures below come from the schematic, from the CI run of section 2
-(commit 4e8bae6).
+(commit 134b040).
 
 | Figure | Name | tt | ss_cold | ss_hot | ss_hot_lowrc | ff_hot | Unit | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -310,7 +325,7 @@ The variables below select a subset, for trying the machinery.
 | CORNERS_AT | each row's corners | corners to run, with commas between them |
 | CORNERS_SAMPLES | each row's samples | seeds of the mismatch rows |
 
-The subset below runs in about 3 min on 3 cores. Its record says that it
+The subset below runs in under 2 min on 3 cores. Its record says that it
 covers a subset and is not committed.
 
     make corners CORNERS_BENCHES="band trim" CORNERS_AT=tt,ss_1v7_105_rchigh CORNERS_SAMPLES=3
@@ -351,7 +366,7 @@ are those of the bias block in an operating point of the whole doubler at
 each corner. The rows hold the core's budget for the 2f at gp,gn: at least
 150 mVpp at typical and 90 mVpp at every corner. The results below are for
 the extracted core, from `signoff run signoff/gilbert.toml` in the CI run of
-section 2 (commit 4e8bae6).
+section 2 (commit 134b040).
 
 | Corner | 2f at gp,gn (mVpp) | Source |
 |---|---|---|
@@ -386,7 +401,7 @@ one large-signal transient. It then runs the model at seven tones from 1.0
 to 1.25 GHz, with the pin levelled to 400 mVpp, and the whole doubler in
 transistors at 1.125 GHz. A fit that cannot take a parameter stops the bench.
 The agreement rows are met at the five locked corners, where the model's 2f
-output lies within 0.035 dB of that of the whole doubler with the core
+output lies within 0.037 dB of that of the whole doubler with the core
 extracted (CI run of section 2).
 
 The nominal leak comes mostly from the balun's differential 2f, which the
