@@ -106,3 +106,14 @@ def test_missing_figure_fails(tmp_path):
     log.write_text("idd_static_ma = 4.45769\njitter_fs_at_500mvpp = 632.044\n")
     with pytest.raises(datasheet.DatasheetError, match="vn_out_rms_uv"):
         datasheet.printed(log, "vn_out_rms_uv")
+
+
+def test_runs_are_named_by_command_and_commit(tmp_path):
+    args = type("Args", (), {name: tmp_path / "elsewhere" / name
+                             for name in ("signoff", "gilbert", "corners", "model")})()
+    info = {"commit": "abc1234", "started": "2026-01-01 00:00 UTC"}
+    data = {"commit": "abc1234", "verdict": "PASS", "gilbert_verdict": "PASS",
+            "grid_info": info, "model_info": info, "records": {"grid": info, "model": info}}
+    text = "\n".join(datasheet.runs_section(args, data))
+    assert "abc1234" in text and "signoff run signoff/nonda.toml" in text
+    assert "elsewhere" not in text and str(tmp_path) not in text
