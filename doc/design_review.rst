@@ -731,3 +731,124 @@ the faults below. Each was answered on the design before the final runs.
        in the CI run at commit 4e8bae6 and at 14 of the 37 grid points, all
        at 105 C (entry 37, core extracted).
      - The function bench at 1.7 V (``margin_balun_tail_v``).
+
+11. Review of the differential design
+-------------------------------------
+
+The landed differential design was run again on a fresh clone and probed
+with own decks at twelve corners and both band edges. Its findings are the
+next design step; only G5 is fixed here, and the others are open and stand
+in ``signoff/pending``. The figures given for them come from the band runs
+of CI at commit 134b040 (locked corners) and of ``make corners`` at commit
+23456b8 (grid), core extracted, read from the runs' tone records with the
+project's extractor.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - G1
+     - high
+     - The gates sit 88 to 91 degrees apart, but inside the core the rf
+       path lags, so gp - gn carries a running DC of 121 to 178 mV and the
+       product is formed far from quadrature.
+     - Open. The running DC at gp - gn is 119 to 174 mV at the locked
+       corners and 65 to 176 mV over the 37 grid points and three tones.
+       The splitter is to set the ports' phase for quadrature at the
+       product, after less capacitance at da and db.
+     - Not yet covered. The planned own row holds the running DC at
+       gp - gn to 60 mV at both band edges; ``review_G1`` in
+       ``signoff/pending``.
+   * - G2
+     - high
+     - With R high and C low at ff, 1.7 V, 105 C the 2f output is 194 mVpp
+       at 1.25 GHz, and the grid takes R and C only together.
+     - Open. The grid still takes R and C only together; its one miss with
+       both high is ``grid_vout_2f`` (242.3 mVpp).
+     - Not yet covered. The 16 grid points with R and C apart are to join
+       ``corners/grid.toml``; ``review_G2`` in ``signoff/pending``.
+   * - G3
+     - high
+     - The output's duty error, +0.8 to +3.1 %, is deterministic jitter
+       that the datasheet's jitter table leaves out.
+     - Open. The duty error is +0.86 to +2.98 % at the locked corners and
+       +0.86 to +3.14 % over the grid, over 1.5 % at 72 of its 111 points
+       and tones. The datasheet prints it at the band edges but its jitter
+       table has no duty-cycle term.
+     - Not yet covered. The planned own row holds it to 1.5 %;
+       ``review_G3`` in ``signoff/pending``.
+   * - G4
+     - medium
+     - The balun's limiting-stage tail sits 50 and 76 mV under its Vdsat at
+       ss_hot and ss_hot_lowrc, and gate_swing passes at ff_hot by 0.55 mV.
+     - Open. The tail margin is -50 and -76 mV at those corners in CI at
+       commit 134b040 and negative at 14 of the 37 grid points
+       (``doc/failures.rst``, entry 37); gate_swing passes by 0.48 mV.
+     - ``margin_balun_tail_v`` printed by the function bench; the planned
+       own rows for the tail and pair margins; ``review_G4`` in
+       ``signoff/pending``.
+   * - G5
+     - low
+     - The datasheet's header and its table of runs named a temporary
+       folder of the machine that made the run.
+     - Each run is named by its command and commit only.
+     - ``make datasheet``; ``tests/test_datasheet.py`` checks that the runs
+       table names no folder.
+
+12. Findings on the product-quadrature plan
+-------------------------------------------
+
+A fresh reviewer read the changed plan by hand calculation. The plan is not
+built yet, so every finding below stands open except the CI time of P4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - P1
+     - high
+     - No fixed network holds the running DC at gp - gn within 40 mV at
+       both band edges, because the core's lag grows by about 7 degrees at
+       ss_hot.
+     - Open. The plan reduces the lag at da and db first and holds the DC
+       to 60 mV.
+     - With G1; ``review_G1`` in ``signoff/pending``.
+   * - P2
+     - high
+     - A 1 % duty row fails at ss_cold, where about 0.9 % remains at exact
+       quadrature from the ports' compression.
+     - Open. The planned row is 1.5 %, aiming at 1 %.
+     - With G3; ``review_G3`` in ``signoff/pending``.
+   * - P3
+     - medium
+     - A smaller RC resistor lightens the balun's load and takes back the
+       lo swing that a larger CR capacitor gives, at high R.
+     - Open. The lo swing is to be recovered in the splitter or the
+       buffer's 2.5 GHz gain, not by more balun current at typical.
+     - With G2 and G4; ``grid_gate_swing`` and ``review_G4`` in
+       ``signoff/pending``.
+   * - P4
+     - medium
+     - CI took 32 to 33 minutes and the plan adds two configurations and two
+       extracted blocks.
+     - The band bench runs its three tones in one transient at 6 ps and
+       the long transients use KLU (``doc/failures.rst``, entry 39). CI at
+       commit 134b040 took 12 min 4 s on an 8-core machine on which commit
+       ac19906 took 15 min 47 s. The added configurations are not built.
+     - The CI time and the bench table in the README.
+   * - P5
+     - low
+     - The plan's block currents summed to 6.52 mA, over its own 11.5 mW.
+     - The plan's table was corrected to 6.40 mA. The design is unchanged,
+       and the power row reads 11.41 mW at typical in CI at commit 134b040.
+     - power row at typical; the README's block-current table.

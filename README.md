@@ -287,10 +287,11 @@ every failure. A grid point whose nominal suppression is under 32 dBc at
 either band edge, or whose 2f output is under 250 mVpp, is listed in the
 record as pending.
 
-The last run (`make corners CORNERS_JOBS=8`, started at commit 5d0c1fd, core
+The last run (`make corners CORNERS_JOBS=8`, started at commit 23456b8, core
 extracted and the other blocks schematic, although the record labels every
-figure "schematic") took 18 min 14 s of wall time on 8 cores. Its results
-are below.
+figure "schematic") took 17 min 8 s of wall time on 8 cores. A run at commit
+5d0c1fd, with the same circuits and benches, gave the same figures. Its
+results are below.
 
 | Bar | Result | Worst | Status |
 |---|---|---|---|
