@@ -18,8 +18,8 @@ xcc2 bn gn sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xrb1 vbcm bp vss sky130_fd_pr__res_high_po w=1.41 l=10.8
 xrb2 vbcm bn vss sky130_fd_pr__res_high_po w=1.41 l=10.8
 
-* vbcm sits at nine tenths of vdd less the DAC's 10 uA through 4.7 kohm, 1.49 V
-* at 1.7 V, so that stage 1's tails keep 0.14 V over their 0.40 V Vdsat at ss,
+* vbcm sits at nine tenths of vdd less the DAC's 8 uA through 4.7 kohm, 1.48 V
+* at 1.7 V, so that stage 1's tails keep 0.13 V over their 0.44 V Vdsat at ss,
 * 1.7 V, 105 C with low resistors. A divider holds that share at every corner,
 * where a tail unit through a resistor dropped most at ss hot with low
 * resistors, just where the tails need the room. 33 uA at 1.8 V.
@@ -47,14 +47,17 @@ xr1  s1p s1n vss sky130_fd_pr__res_high_po w=2.85 l=7.5
 * 0.13 pF bypass, zero near 1.2 GHz
 xc1  s1p s1n sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
 
-* split tails, 6 bias units a side
-xm3a s1p vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=4
-+ ad=1.74 as=2.61 pd=13.2 ps=19.7
-xm3b s1n vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=4
-+ ad=1.74 as=2.61 pd=13.2 ps=19.7
+* Split tails at twice the bias unit's length. Their current mismatch reaches
+* the output through the loads alone, not through the DC gain that scales the
+* trim step, so the held code cannot follow it over corners, and L = 1 halves
+* it. 18.6 um carries the 0.30 mA of six units at typical.
+xm3a s1p vbn vss vss sky130_fd_pr__nfet_01v8 w=18.6 l=1 nf=4
++ ad=2.70 as=4.05 pd=19.8 ps=29.6
+xm3b s1n vbn vss vss sky130_fd_pr__nfet_01v8 w=18.6 l=1 nf=4
++ ad=2.70 as=4.05 pd=19.8 ps=29.6
 
-* 730 ohm loads, 0.22 V drop at typical, so stage 2's tails keep their
-* Vdsat at ss, 1.7 V, 105 C with low resistors
+* 730 ohm loads, 0.22 V drop at typical, so stage 2's tails keep 0.07 V over
+* their Vdsat at ss, 1.7 V, 105 C with low resistors
 xr5  vdd d1p vss sky130_fd_pr__res_high_po w=2.85 l=11.5
 xr6  vdd d1p vss sky130_fd_pr__res_high_po w=2.85 l=11.5
 xr7  vdd d1n vss sky130_fd_pr__res_high_po w=2.85 l=11.5
@@ -71,17 +74,17 @@ xm5  outp d1n s2n vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4
 + ad=5.8 as=8.7 pd=41.2 ps=61.7
 
 * 1.85 kohm, for the same reasons as stage 1's; the buffer's DC gain from
-* bp,bn is 0.83 to 1.09 over the five corners
+* bp,bn is 0.81 to 1.06 over the five corners
 xr9  s2p s2n vss sky130_fd_pr__res_high_po w=2.85 l=14.96
 
 * 0.13 pF bypass
 xc2  s2p s2n sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
-* split tails, 7 bias units a side
-xm6a s2p vbn vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.5 nf=4
-+ ad=2.03 as=3.05 pd=15.2 ps=22.7
-xm6b s2n vbn vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.5 nf=4
-+ ad=2.03 as=3.05 pd=15.2 ps=22.7
+* split tails as stage 1's, 0.36 mA at typical
+xm6a s2p vbn vss vss sky130_fd_pr__nfet_01v8 w=22 l=1 nf=4
++ ad=3.19 as=4.79 pd=23.2 ps=34.7
+xm6b s2n vbn vss vss sky130_fd_pr__nfet_01v8 w=22 l=1 nf=4
++ ad=3.19 as=4.79 pd=23.2 ps=34.7
 
 * 1.53 kohm loads put the output common mode near 1.3 V
 xr13 vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=25.6

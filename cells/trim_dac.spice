@@ -9,32 +9,35 @@
 * -----------------------------------------------------------------------------
 
 * Each unit is its own instance so that it draws its own mismatch. The unit
-* is the W=1 L=4 device that sets vbu, 1.5 times as long, for 0.67 uA. Its
+* is the W=1 L=4 device that sets vbu, 1.9 times as long, for 0.53 uA. Its
 * current through the 2.8 kohm bias resistors after the input coupling gives
-* about 4 mV per step at the doubler output.
+* 2.9 mV per step at the doubler output at typical. The step is kept this
+* small because the residual left at typical grows with the buffer's DC gain
+* where the code is held, and 7.5 steps still reach the largest untrimmed
+* offsets.
 
 * bit 0, 1 unit
-xu0      tail0  vbu  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=6     ad=0.29  as=0.29  pd=2.58  ps=2.58
+xu0      tail0  vbu  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=7.5   ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * bit 1, 2 units
-xu1_1    tail1  vbu  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=6     ad=0.29  as=0.29  pd=2.58  ps=2.58
-xu1_2    tail1  vbu  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=6     ad=0.29  as=0.29  pd=2.58  ps=2.58
+xu1_1    tail1  vbu  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=7.5   ad=0.29  as=0.29  pd=2.58  ps=2.58
+xu1_2    tail1  vbu  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=7.5   ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * bit 2, 4 units
-xu2_1    tail2  vbu  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=6     ad=0.29  as=0.29  pd=2.58  ps=2.58
-xu2_2    tail2  vbu  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=6     ad=0.29  as=0.29  pd=2.58  ps=2.58
-xu2_3    tail2  vbu  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=6     ad=0.29  as=0.29  pd=2.58  ps=2.58
-xu2_4    tail2  vbu  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=6     ad=0.29  as=0.29  pd=2.58  ps=2.58
+xu2_1    tail2  vbu  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=7.5   ad=0.29  as=0.29  pd=2.58  ps=2.58
+xu2_2    tail2  vbu  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=7.5   ad=0.29  as=0.29  pd=2.58  ps=2.58
+xu2_3    tail2  vbu  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=7.5   ad=0.29  as=0.29  pd=2.58  ps=2.58
+xu2_4    tail2  vbu  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=7.5   ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * bit 3, 8 units
-xu3_1    tail3  vbu  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=6     ad=0.29  as=0.29  pd=2.58  ps=2.58
-xu3_2    tail3  vbu  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=6     ad=0.29  as=0.29  pd=2.58  ps=2.58
-xu3_3    tail3  vbu  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=6     ad=0.29  as=0.29  pd=2.58  ps=2.58
-xu3_4    tail3  vbu  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=6     ad=0.29  as=0.29  pd=2.58  ps=2.58
-xu3_5    tail3  vbu  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=6     ad=0.29  as=0.29  pd=2.58  ps=2.58
-xu3_6    tail3  vbu  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=6     ad=0.29  as=0.29  pd=2.58  ps=2.58
-xu3_7    tail3  vbu  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=6     ad=0.29  as=0.29  pd=2.58  ps=2.58
-xu3_8    tail3  vbu  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=6     ad=0.29  as=0.29  pd=2.58  ps=2.58
+xu3_1    tail3  vbu  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=7.5   ad=0.29  as=0.29  pd=2.58  ps=2.58
+xu3_2    tail3  vbu  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=7.5   ad=0.29  as=0.29  pd=2.58  ps=2.58
+xu3_3    tail3  vbu  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=7.5   ad=0.29  as=0.29  pd=2.58  ps=2.58
+xu3_4    tail3  vbu  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=7.5   ad=0.29  as=0.29  pd=2.58  ps=2.58
+xu3_5    tail3  vbu  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=7.5   ad=0.29  as=0.29  pd=2.58  ps=2.58
+xu3_6    tail3  vbu  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=7.5   ad=0.29  as=0.29  pd=2.58  ps=2.58
+xu3_7    tail3  vbu  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=7.5   ad=0.29  as=0.29  pd=2.58  ps=2.58
+xu3_8    tail3  vbu  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=7.5   ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * -----------------------------------------------------------------------------
 * Steering switches

@@ -153,9 +153,11 @@ the kit's models at the worst corners.
      - With the code held, the quad and tail offsets scale by +33 % and -28 %
        at ss_cold and ff_hot while the DAC path moves ±15 %, so a 22 mV
        sample leaves 6.0 to 7.6 mV at ss_cold.
-     - As C1. The trim bench prints the offset with the code held at every
-       corner.
-     - offset at 20 seeds and three corners.
+     - Buffer tails twice the unit's length halve the mismatch that the held
+       step cannot follow, and the step is 2.9 mV (``doc/failures.rst``,
+       entry 40).
+     - offset at five corners; offset_held_700 over 700 samples in CI and
+       ``make corners``.
    * - C4
      - low
      - The buffer's DC gain of 0.73 at ff_hot fell under its 0.8 minimum.

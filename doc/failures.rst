@@ -847,3 +847,65 @@ over the 100 samples fell from 30.5 dBc (ss_hot sample 19) to 29.4 dBc
 corner, and the worst nominal suppression from 38.9 dBc at ss_hot_lowrc to
 37.7 dBc at ss_hot (CI runs at commits ac19906 and 134b040, core
 extracted).
+
+40. The held trim code left up to 9.4 mV at ss_hot_lowrc
+--------------------------------------------------------
+
+With the code chosen at typical and held, the trim bench left more than
+6 mV at ss_hot_lowrc in about one sample in 150: 5 of 700 samples with the
+core extracted, worst 8.58 mV in sample 558 (``signoff sim
+signoff/nonda.toml trim --corner ss_hot_lowrc --samples 700`` at commit
+6f98354), and on the schematic 9.40 mV in seed 446, whose held code is 15. The
+other four locked corners kept under 4 mV, and the 20 samples of the locked
+rows drew no such sample.
+
+The untrimmed offset is the buffer's own, since the coupling blocks the
+multiplier's. It was split over device groups by giving every other device
+a mult of 1e12, which removes its mismatch draw and nothing else (own probe
+decks on the trim bench's deck, schematic, seeds 1 to 40). At typical the
+output offset had a sigma of 4.2 mV from stage 2's split tails, 3.5 mV from
+stage 1's pair, 2.2 mV from stage 2's pair, 2.1 mV from stage 1's tails and
+1.2 mV from each stage's loads. Between typical and ss_hot_lowrc the trim
+step grew 1.21 times, as the buffer's DC gain from bp,bn did, and the
+pairs' offsets 1.22 and 1.13 times. Stage 2's tail mismatch reaches the
+output through its loads alone and came to 0.86 times its typical value,
+while the loads' offsets follow the tail current times the resistance and
+rose 1.44 to 1.64 times. A
+sample whose offset is mostly tail mismatch and needs several codes is
+therefore over-corrected there. Even at 2.1 V the step grew 1.20 times and
+the tails' share 0.99 times, so headroom is not the whole cause.
+
+The rms of the held offset less the typical residual scaled by the step,
+at ss_hot_lowrc over seeds 1 to 100 (own probe decks, schematic), was
+1.54 mV as built. The attempts below were measured the same way.
+
+- The DAC steering into stage 2's source nodes, so that its step follows
+  the tails' path, gave 1.20 mV, because the pairs' offsets then no longer
+  follow it.
+- The buffer's tails fed from a V/R current through a diode of their own
+  at L = 1 gave 0.54 mV, but the 2f output at ff, 105 C with high R and C fell
+  from 276 to 253 mVpp at 1.9 V and from 242 to 223 mVpp at 1.7 V, where the
+  grid is weakest, because the V/R current falls at high R.
+- Wide tails at L = 1 and a quarter of the unit's current density, fed
+  from a constant-gm diode of their own, gave 0.69 mV, but the extra
+  capacitance at the
+  source nodes lowered the rejection of the common-mode 2f, and imbalance
+  and phase at ss_cold rose from 0.40 to 0.82 dB and from 1.4 to 4.4
+  degrees.
+
+The fix keeps the tails on vbn and makes them twice the unit's length, at
+widths that carry the same currents at typical (18.6 and 22 um). That
+halves the tails' current mismatch, and the rms above fell to 0.74 mV. The
+DAC's unit went from 6 to 7.5 um long, so the step at typical is 2.9
+instead of 3.6 mV and the residual that the held code scales is smaller,
+while 7.5 steps still reach the largest untrimmed offset of the 700 samples
+at ss_hot_lowrc (22.1 against 25.2 mV, core extracted). Over seeds 1 to 700
+on the schematic the held offset is at most 4.15 mV at ss_hot_lowrc,
+2.67 mV at ss_cold, ss_hot and ff_hot and 1.54 mV at typical. With the core
+extracted the own row offset_held_700 reads at most 4.85 mV (sample 319),
+and ``make corners`` runs the same row at the four locked corners other
+than tt (``doc/corners.rst``). The price is a little balance at ss_cold (imbalance
+0.45 against 0.40 dB, phase 1.97 against 1.44 degrees nominal, core
+extracted) from the larger tails' capacitance, 1 % of 2f output at ff_hot,
+and stage 2's tails keep 0.07 instead of 0.10 V over their Vdsat at
+ss_hot_lowrc.

@@ -152,7 +152,7 @@ records are make targets whose results are committed:
 
 | Target | Content | Record |
 |---|---|---|
-| `make corners` | supply, temperature, process and R and C grid, 200 seeds at typical, edged clock | `doc/corners.rst` |
+| `make corners` | supply, temperature, process and R and C grid, 200 seeds at typical, 700 seeds of the held trim code at four locked corners, edged clock | `doc/corners.rst` |
 | `make model` | model bench at the five locked corners and 20 seeds, then amplitude, frequency and 1000 mismatch draws on the model | `doc/model.rst` and its plots |
 | `make datasheet` | datasheet from the last runs of the three jobs above and of `make test` | `doc/datasheet.rst` and its plots |
 
@@ -181,7 +181,7 @@ divider input stage on its own supply.
 |---|---|---|---|
 | function | deck and post | 1.125 GHz, trim code 8, 45 ns settling then eight periods, Vdsat from the bias replicas; prints the gate swings, the common mode and 2f at the gates, the balun's swing and 2f, and the saturation margins | function_typical, function, own headroom rows |
 | band | deck and post | operating point, then 1.0, 1.125 and 1.25 GHz in one transient, the first tone settled 45 ns and each later one 20 ns after the clock steps to it with its phase continuous, worst of the three, supply power at 1.25 GHz, running DC against the operating point, duty error, gate swings and the core's saturation margins per tone | vout_2f, fund_supp, imbalance, phase, power, own dc_running, gate_swing and vout_2f_every_sample rows, and their mismatch and stretch rows |
-| trim | command | input static, all 16 codes searched at typical with the run's seed, code held at the run's corner; prints step, reach and the buffer's DC gain from bp,bn | offset_typical, offset, offset_untrimmed, own trim_step row |
+| trim | command | input static, all 16 codes searched at typical with the run's seed, code held at the run's corner; prints step, reach and the buffer's DC gain from bp,bn | offset_typical, offset, offset_untrimmed, own trim_step and offset_held_700 rows |
 | startup | deck | whole doubler, input static, trim code 8, from a 1 us and a 100 us supply ramp; later of the unit current reaching 25 uA and every gate behind a feed (rf_p, rf_n, lo_p, lo_n and the balun's four gates) within 5 mV of final | startup |
 | stability | command | bias alone, V/R loop broken at the gate of xmp9 and constant-gm loop at the gates of xmn2a to xmn2d, voltage and current injection from 10 Hz to 10 GHz | own bias_loop_pm and bias_cgm_loop_gain rows |
 | model | command | block characterisation at the run's corner, the fitted Verilog-A model at seven tones from 1.0 to 1.25 GHz, and the whole doubler at 1.125 GHz for the agreement, see section 8 | model_agreement, model_band |
@@ -271,6 +271,7 @@ The grid is made of the parts below.
 | ss, ff, sf and fs at 1.7 and 1.9 V, -40 and 105 C, R and C both low or both high | 32 | nominal | function, band, trim, startup, stability |
 | tt at 1.7 and 1.9 V, -40 and 105 C, nominal R and C | 4 | nominal | function, band, trim, startup, stability |
 | tt at 1.8 V, 27 C | 1 | nominal and 200 seeds | the same, with the band and trim mismatch rows on the seeds |
+| ss_1v7_m40_rchigh, ss_1v7_105_rchigh, ss_1v7_105_rclow and ff_1v9_105_rclow, the locked corners other than tt | 4 | 700 seeds | trim, the code held from typical |
 | tt, ss_1v7_105_rchigh and ff_1v9_105_rclow | 3 | nominal | band_edged |
 
 The band_edged bench is the band bench driven by a trapezoid clock through
