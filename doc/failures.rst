@@ -900,12 +900,14 @@ DAC's unit went from 6 to 7.5 um long, so the step at typical is 2.9
 instead of 3.6 mV and the residual that the held code scales is smaller,
 while 7.5 steps still reach the largest untrimmed offset of the 700 samples
 at ss_hot_lowrc (22.1 against 25.2 mV, core extracted). Over seeds 1 to 700
-on the schematic the held offset is at most 4.15 mV at ss_hot_lowrc,
+on the schematic (own probe decks) the held offset is at most 4.15 mV at ss_hot_lowrc,
 2.67 mV at ss_cold, ss_hot and ff_hot and 1.54 mV at typical. With the core
-extracted the own row offset_held_700 reads at most 4.85 mV (sample 319),
-and ``make corners`` runs the same row at the four locked corners other
-than tt (``doc/corners.rst``). The price is a little balance at ss_cold (imbalance
-0.45 against 0.40 dB, phase 1.97 against 1.44 degrees nominal, core
-extracted) from the larger tails' capacitance, 1 % of 2f output at ff_hot,
-and stage 2's tails keep 0.07 instead of 0.10 V over their Vdsat at
-ss_hot_lowrc.
+extracted the own row offset_held_700 reads at most 4.85 mV (sample 319) in
+``make test`` on the circuits of commit 4be25a8, and ``make corners`` at that
+commit holds the same 700 samples to 2.64 mV at ss_cold, ss_hot and ff_hot.
+The price, in the same runs, is a little balance from the larger tails'
+capacitance (imbalance 0.45 against 0.40 dB and phase 1.97 against 1.44
+degrees at ss_cold nominal), 1 % of 2f output at ff_hot, 242.3 to 239.4 mVpp
+at the grid's weakest point, the running output DC at ss, 1.9 V, 105 C with
+low R and C up from 2.83 to 2.96 mV, and 0.07 instead of 0.10 V over Vdsat
+for stage 2's tails at ss_hot_lowrc.

@@ -85,7 +85,7 @@ module nonda(in, outp, outn, vdd, vss);
     parameter real vsat_buffer_v        = 1.0     from (0:inf);
     parameter real imbalance_out        = 0.0;
     parameter real offset_out_v         = 0.0;
-    parameter real trim_step_v          = 4e-3;
+    parameter real trim_step_v          = -2.9e-3;
     parameter integer trim_code         = 8       from [0:15];
     parameter real vcm_out_v            = 1.4;
     parameter real supply_a             = 4.4e-3  from [0:inf);

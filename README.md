@@ -46,48 +46,51 @@ The CML divider input stage is part of every testbench and not part of the IP.
 
 ## 2. Results
 
-The table below is the specification table of the CI run (`.ci/run`, which
-runs `make typical` and then `make test`, `signoff run` on every
-configuration) on a clean clone of commit 134b040 with an empty HOME, on 8
-cores in 12 min 4 s of wall time. In every whole-doubler bench the Gilbert
-core is the drawn layout, extracted with capacitance only, and the other five
-blocks are schematic with estimated wire loads. signoff's own table labels
-each row of this configuration "schematic", while its run notes list only
-the five other blocks as simulated from SPICE; the netlist column below
-follows the run notes. The two model rows judge the Verilog-A model, fitted
-at each corner from the block simulations of the model bench. Every row was
-met, and the verdict of both configurations was SIGNOFF PASS.
+The table below is the specification table of `signoff run
+signoff/nonda.toml` in `make test`, run on the circuits and configuration of
+commit 4be25a8 on 8 cores in 19 min 9 s of wall time for both
+configurations. In every whole-doubler bench the Gilbert core is the drawn
+layout, extracted with capacitance only, and the other five blocks are
+schematic with estimated wire loads. signoff's own table labels each row of
+this configuration "schematic", while its run notes list only the five other
+blocks as simulated from SPICE; the netlist column below follows the run
+notes. The two model rows judge the Verilog-A model, fitted at each corner
+from the block simulations of the model bench. Every row was met. The run
+was made before that commit removed the pending row of offset_held_700, so
+its verdict was SIGNOFF FAIL for that pending row alone, which no longer had
+anything failing under it; `signoff/gilbert.toml` gave SIGNOFF PASS.
 
 | Row | Limit | Worst | Unit | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Differential 2f output at 2.25 GHz, typical | at least 0.25 | 0.56858 | V | tt | gilbert extracted, rest schematic | met |
-| Differential 2f output at 2.25 GHz | at least 0.25 | 0.43536 | V | ff_hot | gilbert extracted, rest schematic | met |
-| Differential 2f output, 2.0 to 2.5 GHz | at least 0.25 | 0.3759 | V | ff_hot | gilbert extracted, rest schematic | met |
-| Fundamental suppression, 2.0 to 2.5 GHz | at least 25 | 37.737 | dBc | ss_hot | gilbert extracted, rest schematic | met |
-| Fundamental suppression, every mismatch sample | at least 25 | 29.393 | dBc | ss_hot sample 6 | gilbert extracted, rest schematic | met |
-| Amplitude imbalance at 2f | at most 1 | 0.40181 | dB | ss_cold | gilbert extracted, rest schematic | met |
-| Amplitude imbalance at 2f, every mismatch sample | at most 1 | 0.46615 | dB | ss_cold sample 5 | gilbert extracted, rest schematic | met |
-| Deviation from 180 degrees between the outputs | at most 5 | 1.4372 | deg | ss_cold | gilbert extracted, rest schematic | met |
-| Deviation from 180 degrees, every mismatch sample | at most 5 | 2.3187 | deg | ss_cold sample 16 | gilbert extracted, rest schematic | met |
-| Power at 2.5 GHz output, typical | at most 12 | 11.415 | mW | tt | gilbert extracted, rest schematic | met |
-| Trimmed differential DC offset, input static, typical | at most 3 | 1.5551 | mV | tt sample 7 | gilbert extracted, rest schematic | met |
-| Trimmed differential DC offset, input static, trim held | at most 6 | 4.2536 | mV | ss_hot_lowrc sample 5 | gilbert extracted, rest schematic | met |
-| Untrimmed differential DC offset, reported | no limit | 4.5186 | mV | tt sample 1 | gilbert extracted, rest schematic | measured (stretch) |
-| Bias start-up after the supply reaches 90 percent | at most 5 | 1.5888 | us | ss_cold | gilbert extracted, rest schematic | met |
-| 2f amplitude, model against transistors | at most 1 | 0.0367 | dB | ff_hot | model, fitted on gilbert extracted, rest schematic | met |
-| Differential 2f output over the full 2.0 to 2.5 GHz range, model | at least 0.25 | 0.38015 | V | ff_hot | model, fitted on gilbert extracted, rest schematic | met |
-| Fundamental suppression, stretch | at least 35 | 29.393 | dBc | ss_hot sample 6 | gilbert extracted, rest schematic | missed (stretch) |
-| Amplitude imbalance at 2f, stretch | at most 0.3 | 0.46615 | dB | ss_cold sample 5 | gilbert extracted, rest schematic | missed (stretch) |
-| Trim step at the output, so every code reaches the output | at least 1.5 | 3.2587 | mV | ff_hot | gilbert extracted, rest schematic | met |
-| Output DC with the clock running, less the static operating point | at most 3 | 1.6099 | mV | tt | gilbert extracted, rest schematic | met |
-| Output DC with the clock running, every mismatch sample | at most 3 | 2.638 | mV | ss_cold sample 2 | gilbert extracted, rest schematic | met |
-| Gilbert tail saturation margin at 1.7 V, ff_hot | at least 0 | 0.054932 | V | ff_hot vdd=1.7 | gilbert extracted, rest schematic | met |
-| Lower-pair saturation margin at 1.7 V, ff_hot | at least 0 | 0.11533 | V | ff_hot vdd=1.7 | gilbert extracted, rest schematic | met |
-| Quad saturation margin at 1.7 V, ff_hot | at least 0 | 0.15748 | V | ff_hot vdd=1.7 | gilbert extracted, rest schematic | met |
+| Differential 2f output at 2.25 GHz, typical | at least 0.25 | 0.57554 | V | tt | gilbert extracted, rest schematic | met |
+| Differential 2f output at 2.25 GHz | at least 0.25 | 0.4319 | V | ff_hot | gilbert extracted, rest schematic | met |
+| Differential 2f output, 2.0 to 2.5 GHz | at least 0.25 | 0.37224 | V | ff_hot | gilbert extracted, rest schematic | met |
+| Fundamental suppression, 2.0 to 2.5 GHz | at least 25 | 37.687 | dBc | ss_hot | gilbert extracted, rest schematic | met |
+| Fundamental suppression, every mismatch sample | at least 25 | 29.349 | dBc | ss_hot sample 6 | gilbert extracted, rest schematic | met |
+| Amplitude imbalance at 2f | at most 1 | 0.45247 | dB | ss_cold | gilbert extracted, rest schematic | met |
+| Amplitude imbalance at 2f, every mismatch sample | at most 1 | 0.50728 | dB | ss_cold sample 5 | gilbert extracted, rest schematic | met |
+| Deviation from 180 degrees between the outputs | at most 5 | 1.9721 | deg | ss_cold | gilbert extracted, rest schematic | met |
+| Deviation from 180 degrees, every mismatch sample | at most 5 | 2.8403 | deg | ss_cold sample 16 | gilbert extracted, rest schematic | met |
+| Power at 2.5 GHz output, typical | at most 12 | 11.412 | mW | tt | gilbert extracted, rest schematic | met |
+| Trimmed differential DC offset, input static, typical | at most 3 | 1.3839 | mV | tt sample 19 | gilbert extracted, rest schematic | met |
+| Trimmed differential DC offset, input static, trim held | at most 6 | 2.6007 | mV | ss_hot_lowrc sample 4 | gilbert extracted, rest schematic | met |
+| Untrimmed differential DC offset, reported | no limit | 5.4949 | mV | tt sample 1 | gilbert extracted, rest schematic | measured (stretch) |
+| Bias start-up after the supply reaches 90 percent | at most 5 | 1.5846 | us | ss_cold | gilbert extracted, rest schematic | met |
+| 2f amplitude, model against transistors | at most 1 | 0.0409 | dB | ff_hot | model, fitted on gilbert extracted, rest schematic | met |
+| Differential 2f output over the full 2.0 to 2.5 GHz range, model | at least 0.25 | 0.37643 | V | ff_hot | model, fitted on gilbert extracted, rest schematic | met |
+| Fundamental suppression, stretch | at least 35 | 29.349 | dBc | ss_hot sample 6 | gilbert extracted, rest schematic | missed (stretch) |
+| Amplitude imbalance at 2f, stretch | at most 0.3 | 0.50728 | dB | ss_cold sample 5 | gilbert extracted, rest schematic | missed (stretch) |
+| Trim step at the output, so every code reaches the output | at least 1.5 | 2.541 | mV | ff_hot | gilbert extracted, rest schematic | met |
+| Trimmed differential DC offset, trim held, 700 mismatch samples | at most 6 | 4.846 | mV | ss_hot_lowrc sample 319 | gilbert extracted, rest schematic | met |
+| Output DC with the clock running, less the static operating point | at most 3 | 1.8241 | mV | ss_hot_lowrc | gilbert extracted, rest schematic | met |
+| Output DC with the clock running, every mismatch sample | at most 3 | 2.4704 | mV | ss_hot_lowrc sample 7 | gilbert extracted, rest schematic | met |
+| Gilbert tail saturation margin at 1.7 V, ff_hot | at least 0 | 0.054927 | V | ff_hot vdd=1.7 | gilbert extracted, rest schematic | met |
+| Lower-pair saturation margin at 1.7 V, ff_hot | at least 0 | 0.11532 | V | ff_hot vdd=1.7 | gilbert extracted, rest schematic | met |
+| Quad saturation margin at 1.7 V, ff_hot | at least 0 | 0.15743 | V | ff_hot vdd=1.7 | gilbert extracted, rest schematic | met |
 | Differential swing at the rf and at the lo gates, worst of the band's three tones | at least 180 | 180.48 | mV | ff_hot | gilbert extracted, rest schematic | met |
-| Differential 2f output over the band, every mismatch sample | at least 0.25 | 0.29013 | V | ss_cold sample 16 | gilbert extracted, rest schematic | met |
+| Differential 2f output over the band, every mismatch sample | at least 0.25 | 0.29147 | V | ff_hot sample 1 | gilbert extracted, rest schematic | met |
 | Phase margin of the bias V/R loop | at least 60 | 86.068 | deg | ss_cold | bias schematic | met |
-| Differential output noise, 1 MHz to 5 GHz, static operating point, estimate | no limit | 1269.7 | uV | tt | gilbert extracted, rest schematic | measured (stretch) |
+| Differential output noise, 1 MHz to 5 GHz, static operating point, estimate | no limit | 1261.5 | uV | tt | gilbert extracted, rest schematic | measured (stretch) |
 | Constant-gm core loop gain at its operating point, 10 Hz | at most 1 | 0.671 |  | ss_hot_lowrc | bias schematic | met |
 
 The core alone is signed off in `signoff/gilbert.toml` (SIGNOFF PASS in the
@@ -97,13 +100,22 @@ rows on the extracted netlist (section 7). The planted faults quad_uncrossed
 (the CR branches' series capacitors entered in fF, fails model_band) and
 dummy_tied (fails LVS) were caught in that run.
 
-Fundamental suppression over mismatch holds 29.4 dBc in the worst of the 100
+Fundamental suppression over mismatch holds 29.3 dBc in the worst of the 100
 samples (ss_hot, sample 6), over the 28 dBc aimed at for every corner. The
 nominal suppression is 37.7 to 51.1 dBc over the five corners. The power is
 11.41 mW at typical with a 2.5 GHz output. Until commit ac19906 the band
 bench read each tone 30 ns after the clock started and reported 30.5 dBc
 (ss_hot, sample 19) and 38.9 to 50.3 dBc, because at ss_hot the rf gates had
 not settled by then (`doc/failures.rst`, entry 39).
+
+The trim code is chosen once per sample at typical and held at every
+corner. In the 20 samples of the locked rows it leaves at most 1.38 mV at
+typical and 2.60 mV over the five corners. The own row offset_held_700 takes
+700 samples at ss_hot_lowrc, where the held code moves most, and leaves at
+most 4.85 mV (sample 319); the grid run of section 6 gives the same 700
+samples at the other locked corners at most 2.64 mV. The step at the output
+is 2.5 to 3.4 mV over the five corners. Until commit 4be25a8 the held code
+left up to 8.58 mV at ss_hot_lowrc (`doc/failures.rst`, entry 40).
 
 The running output carries a differential 4f, the second harmonic of the
 doubled clock, at about 10 % of the 2f, which widens the positive half
@@ -209,7 +221,10 @@ benches and twice for the others, at commit 5d0c1fd on an otherwise idle
 8-core machine. Each figure includes signoff's own start-up and the core's
 extraction, about 4 s, which a CI run spends once for each configuration.
 The function call also runs the function bench at 1.7 V for the headroom
-rows, so its figure is half of the call's. Measured the same way at commit
+rows, so its figure is half of the call's. The 680 further trim runs of
+offset_held_700 are costed at 3.7 s each, the user plus system time of
+`signoff sim signoff/nonda.toml trim --corner ss_hot_lowrc --samples 700
+-j 8` on the circuits of commit 4be25a8 divided by its 701 runs. Measured the same way at commit
 ac19906, interleaved with two of these calls, the band bench took 50 and 55 s, the
 function call 33 and 36 s and the model bench 43 and 50 s.
 
@@ -217,24 +232,23 @@ function call 33 and 36 s and the model bench 43 and 50 s.
 |---|---|---|---|
 | function | 6 and 1 for quad_uncrossed | 16 | 115 |
 | band | 5 corners and 100 samples | 32 | 3371 |
-| trim | 5 corners and 100 samples | 5.8 | 604 |
+| trim | 5 corners, 100 samples and 680 more samples at ss_hot_lowrc | 5.8 | 3120 |
 | startup | 5 and 5 for startup_disabled | 7.0 | 70 |
 | stability | 5 | 2.1 | 11 |
 | noise | 5 | 4.6 | 23 |
 | model | 5 and 5 for cr_cap_in_ff | 50 | 498 |
 | core | 3 | 7.1 | 21 |
-| all | | | 4713, 9.8 min on 8 cores |
+| all | | | 7229, 15.1 min on 8 cores |
 
-The CI run of section 2 took 12 min 4 s of wall time on 8 cores with
-nothing else running. signoff's spec check of `signoff/nonda.toml` took
-515 s and its planted faults 135 s, and the installation, `make typical`,
-the tests and the core's configuration took the rest. A CI run of commit
-ac19906, the last one with the earlier benches, took 15 min 47 s on the same
-machine just before it (spec 730 s, faults 144 s). The CI runs of that
-design made earlier on another 8-core machine took 32 to 33 minutes. The
-faults' time is set by cr_cap_in_ff, which reruns the model bench at the
-five locked corners: signoff runs the three faults side by side, and this
-one ran its five model runs two at a time, in three rounds.
+The `make test` run of section 2 took 19 min 9 s of wall time on 8 cores
+with nothing else running. signoff's spec check of `signoff/nonda.toml`
+took 979 s and its planted faults 150 s, and the tests, the layout and the
+core's configuration took the rest. The spec check took 464 s more than in
+the CI run of commit 134b040 (515 s, 12 min 4 s in all on the same
+machine), mostly for the 680 further trim runs of offset_held_700. The faults' time is set by
+cr_cap_in_ff, which reruns the model bench at the five locked corners:
+signoff runs the three faults side by side, and this one ran its five model
+runs two at a time, in three rounds.
 
 The stability bench simulates a copy of the bias cell in which each loop is
 broken by a zero-volt source in series and a zero-current source into the
@@ -243,8 +257,9 @@ combined from one voltage and one current injection (Middlebrook's double
 injection). The bench fails on any ngspice error or failed operating point,
 when the core current lies outside 12.5 to 50 uA, and when the V/R loop gain
 does not cross 0 dB or its phase does not reach -180 degrees below 10 GHz.
-The figures below come from the schematic, from the CI run of section 2
-(commit 134b040).
+The figures below come from the schematic, from the `make test` run of
+section 2 (circuits of commit 4be25a8), and match those of the CI run of
+commit 134b040, since the bias cell did not change.
 
 | Figure | Name | tt | ss_cold | ss_hot | ss_hot_lowrc | ff_hot | Unit | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -288,22 +303,24 @@ every failure. A grid point whose nominal suppression is under 32 dBc at
 either band edge, or whose 2f output is under 250 mVpp, is listed in the
 record as pending.
 
-The last run (`make corners CORNERS_JOBS=8`, started at commit 23456b8, core
+The last run (`make corners CORNERS_JOBS=8`, started at commit 4be25a8, core
 extracted and the other blocks schematic, although the record labels every
-figure "schematic") took 17 min 8 s of wall time on 8 cores. A run at commit
-5d0c1fd, with the same circuits and benches, gave the same figures. Its
-results are below.
+figure "schematic") took 77 min 30 s of wall time on 8 cores, with the
+model record running beside it for 43 minutes. Its results are below.
 
 | Bar | Result | Worst | Status |
 |---|---|---|---|
 | nominal suppression of at least 32 dBc at both band edges | 37 of 37 points | 37.7 dBc at ss, 1.7 V, 105 C, high R and C, 1.25 GHz | met |
-| 2f output of at least 250 mVpp | 36 of 37 points | 242.3 mVpp at ff, 1.7 V, 105 C, high R and C, 1.25 GHz | pending |
+| 2f output of at least 250 mVpp | 36 of 37 points | 239.4 mVpp at ff, 1.7 V, 105 C, high R and C, 1.25 GHz | pending |
 | fund_supp_mismatch of at least 25 dBc in the 200 seeds at typical | 200 of 200 | 31.5 dBc, sample 127 | met |
+| own offset_held_700 row, 6 mV, code held from typical | 2800 of 2800 seeds at four corners | 4.85 mV at ss, 1.7 V, 105 C, low R and C, sample 319; at most 2.64 mV at the other three | met |
 | own gate_swing row, 180 mV | 30 of 37 points | 148.0 mV at ff, 1.7 V, 105 C, high R and C | pending |
-| own dc_running_mismatch row, 3 mV | 198 of 200 seeds | 3.41 mV, sample 102 | pending |
+| own dc_running_mismatch row, 3 mV | 199 of 200 seeds | 3.39 mV, sample 102 | pending |
 
-Every other row of the grid is met, the headroom rows included. The misses
-stand in `signoff/pending`. The 2f output and the gate swing fall at 105 C
+Every other row of the grid is met, the headroom rows included, although
+the running output DC at ss, 1.9 V, 105 C with low R and C is 2.96 mV against
+its 3 mV row (2.83 mV before the buffer's tails grew, `doc/failures.rst`,
+entry 40). The misses stand in `signoff/pending`. The 2f output and the gate swing fall at 105 C
 with high resistors because the balun's V/R tail loses current there while
 the splitter's input impedance sets its swing (`doc/failures.rst`, entry
 36). The first run on the differential design (started at commit b23f201)
@@ -367,8 +384,8 @@ port then sees about 200 mV of differential amplitude. The bias voltages
 are those of the bias block in an operating point of the whole doubler at
 each corner. The rows hold the core's budget for the 2f at gp,gn: at least
 150 mVpp at typical and 90 mVpp at every corner. The results below are for
-the extracted core, from `signoff run signoff/gilbert.toml` in the CI run of
-section 2 (commit 134b040).
+the extracted core, from `signoff run signoff/gilbert.toml` in the `make
+test` run of section 2 (circuits of commit 4be25a8).
 
 | Corner | 2f at gp,gn (mVpp) | Source |
 |---|---|---|
@@ -403,8 +420,8 @@ one large-signal transient. It then runs the model at seven tones from 1.0
 to 1.25 GHz, with the pin levelled to 400 mVpp, and the whole doubler in
 transistors at 1.125 GHz. A fit that cannot take a parameter stops the bench.
 The agreement rows are met at the five locked corners, where the model's 2f
-output lies within 0.037 dB of that of the whole doubler with the core
-extracted (CI run of section 2).
+output lies within 0.041 dB of that of the whole doubler with the core
+extracted (`make test` run of section 2).
 
 The nominal leak comes mostly from the balun's differential 2f, which the
 core mixes with the clock into f at gp,gn. The model takes that 2f from the
