@@ -900,8 +900,9 @@ DAC's unit went from 6 to 7.5 um long, so the step at typical is 2.9
 instead of 3.6 mV and the residual that the held code scales is smaller,
 while 7.5 steps still reach the largest untrimmed offset of the 700 samples
 at ss_hot_lowrc (22.1 against 25.2 mV, core extracted). Over seeds 1 to 700
-on the schematic (own probe decks) the held offset is at most 4.15 mV at ss_hot_lowrc,
-2.67 mV at ss_cold, ss_hot and ff_hot and 1.54 mV at typical. With the core
+on the schematic (own probe decks) the held offset is at most 4.15 mV at
+ss_hot_lowrc, 2.67 mV at ss_cold, ss_hot and ff_hot and 1.54 mV at
+typical. With the core
 extracted the own row offset_held_700 reads at most 4.85 mV (sample 319) in
 ``make test`` on the circuits of commit 4be25a8, and ``make corners`` at that
 commit holds the same 700 samples to 2.64 mV at ss_cold, ss_hot and ff_hot.

@@ -47,18 +47,17 @@ The CML divider input stage is part of every testbench and not part of the IP.
 ## 2. Results
 
 The table below is the specification table of `signoff run
-signoff/nonda.toml` in `make test`, run on the circuits and configuration of
-commit 4be25a8 on 8 cores in 19 min 9 s of wall time for both
-configurations. In every whole-doubler bench the Gilbert core is the drawn
-layout, extracted with capacitance only, and the other five blocks are
-schematic with estimated wire loads. signoff's own table labels each row of
-this configuration "schematic", while its run notes list only the five other
+signoff/nonda.toml` in `make test` at commit 6376e03, on 8 cores in 20 min
+30 s of wall time for both configurations, with nothing else running. In
+every whole-doubler bench the Gilbert core is the drawn layout, extracted
+with capacitance only, and the other five blocks are schematic with
+estimated wire loads. signoff's own table labels each row of this
+configuration "schematic", while its run notes list only the five other
 blocks as simulated from SPICE; the netlist column below follows the run
 notes. The two model rows judge the Verilog-A model, fitted at each corner
-from the block simulations of the model bench. Every row was met. The run
-was made before that commit removed the pending row of offset_held_700, so
-its verdict was SIGNOFF FAIL for that pending row alone, which no longer had
-anything failing under it; `signoff/gilbert.toml` gave SIGNOFF PASS.
+from the block simulations of the model bench. Every row was met, and the
+verdict of both configurations was SIGNOFF PASS. The same run on the
+circuits of commit 4be25a8 gave the same table.
 
 | Row | Limit | Worst | Unit | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -120,7 +119,7 @@ left up to 8.58 mV at ss_hot_lowrc (`doc/failures.rst`, entry 40).
 The running output carries a differential 4f, the second harmonic of the
 doubled clock, at about 10 % of the 2f, which widens the positive half
 period: the duty error of outp - outn is +0.9 to +3.0 % over the locked
-corners at the band edges (band bench, core extracted, CI run above) and
+corners at the band edges (band bench, core extracted, `make test` run above) and
 reaches +3.1 % at the cold grid points (grid run of section 6)
 (`doc/datasheet.rst`, section 5, and `doc/failures.rst`, entry 38). The
 specification sets no limit on it.
@@ -221,12 +220,13 @@ benches and twice for the others, at commit 5d0c1fd on an otherwise idle
 8-core machine. Each figure includes signoff's own start-up and the core's
 extraction, about 4 s, which a CI run spends once for each configuration.
 The function call also runs the function bench at 1.7 V for the headroom
-rows, so its figure is half of the call's. The 680 further trim runs of
-offset_held_700 are costed at 3.7 s each, the user plus system time of
-`signoff sim signoff/nonda.toml trim --corner ss_hot_lowrc --samples 700
--j 8` on the circuits of commit 4be25a8 divided by its 701 runs. Measured the same way at commit
-ac19906, interleaved with two of these calls, the band bench took 50 and 55 s, the
-function call 33 and 36 s and the model bench 43 and 50 s.
+rows, so its figure is half of the call's. Measured the same way at commit
+ac19906, interleaved with two of these calls, the band bench took 50 and
+55 s, the function call 33 and 36 s and the model bench 43 and 50 s. The
+680 further trim runs of offset_held_700 are costed at 3.7 s each, the user
+plus system time of `signoff sim signoff/nonda.toml trim --corner
+ss_hot_lowrc --samples 700 -j 8` on the circuits of commit 4be25a8 divided
+by its 701 runs.
 
 | Bench | Runs in one CI run | CPU s of one run at tt | CPU s in one CI run |
 |---|---|---|---|
@@ -240,15 +240,15 @@ function call 33 and 36 s and the model bench 43 and 50 s.
 | core | 3 | 7.1 | 21 |
 | all | | | 7229, 15.1 min on 8 cores |
 
-The `make test` run of section 2 took 19 min 9 s of wall time on 8 cores
+The `make test` run of section 2 took 20 min 30 s of wall time on 8 cores
 with nothing else running. signoff's spec check of `signoff/nonda.toml`
-took 979 s and its planted faults 150 s, and the tests, the layout and the
-core's configuration took the rest. The spec check took 464 s more than in
+took 1072 s and its planted faults 132 s, and the tests, the layout and the
+core's configuration took the rest. The spec check took 557 s more than in
 the CI run of commit 134b040 (515 s, 12 min 4 s in all on the same
-machine), mostly for the 680 further trim runs of offset_held_700. The faults' time is set by
-cr_cap_in_ff, which reruns the model bench at the five locked corners:
-signoff runs the three faults side by side, and this one ran its five model
-runs two at a time, in three rounds.
+machine), mostly for the 680 further trim runs of offset_held_700. The
+faults' time is set by cr_cap_in_ff, which reruns the model bench at the
+five locked corners: signoff runs the three faults side by side, and this
+one ran its five model runs two at a time, in three rounds.
 
 The stability bench simulates a copy of the bias cell in which each loop is
 broken by a zero-volt source in series and a zero-current source into the
@@ -258,8 +258,8 @@ injection). The bench fails on any ngspice error or failed operating point,
 when the core current lies outside 12.5 to 50 uA, and when the V/R loop gain
 does not cross 0 dB or its phase does not reach -180 degrees below 10 GHz.
 The figures below come from the schematic, from the `make test` run of
-section 2 (circuits of commit 4be25a8), and match those of the CI run of
-commit 134b040, since the bias cell did not change.
+section 2 (commit 6376e03), and match those of the CI run of commit
+134b040, since the bias cell did not change.
 
 | Figure | Name | tt | ss_cold | ss_hot | ss_hot_lowrc | ff_hot | Unit | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -385,7 +385,7 @@ are those of the bias block in an operating point of the whole doubler at
 each corner. The rows hold the core's budget for the 2f at gp,gn: at least
 150 mVpp at typical and 90 mVpp at every corner. The results below are for
 the extracted core, from `signoff run signoff/gilbert.toml` in the `make
-test` run of section 2 (circuits of commit 4be25a8).
+test` run of section 2 (commit 6376e03).
 
 | Corner | 2f at gp,gn (mVpp) | Source |
 |---|---|---|
