@@ -113,7 +113,9 @@ typical and 2.60 mV over the five corners. The own row offset_held_700 takes
 700 samples at ss_hot_lowrc, where the held code moves most, and leaves at
 most 4.85 mV (sample 319); the grid run of section 6 gives the same 700
 samples at the other locked corners at most 2.64 mV. The step at the output
-is 2.5 to 3.4 mV over the five corners. Until commit 4be25a8 the held code
+is 2.5 to 3.4 mV over the five corners. All these figures come from the
+trim testbench with the Gilbert core extracted and the other blocks
+schematic, in the `make test` run above and the grid run. Until commit 4be25a8 the held code
 left up to 8.58 mV at ss_hot_lowrc (`doc/failures.rst`, entry 40).
 
 The running output carries a differential 4f, the second harmonic of the
