@@ -694,8 +694,9 @@ def characteristics(data):
     tags = data["tags"]
     lines = heading("4. Electrical characteristics") + heading("4.1 At typical", "~")
     lines += paragraph(
-        "The figures below are at tt (1.8 V, 27 C, nominal R and C) with 400 mVpp at the pin "
-        "and trim code 8 unless the row sets the code, from the signoff run. Rows measured over "
+        "The figures below are at tt (1.8 V, 27 C, nominal R and C) with a sine of 400 mVpp at "
+        "the pin and trim code 8 unless the row sets the code, from the signoff run. An edged "
+        "clock gives less suppression (``doc/corners.rst``, section 6). Rows measured over "
         "mismatch seeds give their worst seed at tt. The margin is the distance to the limit, "
         "positive when the limit is met. Stretch rows with a limit are left to section 4.2.")
     rows = []
@@ -711,7 +712,7 @@ def characteristics(data):
     lines += heading("4.2 Over corners and mismatch", "~")
     lines += paragraph(
         "Each row's worst figure over the locked corners and their mismatch seeds is given "
-        "below, from the signoff run. A row's description is its parameter in section 4.1 or "
+        "below, from the signoff run, the clock being a sine of 400 mVpp at the pin. A row's description is its parameter in section 4.1 or "
         "in ``signoff/nonda.limits.toml`` and ``signoff/nonda.toml``. Stretch rows gate nothing.")
     lines += table(["Row", "Limit", "Worst", "Unit", "Where", "Margin", "Values", "Status", "Source"], [
         [row["name"], limit_text(row), fmt(row["value"]), row.get("unit") or "none", row["where"],
@@ -751,7 +752,7 @@ def band_section(data):
     lines = heading("5. Output over the band")
     lines += paragraph(
         "The differential 2f output and the fundamental suppression are plotted below against "
-        "the output frequency at tt, ss_cold and ff_hot, with 400 mVpp at the pin.")
+        "the output frequency at tt, ss_cold and ff_hot, with a sine of 400 mVpp at the pin.")
     lines += figure("datasheet_band.png", "Lines are the model's frequency sweep (model, model "
                     "run) and points the band testbench's three tones (extracted core, signoff "
                     "run). The shaded span is the 2.0 to 2.5 GHz band and the dashed lines are "
@@ -819,8 +820,9 @@ def jitter_section(data):
 
     lines += heading("8.2 Deterministic jitter", "~")
     lines += paragraph(
-        "The fundamental that leaks to the output and the DC that the running clock leaves "
-        "there move the zero crossings in a fixed pattern. A leak of relative amplitude "
+        "With the band testbench's sine of 400 mVpp at the pin, the fundamental that leaks to "
+        "the output and the DC that the running clock leaves there move the zero crossings in "
+        "a fixed pattern. A leak of relative amplitude "
         "e = 10^(-S/20), with S the suppression in dBc, moves a crossing by up to e / (2 pi f2) "
         "either way, so the crossings spread by e / (pi f2) peak to peak. A running DC of V "
         "moves the rising and falling crossings apart by 2 V / (2 pi f2 A), with A the "

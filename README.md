@@ -48,7 +48,9 @@ The CML divider input stage is part of every testbench and not part of the IP.
 
 The table below is the specification table of `signoff run
 signoff/nonda.toml` in `make test` at commit 6376e03, on 8 cores in 20 min
-30 s of wall time for both configurations, with nothing else running. In
+30 s of wall time for both configurations, with nothing else running. The
+benches that run the clock drive a sine of 400 mVpp at the pin; an edged
+clock gives less suppression (`doc/corners.rst`, section 6). In
 every whole-doubler bench the Gilbert core is the drawn layout, extracted
 with capacitance only, and the other five blocks are schematic with
 estimated wire loads. signoff's own table labels each row of this
@@ -144,7 +146,7 @@ The top cell `nonda` (`cells/nonda.spice`) has the ports below.
 
 | Port | Direction | Description |
 |---|---|---|
-| in | input | 1.0 to 1.25 GHz clock, 400 mVpp at the pin from a 50 ohm source, AC-coupled inside |
+| in | input | 1.0 to 1.25 GHz clock, 400 mVpp at the pin from a 50 ohm source, AC-coupled inside, 50 % duty cycle. Duty-cycle error leaks to the output as fundamental, and a 52 % or 45 % duty fails the 25 dBc suppression at ss_hot. |
 | outp, outn | output | 2.0 to 2.5 GHz differential clock, common mode near 1.4 V |
 | trim3 to trim0 | static input | offset trim code, offset binary, code 8 nearest to zero |
 | vdd, vss | supply | 1.7 to 1.9 V, -40 to 105 C |
